@@ -1,0 +1,195 @@
+#!/usr/bin/env tclsh
+# reads a frame bench's saved dout and supply charge, prints errors, chips, pwe_pct and power_uw
+#   tclsh benches/frame_post.tcl -chip_us 2.0 -counted 32 ?-start_us T? ?-vdd V? ?-file F?
+# the carrier turns on one chip after zero unless -start_us says otherwise
+
+source [file join [file dirname [info script]] frame.tcl]
+
+proc fail {message} {
+    puts stderr "frame_post: $message"
+    exit 1
+}
+
+proc options {arguments} {
+    array set opt {-chip_us "" -counted "" -start_us "" -vdd "" -file ""}
+    foreach {key value} $arguments {
+        if {![info exists opt($key)]} { fail "unknown option $key" }
+        set opt($key) $value
+    }
+    if {$opt(-vdd) eq "" && [info exists ::env(SIGNOFF_VDD)]} { set opt(-vdd) $::env(SIGNOFF_VDD) }
+    if {$opt(-file) eq "" && [info exists ::env(SIGNOFF_DIR)]} {
+        set opt(-file) [file join $::env(SIGNOFF_DIR) frame.dat]
+    }
+    if {$opt(-start_us) eq ""} { set opt(-start_us) $opt(-chip_us) }
+    foreach key {-chip_us -counted -start_us -vdd} {
+        if {![string is double -strict $opt($key)] || $opt($key) <= 0} {
+            fail "$key needs a positive number, got '$opt($key)'"
+        }
+    }
+    if {$opt(-file) eq ""} { fail "no waveform file named" }
+    return [array get opt]
+}
+
+# columns time, v(dout) and qvdd from an ngspice wrdata file with vector names
+proc read_wave {path} {
+    if {![file readable $path]} { fail "cannot read $path" }
+    set in [open $path r]
+    set header [gets $in]
+    set names [regexp -all -inline {\S+} $header]
+    set at {}
+    foreach want {time v(dout) qvdd} {
+        set column [lsearch -exact $names $want]
+        if {$column < 0} { close $in; fail "$path has no column $want" }
+        dict set at $want $column
+    }
+    set times {}; set douts {}; set charges {}
+    set line_number 1
+    while {[gets $in line] >= 0} {
+        incr line_number
+        if {[string trim $line] eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} { close $in; fail "$path:$line_number: [llength $fields] fields" }
+        foreach field $fields {
+            if {![string is double -strict $field]} { close $in; fail "$path:$line_number: '$field' is no number" }
+        }
+        set t [lindex $fields [dict get $at time]]
+        if {[llength $times] && $t <= [lindex $times end]} { close $in; fail "$path:$line_number: time does not increase" }
+        lappend times $t
+        lappend douts [lindex $fields [dict get $at v(dout)]]
+        lappend charges [lindex $fields [dict get $at qvdd]]
+    }
+    close $in
+    if {[llength $times] < 2} { fail "$path holds fewer than two samples" }
+    return [list $times $douts $charges]
+}
+
+# value of a sampled waveform at time t, linear between samples
+proc sample {times values t} {
+    set last [expr {[llength $times] - 1}]
+    if {$t <= [lindex $times 0]} { return [lindex $values 0] }
+    if {$t >= [lindex $times $last]} { return [lindex $values $last] }
+    set low 0; set high $last
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} { set low $middle } else { set high $middle }
+    }
+    set t0 [lindex $times $low]; set t1 [lindex $times $high]
+    set v0 [lindex $values $low]; set v1 [lindex $values $high]
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# crossings of a level, each {time direction} with direction 1 for rising
+proc crossings {times values level} {
+    set result {}
+    set previous_t [lindex $times 0]
+    set previous_v [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        if {($previous_v < $level) != ($v < $level)} {
+            set at [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}]
+            lappend result [list $at [expr {$v >= $level}]]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $result
+}
+
+# first crossing of a direction inside [from, to)
+proc first_crossing {edges direction from to} {
+    foreach edge $edges {
+        lassign $edge t d
+        if {$t >= $to} break
+        if {$t >= $from && $d == $direction} { return $t }
+    }
+    return ""
+}
+
+proc measure {opt_list} {
+    array set opt $opt_list
+    lassign [read_wave $opt(-file)] times douts charges
+
+    set chip [expr {$opt(-chip_us) * 1e-6}]
+    set start [expr {$opt(-start_us) * 1e-6}]
+    set counted [expr {int($opt(-counted))}]
+    set preamble $frame::preamble
+    set chips [frame::chips $counted]
+    lappend chips [expr {![lindex $chips end]}]
+    set half [expr {$opt(-vdd) / 2.0}]
+    set edges [crossings $times $douts $half]
+    set end_time [lindex $times end]
+
+    # latency from the last eight preamble edges
+    set delays {}
+    for {set k [expr {$preamble - 8}]} {$k < $preamble} {incr k} {
+        set boundary [expr {$start + $k * $chip}]
+        set t [first_crossing $edges [lindex $chips $k] $boundary [expr {$boundary + $chip / 2}]]
+        if {$t ne ""} { lappend delays [expr {$t - $boundary}] }
+    }
+    set latency ""
+    if {[llength $delays] >= 4} {
+        set latency [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    }
+
+    # chips: dout on the chip's side of vdd/2 over the middle half, shifted by the latency
+    set errors 0
+    set seen 0
+    for {set k $preamble} {$k < $preamble + $counted} {incr k} {
+        set shift [expr {$latency eq "" ? 0 : $latency}]
+        set from [expr {$start + ($k + 0.25) * $chip + $shift}]
+        set to [expr {$start + ($k + 0.75) * $chip + $shift}]
+        if {$to > $end_time} continue
+        incr seen
+        if {$latency eq ""} { incr errors; continue }
+        set wrong [expr {([sample $times $douts $from] >= $half) != [lindex $chips $k]}]
+        foreach edge $edges {
+            set t [lindex $edge 0]
+            if {$t > $to} break
+            if {$t > $from} { set wrong 1; break }
+        }
+        incr errors $wrong
+    }
+
+    # pulse width: pulses between the matched edges that bound the counted chips
+    set first $preamble
+    while {$first > 0 && [lindex $chips $first-1] == [lindex $chips $preamble]} { incr first -1 }
+    set pwe 100.0
+    if {$latency ne ""} {
+        set matched {}
+        for {set k $first} {$k <= $preamble + $counted} {incr k} {
+            if {[lindex $chips $k] == [lindex $chips $k-1]} continue
+            set expected [expr {$start + $k * $chip + $latency}]
+            set t [first_crossing $edges [lindex $chips $k] [expr {$expected - $chip / 2}] [expr {$expected + $chip / 2}]]
+            if {$t eq ""} { set matched {}; break }
+            lappend matched $t
+        }
+        if {[llength $matched] >= 2} {
+            set pwe 0.0
+            set previous ""
+            foreach edge $edges {
+                set t [lindex $edge 0]
+                if {$t < [lindex $matched 0] || $t > [lindex $matched end]} continue
+                if {$previous ne ""} {
+                    set width [expr {($t - $previous) / $chip}]
+                    set nominal [expr {min(2, max(1, round($width)))}]
+                    set pwe [expr {max($pwe, 100.0 * abs($width - $nominal))}]
+                }
+                set previous $t
+            }
+        }
+    }
+
+    # power over the counted chips, reference current included
+    set from [expr {$start + $preamble * $chip}]
+    set to [expr {$start + ($preamble + $counted) * $chip}]
+    if {$to > $end_time} { fail "waveform ends at $end_time s, before the counted chips do" }
+    set charge [expr {[sample $times $charges $to] - [sample $times $charges $from]}]
+    set power [expr {1e6 * $opt(-vdd) * $charge / ($to - $from)}]
+
+    puts "errors = $errors"
+    puts "chips = $seen"
+    puts [format "pwe_pct = %.3f" $pwe]
+    puts [format "power_uw = %.4f" $power]
+    if {$latency ne ""} { puts [format "latency_ns = %.2f" [expr {$latency * 1e9}]] }
+}
+
+measure [options $argv]

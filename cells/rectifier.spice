@@ -1,0 +1,40 @@
+* envelope rectifier for haste-slicer
+
+.subckt rectifier rfin env nbias prect vdd vss
+
+* input coupling, 2 pF
+xc_in rfin gate sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* gate bias from the replica, 400 kohm
+xr_g1 vb g1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xr_g2 g1 g2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xr_g3 g2 g3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xr_g4 g3 gate vss sky130_fd_pr__res_high_po w=0.35 l=100
+
+* follower, body tied in its own p-well
+xn_fol vdd gate env env sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* hold capacitor, 1 pF
+xc_hold env vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* follower sink, 1 uA
+xn_snk1 env nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_snk2 env nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* replica stack, 1 uA
+xp_src1 vb prect vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_src2 vb prect vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_rep vb vb rs rs sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr_drop rs rd vss sky130_fd_pr__res_high_po w=0.35 l=75
+xn_dio rd rd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* p-well to deep n-well junctions, estimates
+cj_fol env vdd 15f
+cj_rep rs vdd 15f
+
+* wire estimates
+cw_gate gate vss 5f
+cw_env env vss 40f
+cw_vb vb vss 10f
+
+.ends rectifier
