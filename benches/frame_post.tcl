@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# reads a frame bench's saved dout and supply charge, prints errors, chips, pwe_pct and power_uw
-#   tclsh benches/frame_post.tcl -chip_us 2.0 -counted 32 ?-start_us T? ?-vdd V? ?-file F?
-# the carrier turns on one chip after zero unless -start_us says otherwise
 
 source [file join [file dirname [info script]] frame.tcl]
 
@@ -34,7 +31,9 @@ proc options {arguments} {
 proc read_wave {path} {
     if {![file readable $path]} { fail "cannot read $path" }
     set in [open $path r]
-    set header [gets $in]
+    set line_number 1
+    while {[set count [gets $in header]] >= 0 && [string match "#*" $header]} { incr line_number }
+    if {$count < 0} { close $in; fail "$path is empty" }
     set names [regexp -all -inline {\S+} $header]
     set at {}
     foreach want {time v(dout) qvdd} {
@@ -43,7 +42,6 @@ proc read_wave {path} {
         dict set at $want $column
     }
     set times {}; set douts {}; set charges {}
-    set line_number 1
     while {[gets $in line] >= 0} {
         incr line_number
         if {[string trim $line] eq ""} continue
