@@ -1,23 +1,7 @@
-* slicer under test with its bias and the shaper as load, inputs at the envelope's
-* operating common mode: the rectifier's rest level plus the rise of a 300 mV carrier
+* slicer under test with its bias and the shaper as load
 
-.param cm_rise=0.20
+.include benches/slicer_drive.inc
 
-vsup vdd 0 {vdd}
-iref vdd iref 1u
-vlp lpdrv 0 {lp_level*vdd}
-rlp lpdrv lp 10k
-xbias iref lp nbias prect lpb vdd 0 bias
-xrect rfin env nbias prect vdd 0 rectifier
-rrf rfin 0 50
-
-ecm cmrest 0 env 0 1
-vrise cm cmrest {cm_rise}
-einp inpdrv cm diff 0 1
-rinp inpdrv inp 10k
-rinn cm inn 10k
-
-xslc inp inn sout nbias lpb vdd 0 slicer
 xshp sout dout vdd 0 shaper
 xload dout 0 0 vdd vdd dout_buf sky130_fd_sc_hd__buf_2
 cload dout 0 20f

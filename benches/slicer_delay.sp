@@ -13,10 +13,20 @@ foreach range 0 1
     alterparam od = $overdrive
     reset
     tran 1n 7u
+
+    * a failed meas keeps its old value, so each one starts from a sentinel
+    let rise_in = -1
+    let rise_out = -1
+    let fall_in = -1
+    let fall_out = -1
     meas tran rise_in when v(diff)=0 rise=1
     meas tran rise_out when v(dout)=$&half rise=1 from=1u
     meas tran fall_in when v(diff)=0 fall=1
     meas tran fall_out when v(dout)=$&half fall=1 from=4u
+    if rise_in < 0 | rise_out < 0 | fall_in < 0 | fall_out < 0
+      echo "error: no dout edge at range $range, overdrive $overdrive"
+      quit 1
+    end
     let delays[k] = (rise_out - rise_in) * 1e9
     let delays[k+1] = (fall_out - fall_in) * 1e9
     let k = k + 2
