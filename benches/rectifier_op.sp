@@ -5,9 +5,9 @@ iref vdd iref 1u
 vlp lp 0 0
 xbias iref lp nbias prect lpb vdd 0 bias
 
-* 300 mV and 200 mV carriers, each at its high and its 9% low level, then off
-vamp amp 0 pwl(0 0 1.5u 0 1.505u 0.3 4.0u 0.3 4.05u 0.250459 6.5u 0.250459 6.55u 0.2
-+ 9.0u 0.2 9.05u 0.166972 11.5u 0.166972 11.505u 0)
+* 200 mV and 300 mV carriers, each at its high and its 9% low level, then off
+vamp amp 0 pwl(0 0 1.5u 0 1.505u 0.2 4.0u 0.2 4.05u 0.166972 6.5u 0.166972 6.55u 0.3
++ 9.0u 0.3 9.05u 0.250459 11.5u 0.250459 11.505u 0)
 vkcal kcal 0 1
 brf osc 0 v = v(amp) * v(kcal) * sin(2 * pi * 433.92e6 * time)
 vcal osc src dc 0 ac 1
@@ -15,8 +15,15 @@ rsrc src rfin 50
 
 xrect rfin env nbias prect vdd 0 rectifier
 xthr env thr lp lpb vdd 0 threshold
-* pair held at the envelope on both sides, so that its tail follows env
-xslc env env sout nbias lpb vdd 0 slicer
+* pair held at the envelope on both sides, so that its tail follows env; the
+* inverting side takes a copy, so that env carries only its real load
+einn envcopy 0 env 0 1
+rinn envcopy inn 1k
+xslc env inn sout nbias lpb vdd 0 slicer
+
+* a tail unit on the same bias line gives the saturation voltage
+vsat nsat 0 0.3
+xn_sat nsat nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xshp sout dout vdd 0 shaper
 
 .csparam supply = {vdd}
@@ -28,30 +35,33 @@ let kpin = 1 / mag(v(rfin))
 alter vkcal dc = kpin
 tran 5n 12.5u 0 200p
 meas tran env_rest_v avg v(env) from=1.0u to=1.45u
-meas tran env_300_v avg v(env) from=3.5u to=4.0u
-meas tran env_300_low_v avg v(env) from=6.0u to=6.5u
-meas tran env_200_v avg v(env) from=8.5u to=9.0u
-meas tran env_200_low_v avg v(env) from=11.0u to=11.5u
+meas tran env_200_v avg v(env) from=3.5u to=4.0u
+meas tran env_200_low_v avg v(env) from=6.0u to=6.5u
+meas tran env_300_v avg v(env) from=8.5u to=9.0u
+meas tran env_300_low_v avg v(env) from=11.0u to=11.5u
 meas tran gate_v avg v(xrect.vb) from=1.0u to=1.45u
-meas tran tail_200_low avg v(xslc.tail) from=11.0u to=11.5u
-meas tran pair_300 avg v(xslc.d1) from=3.5u to=4.0u
-meas tran tail_300 avg v(xslc.tail) from=3.5u to=4.0u
+meas tran tail_200_low avg v(xslc.tail) from=6.0u to=6.5u
+meas tran pair_300 avg v(xslc.d1) from=8.5u to=9.0u
+meas tran tail_300 avg v(xslc.tail) from=8.5u to=9.0u
 let rise_300_mv = (env_300_v - env_rest_v) * 1000
 let step_300_mv = (env_300_v - env_300_low_v) * 1000
 let step_200_mv = (env_200_v - env_200_low_v) * 1000
-let gate_headroom_mv = (supply - gate_v) * 1000
+* the replica's pmos source and the follower's gate share the node vb
 let prect_vsd_mv = (supply - gate_v) * 1000
 let tail_vds_200_low_mv = tail_200_low * 1000
+let tail_vdsat_mv = @m.xn_sat.msky130_fd_pr__nfet_01v8[vdsat] * 1000
+let tail_margin_mv = tail_vds_200_low_mv - tail_vdsat_mv
 let pair_vds_300_mv = (pair_300 - tail_300) * 1000
-print rise_300_mv step_300_mv step_200_mv gate_headroom_mv prect_vsd_mv tail_vds_200_low_mv pair_vds_300_mv
+print gate_v rise_300_mv step_300_mv step_200_mv prect_vsd_mv tail_vds_200_low_mv tail_vdsat_mv tail_margin_mv pair_vds_300_mv
 
-* decay after the carrier stops, from 90% to 50% of the drop
-let drop = env_200_low_v - env_rest_v
-let v90 = env_rest_v + 0.9 * drop
-let v50 = env_rest_v + 0.5 * drop
-meas tran t90 when v(env)=$&v90 fall=last
-meas tran t50 when v(env)=$&v50 fall=last
-let decay_v_per_us = 0.4 * drop / (t50 - t90) / 1e6
+* decay after the carrier stops, over the first third of the drop, where the
+* follower still carries less than a tenth of the sink current
+let drop = env_300_low_v - env_rest_v
+let v95 = env_rest_v + 0.95 * drop
+let v65 = env_rest_v + 0.65 * drop
+meas tran t95 when v(env)=$&v95 fall=last
+meas tran t65 when v(env)=$&v65 fall=last
+let decay_v_per_us = 0.3 * drop / (t65 - t95) / 1e6
 print decay_v_per_us
 .endc
 .end

@@ -40,6 +40,8 @@ let delay_lp_10mv_ns = delays[4]
 let delay_lp_10mv_fall_ns = delays[5]
 let delay_lp_30mv_ns = delays[6]
 let delay_lp_30mv_fall_ns = delays[7]
+let delay_fast_10mv_worst_ns = max(delays[0], delays[1])
+print delay_fast_10mv_worst_ns
 print delay_fast_10mv_ns delay_fast_10mv_fall_ns delay_fast_30mv_ns delay_fast_30mv_fall_ns
 print delay_lp_10mv_ns delay_lp_10mv_fall_ns delay_lp_30mv_ns delay_lp_30mv_fall_ns
 .endc

@@ -11,11 +11,13 @@ xr_g2 g1 g2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xr_g3 g2 g3 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xr_g4 g3 gate vss sky130_fd_pr__res_high_po w=0.35 l=100
 
-* follower, body tied in its own p-well
-xn_fol vdd gate env env sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* follower, body tied in its own p-well; wide for a low vgs, which leaves the
+* replica's pmos source 0.2 V at 1.62 V and -40 C, and short so that the carrier's
+* conversion gain holds at 125 C
+xn_fol vdd gate env env sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* hold capacitor, 1 pF
-xc_hold env vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* hold capacitor, 0.85 pF, so that env totals about 1.1 pF with its loads
+xc_hold env vss sky130_fd_pr__cap_mim_m3_1 w=20.47 l=20.47
 
 * follower sink, 1 uA
 xn_snk1 env nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -24,13 +26,13 @@ xn_snk2 env nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 * replica stack, 1 uA
 xp_src1 vb prect vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp_src2 vb prect vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_rep vb vb rs rs sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr_drop rs rd vss sky130_fd_pr__res_high_po w=0.35 l=75
+xn_rep vb vb rs rs sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xr_drop rs rd vss sky130_fd_pr__res_high_po w=0.35 l=145
 xn_dio rd rd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * p-well to deep n-well junctions, estimates
-cj_fol env vdd 15f
-cj_rep rs vdd 15f
+cj_fol env vdd 40f
+cj_rep rs vdd 40f
 
 * wire estimates
 cw_gate gate vss 5f
