@@ -73,6 +73,40 @@ expect_failure empty_file empty.dat 2.0 32
 expect_failure garbled_number garbled.dat 2.0 32
 expect_failure no_charge_column no_charge.dat 2.0 32
 
+# frame definition
+source [file join $root benches frame.tcl]
+set chips [frame::chips 32]
+report preamble_is_1010 [expr {[lrange $chips 0 19] eq [lrepeat 10 1 0]}] [lrange $chips 0 19]
+report first_counted_chip_ends_a_low_run [expr {[lrange $chips 19 21] eq {0 0 1}}] [lrange $chips 19 21]
+set sequence [frame::prbs7 254]
+report prbs7_period_127 [expr {[lrange $sequence 0 126] eq [lrange $sequence 127 253]
+    && [tcl::mathop::+ {*}[lrange $sequence 0 126]] == 64}] [lrange $sequence 0 15]
+report manchester_one_is_10 [expr {[frame::manchester {1 0}] eq {1 0 0 1}}] [frame::manchester {1 0}]
+
+# committed generated files equal a fresh run of their generators
+proc same_files {generator folder pattern} {
+    set scratch [file join $::root build tests [file rootname [file tail $generator]]]
+    file delete -force $scratch
+    file mkdir $scratch
+    if {[catch {exec [info nameofexecutable] $generator $scratch 2>@1} output]} { return "generator failed: $output" }
+    set differ {}
+    foreach committed [glob -directory $folder $pattern] {
+        set fresh [file join $scratch [file tail $committed]]
+        if {![file exists $fresh]} { lappend differ [file tail $committed]; continue }
+        set a [open $committed]; set b [open $fresh]
+        if {[read $a] ne [read $b]} { lappend differ [file tail $committed] }
+        close $a; close $b
+    }
+    if {[llength [glob -nocomplain -directory $scratch *]] != [llength [glob -directory $folder $pattern]]} {
+        lappend differ "file count"
+    }
+    return $differ
+}
+set differ [same_files [file join $root benches gen_frames.tcl] [file join $root benches] *.pwl]
+report frame_envelopes_current [expr {$differ eq ""}] $differ
+set differ [same_files [file join $root tests cases gen_waves.tcl] $cases *.dat]
+report test_waveforms_current [expr {$differ eq ""}] $differ
+
 if {[llength $misses]} { puts "misses: [join $misses {, }]" }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
