@@ -30,7 +30,8 @@ ac lin 1 433.92meg 433.92meg
 let kpin = 1 / mag(v(rfin))
 print kpin
 alter vkcal dc = kpin
-tran 5n $&tstop_frame 0 200p
+* 1 ns output steps resolve edges to 0.05% of a fast chip
+tran 1n $&tstop_frame 0 200p
 let qvdd = integ(-i(vsup))
 linearize v(dout) qvdd v(xdut.env) v(xdut.thr)
 wrdata frame.dat v(dout) qvdd v(xdut.env) v(xdut.thr)
