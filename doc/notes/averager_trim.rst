@@ -11,4 +11,4 @@ The plate sizes were set from the kit's nominal area capacitance alone. The frin
 Fix
 ---
 
-The plates were reduced to 42.75 um and 68.9 um on a side. The time constants after the change are in the results table of the datasheet, from threshold_tc at each corner.
+The plates were reduced to 42.75 um and 68.9 um on a side. threshold_tc now reads 8.19 us and 20.12 us at typical, 9.77 us and 24.0 us at slow_cold, and 6.82 us and 16.7 us at fast_hot (signoff run, schematic).

@@ -11,4 +11,4 @@ The first stage output o1 drove the gates of a second stage made of four 16/4 PM
 Fix
 ---
 
-The second stage is one 4/1 PMOS device. Its gate adds a few tens of femtofarads, so o1 settles within the chip. Its offset contribution stays small because its source-gate voltage at the sink current lies within 60 mV of the load's, and the first-stage gain divides that difference. After the change frame_fast_9 at typical counts 0 errors (signoff sim, schematic) and slicer_offset gives a sigma of 1.55 mV over 30 samples at typical (schematic).
+The second stage is one 4/1 PMOS device. Its gate adds a few tens of femtofarads, so o1 settles within the chip. Its offset contribution stays small because the first-stage gain divides the difference between its source-gate voltage and the load's. With that change alone frame_fast_9 at typical counted 0 errors (signoff sim, schematic). The slicer was resized again later for delay and headroom, as the slicer delay and headroom notes describe.

@@ -1,0 +1,192 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, and reviewed again by reading the plan against the specification. Each finding below was worked as a concrete case at its worst corner. The table gives the failing case, how much it matters, what was changed, and the test or run that now covers it. No limit of the specification was eased by any of the fixes.
+
+Every figure in this document comes from the schematic, with junction areas on every device and estimated wire loads, from the full ``signoff run signoff/haste_slicer.toml`` unless another run is named.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At slow_cold (ss, 1.62 V, -40 C) a follower in the substrate carries about 0.2 V of body effect. The replica stack then needs a gate of 1.7 to 2.0 V, the prect source leaves saturation, the rest level follows vdd and the slicer tail is left with under 50 mV.
+     - blocks the 9% frame rows at slow_cold
+     - The follower and its replica sit in isolated p-wells with the body tied to the source. The gate bias is the replica on a diode NMOS and a poly drop. The follower and replica are 32/0.15 devices, whose low gate-source voltage keeps the replica's PMOS source 0.23 V from vdd at slow_cold.
+     - rows follower_gate_headroom, slicer_tail_headroom and slicer_pair_headroom (rectifier_op) at every corner, and the frame rows at slow_cold. The operating points are tabled below.
+   * - DR2
+     - An offset target that counts only the input pair misses the load. A load of the pair's size adds 1.9 to 2.6 mV at the input and the total reaches 2.5 to 3.4 mV.
+     - blocks slicer_offset_sigma
+     - The budget is the root-sum-square of pair, load and second stage. The pair has 32 um2 a side and the load 32 um2 a side. The second review (DR9) moved the load into moderate inversion, so the hand budget below uses the load's real gm ratio.
+     - slicer_offset_sigma over 30 fixed-seed samples, beside the hand budget below
+   * - DR3
+     - The least overdrive (droop at the end of a two-chip run plus preamble residue) is 7.6 to 8.9 mV at the threshold extremes, against a 3 sigma offset of 6 to 9 mV. Frames in CI run without mismatch, so the loss would not show there.
+     - erodes margin in silicon
+     - Offset sigma held near 1.5 mV (1.63 mV measured). The least-overdrive budget is stated with the residue.
+     - make target with frame_fast_9 and frame_lp_9 at slow_cold and fast_hot and 10 mismatch seeds each. Not built yet, listed in signoff/pending (mismatch_frames).
+   * - DR4
+     - Scaling the rectifier currents with the range moves the rest level by up to 0.25 V, and with lp toggled 1 us before a frame 6.9 mV of threshold error is left at the first two-chip run. An all-ones PRBS start repeats the preamble and hides the acquisition limit.
+     - erodes margin
+     - The follower sink and replica stay at 1 uA in both ranges. Only the slicer tail and second-stage sink are switched, at their sources. The PRBS7 starts from the all-ones state, so its first bit is 0 and the first counted chip ends a two-chip low run.
+     - bias_unit_current rows (bias_currents) in both ranges, the frame tests first_counted_chip_ends_a_low_run and preamble_is_1010 in tests/run.tcl. Frames with lp toggled before the carrier are not built yet (range_toggle_frames in signoff/pending).
+   * - DR5
+     - A model fault that makes the threshold capacitor a tenth of its area leaves a threshold that never crosses the envelope, and a noiseless model with a fixed offset still reads 0 errors.
+     - planted fault not caught
+     - The model fault makes the capacitor ten times its area, which leaves about 90 mV of error after the preamble, and model frames start with the carrier off.
+     - the model fault entry failing model_prbs_errors. Not built yet (model_fault in signoff/pending).
+   * - DR6
+     - A fixed slicer delay fitted at 10 mV (about 120 ns) disagrees with the 17 to 34 mV seen in a whole-circuit step by 50 to 145%.
+     - blocks model_delay_agreement
+     - The model delay is t0 + k / overdrive, fitted at two overdrives. slicer_delay prints both overdrives in both ranges and both edge directions at every corner.
+     - model_delay_agreement at each corner. Not built yet (model_bench in signoff/pending).
+   * - DR7
+     - res_high_po rises with temperature, so the threshold extremes lie at res and cap low at -40 C (-27%) and res and cap high at 125 C (+35%), which no locked corner reaches. At +35% the preamble is 3.7 time constants long and leaves about 5.3 mV.
+     - minor
+     - Both extremes are stated. The averager time-constant rows hold 8 us and 20 us within that spread at the locked corners (6.82 to 9.77 us and 16.7 to 24.0 us).
+     - threshold_tau_fast and threshold_tau_lp at every corner. The crossing runs at both extremes are not built yet (crossing_runs in signoff/pending).
+   * - DR8
+     - No frame bench had been timed. The CI budget assumed at least 150 carrier cycles per CPU-second.
+     - risk to CI landing
+     - A low-power frame at slow_cold was timed on a rough first circuit before the rest was built. The times are tabled below.
+     - the CPU times below and the wall time of CI
+   * - DR9
+     - At slow_cold with a 300 mV carrier the envelope's high level lifts the pair's sources by about 0.12 V above the tail budget's case. A PMOS load in strong inversion needs about 1.35 V of source-gate voltage there, which leaves the pair in triode, so load and second-stage mismatch reach the input almost undivided. The plan budgeted the tail and the follower gate only.
+     - blocks the frame rows at slow_cold and slicer_offset_sigma
+     - An upper common-mode row was added (pair Vds at least 100 mV at the 300 mV high level). The load is four 8/1 units a side in moderate inversion, and the rest level was set between the tail and the pair limits. The pair reads 185 mV at slow_cold.
+     - slicer_pair_headroom (rectifier_op) at every corner
+
+Operating points
+----------------
+
+The rectifier bench drives the rectifier with 200 mV and 300 mV carriers at their high and 9% low levels, with the threshold block and the slicer as loads. The slicer's pair has both inputs at env, so its tail follows the envelope. The tail unit's saturation voltage is read from a unit on the same bias line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - rest level of env (mV)
+     - 764
+     - 816
+     - 703
+     -
+   * - follower gate (mV)
+     - 1218
+     - 1386
+     - 1013
+     -
+   * - replica PMOS source Vsd (mV)
+     - 582
+     - 234
+     - 967
+     - at least 200
+   * - env rise, 300 mV carrier (mV)
+     - 205
+     - 212
+     - 196
+     -
+   * - tail Vds, 200 mV carrier at its low level (mV)
+     - 233
+     - 222
+     - 250
+     -
+   * - tail unit saturation voltage (mV)
+     - 97
+     - 78
+     - 123
+     -
+   * - tail margin above saturation (mV)
+     - 136
+     - 144
+     - 127
+     - at least 100
+   * - pair Vds, 300 mV carrier at its high level (mV)
+     - 491
+     - 185
+     - 844
+     - at least 100
+   * - env step at 9%, 300 mV (mV)
+     - 40.7
+     - 41.5
+     - 39.6
+     - at least 38
+   * - env step at 9%, 200 mV (mV)
+     - 26.2
+     - 26.9
+     - 25.2
+     - at least 25
+   * - hold-node decay slew (V/us)
+     - 0.97
+     - 0.89
+     - 1.05
+     - at least 0.8
+
+The 200 mV step at fast_hot is the thinnest margin. The design notes record the attempts that raised it.
+
+Offset budget
+-------------
+
+The kit's mismatch coefficients give a threshold-voltage sigma of 3.36 mV um for nfet_01v8 and 5.86 mV um for pfet_01v8. At the fast-range operating point each pair unit carries 0.625 uA with a gm of 13.2 uS and each load unit 10.7 uS (typical, operating point of one unit at that current), so the load's gm ratio is 0.81.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contribution
+     - Area a side
+     - Input-referred sigma
+   * - input pair
+     - 32 um2
+     - 0.84 mV
+   * - mirror load, times the gm ratio 0.81
+     - 32 um2
+     - 1.18 mV
+   * - root-sum-square
+     -
+     - 1.45 mV
+   * - slicer_offset, 30 samples at typical
+     -
+     - 1.63 mV
+
+The bench figure also holds the current-factor mismatch and the second stage, which the hand budget leaves out. It meets the specification's 3 mV with 46% to spare, and lies 9% above the 1.5 mV design target.
+
+CPU time
+--------
+
+All times are user CPU of one ngspice run with one thread, on this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - CPU
+     - Budget
+   * - frame_lp_9 at slow_cold, 200 ps step limit
+     - rough first circuit
+     - 5 min 28 s
+     - 10 min
+   * - frame_fast_9 at typical
+     - rough first circuit
+     - 3 min 13 s
+     - 5 min
+   * - frame_fast_30, frame_fast_9, frame_fast_9_200mv at typical
+     - this design
+     - 3 min 51 s to 4 min 2 s
+     - 5 min
+   * - frame_lp_9 at typical
+     - this design
+     - 6 min 46 s
+     - 10 min
+
+A 100 ps step limit doubled the time and moved the envelope by about 30 uV against 200 ps, and a relative tolerance of 3e-3 moved it by 170 uV, so the benches keep 200 ps and the default tolerance.

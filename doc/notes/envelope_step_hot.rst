@@ -1,0 +1,33 @@
+Envelope step at fast_hot
+=========================
+
+The 9% envelope step at env under a 200 mV carrier fell below the 25 mV budget at fast_hot (ff, 1.98 V, 125 C). Four follower sizes were tried, each with its replica (rectifier_op at fast_hot, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Follower and replica
+     - Step at 200 mV, fast_hot
+     - Replica PMOS source at slow_cold
+   * - 4/1
+     - 23.3 mV
+     - 232 mV (with a 75 um drop and a 1 pF hold capacitor)
+   * - 16/1
+     - 22.9 mV
+     - 221 mV
+   * - 16/0.5
+     - 23.9 mV
+     - 216 mV
+   * - 32/0.15
+     - 25.2 mV
+     - 234 mV
+
+Cause
+-----
+
+The follower conducts for a small part of each carrier cycle, and at 433.92 MHz its channel cannot follow the gate in the quasi-static way that the budget assumed. Its gate-source capacitance also couples the carrier onto the hold node, which lowers the gate-source swing that the rectification sees. Both losses grow at 125 C, where the transistor's slope factor times the thermal voltage is largest.
+
+Fix
+---
+
+A 32/0.15 follower has a short channel and little gate capacitance. It meets the budget at every corner, with 25.2 mV at fast_hot as the thinnest case. An 8/0.15 device gave 25.1 mV but left the replica's PMOS source at 190 mV at slow_cold.
