@@ -180,13 +180,23 @@ All times are user CPU of one ngspice run with one thread, on this machine.
      - rough first circuit
      - 3 min 13 s
      - 5 min
-   * - frame_fast_30, frame_fast_9, frame_fast_9_200mv at typical
+   * - frame_fast_30 at typical
      - this design
-     - 3 min 51 s to 4 min 2 s
+     - 3 min 55 s
      - 5 min
-   * - frame_lp_9 at typical
+   * - frame_fast_9 at typical, slow_cold, fast_hot
      - this design
-     - 6 min 46 s
+     - 3 min 50 s, 3 min 54 s, 4 min 10 s
+     - 5 min
+   * - frame_fast_9_200mv at typical, slow_cold, fast_hot
+     - this design
+     - 3 min 51 s, 3 min 50 s, 4 min 14 s
+     - 5 min
+   * - frame_lp_9 at typical, slow_cold, fast_hot
+     - this design
+     - 6 min 46 s, 6 min 57 s, 7 min 27 s
      - 10 min
+
+The frame times are from ``signoff sim`` of one bench at one corner, with three or four benches running at once on this 8-core machine. The whole of ``.ci/run`` on a clean clone took 11 min 30 s of wall time and 55 min 33 s of CPU on 8 cores. It was not run on a 2-core machine, where the CPU time alone suggests about 28 min or more.
 
 A 100 ps step limit doubled the time and moved the envelope by about 30 uV against 200 ps, and a relative tolerance of 3e-3 moved it by 170 uV, so the benches keep 200 ps and the default tolerance.
