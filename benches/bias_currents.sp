@@ -1,15 +1,8 @@
 bias_currents: bias branch currents and the macro's idle supply current in both ranges
 
 .param lp_level=0
-vsup vdd 0 {vdd}
-iref vdd iref 1u
-vlp lpdrv 0 {lp_level*vdd}
-rlp lpdrv lp 10k
+.include benches/macro_pins.inc
 rrf rfin 0 50
-
-xdut vdd 0 rfin iref lp dout haste_slicer
-xload dout 0 0 vdd vdd dout_buf sky130_fd_sc_hd__buf_2
-cload dout 0 20f
 
 * one mirror unit of each polarity, copied from the macro's own bias lines
 vnu nunit 0 0.5
@@ -17,7 +10,6 @@ xn_unit nunit xdut.nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=
 vpu punit 0 {vdd/2}
 xp_unit punit xdut.prect vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-.include cells/haste_slicer.spice
 .csparam supply = {vdd}
 .save i(vsup) i(vnu) i(vpu) v(dout)
 

@@ -1,5 +1,5 @@
 frame_fast_9_200mv: fast range, 9% index, 200 mV at the pin
 .param lp_level=0
-.include benches/frame_fast_9_200mv.pwl
+.include build/frames/frame_fast_9_200mv.pwl
 .include benches/frame_bench.inc
 .end

@@ -1,11 +1,12 @@
 #!/usr/bin/env tclsh
-# writes the carrier envelopes of the frame benches, benches/NAME.pwl
+# writes the carrier envelopes of the frame benches, build/frames/NAME.pwl
 
 source [file join [file dirname [info script]] frame.tcl]
 
-# output folder, the script's own unless named
-set folder [file dirname [info script]]
+# output folder, build/frames unless named
+set folder [file join [file dirname [info script]] .. build frames]
 if {[llength $argv]} { set folder [lindex $argv 0] }
+file mkdir $folder
 
 # name chip_us index amplitude_v counted
 set frames {

@@ -8,10 +8,7 @@ xbias iref lp nbias prect lpb vdd 0 bias
 * 200 mV and 300 mV carriers, each at its high and its 9% low level, then off
 vamp amp 0 pwl(0 0 1.5u 0 1.505u 0.2 4.0u 0.2 4.05u 0.166972 6.5u 0.166972 6.55u 0.3
 + 9.0u 0.3 9.05u 0.250459 11.5u 0.250459 11.505u 0)
-vkcal kcal 0 1
-brf osc 0 v = v(amp) * v(kcal) * sin(2 * pi * 433.92e6 * time)
-vcal osc src dc 0 ac 1
-rsrc src rfin 50
+.include benches/carrier_source.inc
 
 xrect rfin env nbias prect vdd 0 rectifier
 xthr env thr lp lpb vdd 0 threshold
@@ -54,8 +51,8 @@ let tail_margin_mv = tail_vds_200_low_mv - tail_vdsat_mv
 let pair_vds_300_mv = (pair_300 - tail_300) * 1000
 print gate_v rise_300_mv step_300_mv step_200_mv prect_vsd_mv tail_vds_200_low_mv tail_vdsat_mv tail_margin_mv pair_vds_300_mv
 
-* decay after the carrier stops, over the first third of the drop, where the
-* follower still carries less than a tenth of the sink current
+* decay after the carrier stops, over the first third of the drop, where by its
+* weak-inversion slope the follower carries under a tenth of the sink current
 let drop = env_300_low_v - env_rest_v
 let v95 = env_rest_v + 0.95 * drop
 let v65 = env_rest_v + 0.65 * drop

@@ -2,8 +2,16 @@
 # the project's own tests: the frame measurement on known-answer waveforms
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set cases [file join $root tests cases]
+set cases [file join $root build tests cases]
 set post [file join $root benches frame_post.tcl]
+
+# known-answer waveforms, written fresh for every run
+file delete -force $cases
+if {[catch {exec [info nameofexecutable] [file join $root tests cases gen_waves.tcl] $cases 2>@1} output]} {
+    puts "FAIL  known-answer waveforms: $output"
+    puts "0 passed, 1 failed"
+    exit 1
+}
 
 set passed 0
 set failed 0
@@ -82,30 +90,6 @@ set sequence [frame::prbs7 254]
 report prbs7_period_127 [expr {[lrange $sequence 0 126] eq [lrange $sequence 127 253]
     && [tcl::mathop::+ {*}[lrange $sequence 0 126]] == 64}] [lrange $sequence 0 15]
 report manchester_one_is_10 [expr {[frame::manchester {1 0}] eq {1 0 0 1}}] [frame::manchester {1 0}]
-
-# committed generated files equal a fresh run of their generators
-proc same_files {generator folder pattern} {
-    set scratch [file join $::root build tests [file rootname [file tail $generator]]]
-    file delete -force $scratch
-    file mkdir $scratch
-    if {[catch {exec [info nameofexecutable] $generator $scratch 2>@1} output]} { return "generator failed: $output" }
-    set differ {}
-    foreach committed [glob -directory $folder $pattern] {
-        set fresh [file join $scratch [file tail $committed]]
-        if {![file exists $fresh]} { lappend differ [file tail $committed]; continue }
-        set a [open $committed]; set b [open $fresh]
-        if {[read $a] ne [read $b]} { lappend differ [file tail $committed] }
-        close $a; close $b
-    }
-    if {[llength [glob -nocomplain -directory $scratch *]] != [llength [glob -directory $folder $pattern]]} {
-        lappend differ "file count"
-    }
-    return $differ
-}
-set differ [same_files [file join $root benches gen_frames.tcl] [file join $root benches] *.pwl]
-report frame_envelopes_current [expr {$differ eq ""}] $differ
-set differ [same_files [file join $root tests cases gen_waves.tcl] $cases *.dat]
-report test_waveforms_current [expr {$differ eq ""}] $differ
 
 if {[llength $misses]} { puts "misses: [join $misses {, }]" }
 puts "$passed passed, $failed failed"

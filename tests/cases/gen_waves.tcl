@@ -4,9 +4,10 @@
 
 source [file join [file dirname [info script]] .. .. benches frame.tcl]
 
-# output folder, the script's own unless named
-set folder [file dirname [info script]]
+# output folder, build/tests/cases unless named
+set folder [file join [file dirname [info script]] .. .. build tests cases]
 if {[llength $argv]} { set folder [lindex $argv 0] }
+file mkdir $folder
 
 set vdd 1.8
 set latency 150e-9

@@ -102,7 +102,7 @@ The project needs `signoff`, the sign-off command installed on these machines, a
 | Folder | Content |
 |---|---|
 | `cells/` | the five blocks and the top level |
-| `benches/` | ngspice decks, the frame envelopes and their generator, the frame measurement |
+| `benches/` | ngspice decks, the generator of the frame envelopes (`make frames` writes them into `build/frames/`), the frame measurement |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | the measurement's tests, their generated waveforms in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | the measurement's tests, the generator of their known-answer waveforms in `tests/cases/` (written into `build/tests/cases/` at each run), and the planted faults in `tests/faults/` |
 | `doc/` | the design review and the design notes |
