@@ -1,7 +1,10 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FRAMES := frame_fast_30 frame_fast_9 frame_lp_9 frame_fast_9_200mv
 
-.PHONY: check test signoff typical frames
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: check test signoff typical frames layout FORCE
 
 check: test signoff
 
@@ -11,8 +14,17 @@ test:
 frames:
 	tclsh benches/gen_frames.tcl build/frames
 
-signoff: frames
+signoff: frames layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 typical: frames
 	@for bench in $(FRAMES); do signoff sim signoff/haste_slicer.toml $$bench --corner typical || exit 1; done
+
+# magic runs each layout script in build/layout; a script that meets a generator message exits non-zero
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl FORCE
+	@mkdir -p build/layout
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null \
+		|| { cat $*.log; echo "layout: $< failed"; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "layout: $< wrote no $@"; exit 1; }

@@ -27,7 +27,7 @@ proc options {arguments} {
     return [array get opt]
 }
 
-# columns time, v(dout) and qvdd from an ngspice wrdata file with vector names
+# columns time, v(dout), qvdd, env and thr from an ngspice wrdata file with vector names
 proc read_wave {path} {
     if {![file readable $path]} { fail "cannot read $path" }
     set in [open $path r]
@@ -35,13 +35,14 @@ proc read_wave {path} {
     while {[set count [gets $in header]] >= 0 && [string match "#*" $header]} { incr line_number }
     if {$count < 0} { close $in; fail "$path is empty" }
     set names [regexp -all -inline {\S+} $header]
+    set wanted {time v(dout) qvdd v(xdut.env) v(xdut.thr)}
     set at {}
-    foreach want {time v(dout) qvdd} {
+    foreach want $wanted {
         set column [lsearch -exact $names $want]
         if {$column < 0} { close $in; fail "$path has no column $want" }
-        dict set at $want $column
+        lappend at $column
     }
-    set times {}; set douts {}; set charges {}
+    set times {}; set douts {}; set charges {}; set envs {}; set thrs {}
     while {[gets $in line] >= 0} {
         incr line_number
         if {[string trim $line] eq ""} continue
@@ -50,15 +51,17 @@ proc read_wave {path} {
         foreach field $fields {
             if {![string is double -strict $field]} { close $in; fail "$path:$line_number: '$field' is no number" }
         }
-        set t [lindex $fields [dict get $at time]]
+        set t [lindex $fields [lindex $at 0]]
         if {[llength $times] && $t <= [lindex $times end]} { close $in; fail "$path:$line_number: time does not increase" }
         lappend times $t
-        lappend douts [lindex $fields [dict get $at v(dout)]]
-        lappend charges [lindex $fields [dict get $at qvdd]]
+        lappend douts [lindex $fields [lindex $at 1]]
+        lappend charges [lindex $fields [lindex $at 2]]
+        lappend envs [lindex $fields [lindex $at 3]]
+        lappend thrs [lindex $fields [lindex $at 4]]
     }
     close $in
     if {[llength $times] < 2} { fail "$path holds fewer than two samples" }
-    return [list $times $douts $charges]
+    return [list $times $douts $charges $envs $thrs]
 }
 
 # value of a sampled waveform at time t, linear between samples
@@ -74,6 +77,27 @@ proc sample {times values t} {
     set t0 [lindex $times $low]; set t1 [lindex $times $high]
     set v0 [lindex $values $low]; set v1 [lindex $values $high]
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# values of a sampled waveform on a uniform grid of n points from t0, linear between samples
+proc resample {times values t0 dt n} {
+    set last [expr {[llength $times] - 1}]
+    set j 0
+    set result {}
+    for {set i 0} {$i < $n} {incr i} {
+        set t [expr {$t0 + $i * $dt}]
+        while {$j < $last - 1 && [lindex $times $j+1] <= $t} { incr j }
+        set ta [lindex $times $j]; set tb [lindex $times $j+1]
+        if {$t <= $ta} {
+            lappend result [lindex $values $j]
+        } elseif {$t >= $tb} {
+            lappend result [lindex $values $j+1]
+        } else {
+            set va [lindex $values $j]
+            lappend result [expr {$va + ([lindex $values $j+1] - $va) * ($t - $ta) / ($tb - $ta)}]
+        }
+    }
+    return $result
 }
 
 # crossings of a level, each {time direction} with direction 1 for rising
@@ -104,7 +128,7 @@ proc first_crossing {edges direction from to} {
 
 proc measure {opt_list} {
     array set opt $opt_list
-    lassign [read_wave $opt(-file)] times douts charges
+    lassign [read_wave $opt(-file)] times douts charges envs thrs
 
     set chip [expr {$opt(-chip_us) * 1e-6}]
     set start [expr {$opt(-start_us) * 1e-6}]
@@ -176,6 +200,41 @@ proc measure {opt_list} {
         }
     }
 
+    # least overdrive: env minus thr on the chip's side, as a 20 ns running mean, over the middle
+    # half of each counted chip (the envelope leads dout, so no latency shift)
+    set least ""
+    set least_chip ""
+    set step 1e-9
+    set span 20
+    for {set k $preamble} {$k < $preamble + $counted} {incr k} {
+        set from [expr {$start + ($k + 0.25) * $chip}]
+        set to [expr {$start + ($k + 0.75) * $chip}]
+        if {$to + $span * $step / 2 > $end_time} continue
+        set side [expr {[lindex $chips $k] ? 1.0 : -1.0}]
+        set points [expr {int(round(($to - $from) / $step)) + $span + 1}]
+        set t0 [expr {$from - $span * $step / 2}]
+        set differences [lmap e [resample $times $envs $t0 $step $points] h [resample $times $thrs $t0 $step $points] {
+            expr {$side * ($e - $h)}
+        }]
+        # trapezoid mean over each window of span steps: the sum of its span + 1 points less
+        # half of each end point
+        set sum 0.0
+        foreach d [lrange $differences 0 $span] { set sum [expr {$sum + $d}] }
+        for {set i 0} {$i + $span < $points} {incr i} {
+            set first [lindex $differences $i]
+            set last [lindex $differences [expr {$i + $span}]]
+            set mean [expr {($sum - ($first + $last) / 2.0) / $span}]
+            if {$least eq "" || $mean < $least} {
+                set least $mean
+                set least_chip [expr {$k - $preamble + 1}]
+            }
+            if {$i + $span + 1 < $points} {
+                set sum [expr {$sum - $first + [lindex $differences [expr {$i + $span + 1}]]}]
+            }
+        }
+    }
+    if {$least eq ""} { fail "no counted chip lies inside the waveform" }
+
     # power over the counted chips, reference current included
     set from [expr {$start + $preamble * $chip}]
     set to [expr {$start + ($preamble + $counted) * $chip}]
@@ -188,6 +247,8 @@ proc measure {opt_list} {
     puts [format "pwe_pct = %.3f" $pwe]
     puts [format "power_uw = %.4f" $power]
     if {$latency ne ""} { puts [format "latency_ns = %.2f" [expr {$latency * 1e9}]] }
+    puts [format "least_overdrive_mv = %.3f" [expr {1e3 * $least}]]
+    puts "least_overdrive_chip = $least_chip"
 }
 
 measure [options $argv]

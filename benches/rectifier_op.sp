@@ -30,7 +30,8 @@ xshp sout dout vdd 0 shaper
 ac lin 1 433.92meg 433.92meg
 let kpin = 1 / mag(v(rfin))
 alter vkcal dc = kpin
-tran 5n 12.5u 0 200p
+* 50 ps steps: the envelope step at 200 mV moves by 0.2 mV from 200 ps to 50 ps
+tran 5n 12.5u 0 50p
 meas tran env_rest_v avg v(env) from=1.0u to=1.45u
 meas tran env_200_v avg v(env) from=3.5u to=4.0u
 meas tran env_200_low_v avg v(env) from=6.0u to=6.5u

@@ -71,6 +71,15 @@ expect worst_pulse_small_first unequal_small_first.dat 2.0 32 {pwe_pct 11.0 0.2}
 expect worst_pulse_large_first unequal_large_first.dat 2.0 32 {pwe_pct 11.0 0.2}
 expect swapped_polarity_fails_every_chip swapped.dat 2.0 32 {errors 32 0}
 
+# least overdrive: env minus thr on the chip's side, 20 ns mean, middle half of each counted chip
+expect overdrive_known clean_fast.dat 2.0 32 {least_overdrive_mv 12.0 0.05 least_overdrive_chip 1 0}
+expect overdrive_lp_known clean_lp.dat 5.0 16 {least_overdrive_mv 12.0 0.05}
+expect overdrive_doubled overdrive_doubled.dat 2.0 32 {least_overdrive_mv 24.0 0.05}
+expect overdrive_sign_flipped overdrive_swapped.dat 2.0 32 {least_overdrive_mv -12.0 0.05}
+expect overdrive_worst_small_first overdrive_small_first.dat 2.0 32 {least_overdrive_mv 5.0 0.05 least_overdrive_chip 6 0}
+expect overdrive_worst_large_first overdrive_large_first.dat 2.0 32 {least_overdrive_mv 5.0 0.05 least_overdrive_chip 14 0}
+expect overdrive_20ns_mean overdrive_dip.dat 2.0 32 {least_overdrive_mv 4.5 0.1 least_overdrive_chip 10 0}
+
 # wrong chip period reads the fast frame as errors, not as a pass
 lassign [measure clean_fast.dat 5.0 16] exit_code figures output
 report lp_period_on_fast_frame [expr {$exit_code != 0 || [dict get $figures errors] > 0}] $output
@@ -80,6 +89,8 @@ expect_failure missing_file no_such_file.dat 2.0 32
 expect_failure empty_file empty.dat 2.0 32
 expect_failure garbled_number garbled.dat 2.0 32
 expect_failure no_charge_column no_charge.dat 2.0 32
+expect_failure no_env_column no_env.dat 2.0 32
+expect_failure no_thr_column no_thr.dat 2.0 32
 
 # frame definition
 source [file join $root benches frame.tcl]
