@@ -17,8 +17,8 @@ frames:
 signoff: frames layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-typical: frames
-	@for bench in $(FRAMES); do signoff sim signoff/haste_slicer.toml $$bench --corner typical || exit 1; done
+typical: frames layout
+	@tclsh tools/typical.tcl -frames "$(FRAMES)"
 
 # magic runs each layout script in build/layout; a script that meets a generator message exits non-zero
 layout: $(LAYOUTS)

@@ -2,8 +2,11 @@
 
 .subckt rectifier rfin env nbias prect vdd vss
 
-* input coupling, 2 pF
-xc_in rfin gate sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* input coupling, 3.3 pF in four units, so that the gate's own 70 fF costs under 2% of the carrier
+xc_in1 rfin gate sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc_in2 rfin gate sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc_in3 rfin gate sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc_in4 rfin gate sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * gate bias from the replica, 400 kohm
 xr_g1 vb g1 vss sky130_fd_pr__res_high_po w=0.35 l=100

@@ -31,3 +31,8 @@ Fix
 ---
 
 A 32/0.15 follower has a short channel and little gate capacitance. It meets the budget at every corner, with 25.2 mV at fast_hot as the thinnest case. An 8/0.15 device gave 25.1 mV but left the replica's PMOS source at 190 mV at slow_cold.
+
+Time step and input capacitor
+-----------------------------
+
+With 200 ps steps the 25.2 mV above held only by the simulator's step error. rectifier_op now takes 50 ps steps, which read 24.97 mV at fast_hot with the 2 pF input capacitor. The loss that remains in the circuit, apart from the slope factor, is the gate's own capacitance of about 70 fF (the follower's overlap and the poly fringe of the 400 kohm gate bias) against the input capacitor. A wider follower lowers its slope loss but adds gate capacitance, and 48/0.15 gave 24.6 mV. Raising the input capacitor to 3.3 pF in four 20 um units gives 25.33 mV at fast_hot, 25.68 mV at hot_rc_high, 26.27 mV at typical and 26.94 mV at slow_cold (rectifier_op at 50 ps, one corner at a time with signoff sim, schematic). A 4 pF capacitor gave only 0.08 mV more, and a gate bias of 800 kohm 0.19 mV more at the cost of a gate time constant of 2.6 us, so neither was kept.
