@@ -20,6 +20,7 @@ array set minutes {frame_fast_30 4 frame_fast_9 4 frame_fast_9_200mv 4 frame_lp_
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 file mkdir build/typical
+set started [clock seconds]
 set running 0
 set failed 0
 set figures {}
@@ -75,17 +76,21 @@ while {$running > 0} { vwait running }
 
 # one table of every frame
 set shown [lmap name $names {if {$name in {kpin}} continue; set name}]
+set widths [lmap name $shown {expr {max(8, [string length $name]) + 2}}]
 puts ""
-puts [format "%-20s" "frame ($corner)"][join [lmap name $shown {format %12s $name}] ""]
+set header [format "%-20s" "frame ($corner)"]
+foreach name $shown width $widths { append header [format "%${width}s" $name] }
+puts $header
 foreach frame $frames {
     if {![dict exists $figures $frame]} continue
     set row [format "%-20s" $frame]
-    foreach name $shown {
+    foreach name $shown width $widths {
         set value [expr {[dict exists $figures $frame $name] ? [dict get $figures $frame $name] : "-"}]
-        append row [format %12s $value]
+        append row [format "%${width}s" $value]
     }
     puts $row
 }
+puts "wall time [expr {([clock seconds] - $started + 30) / 60}] min"
 foreach frame $frames {
     set log [file join build typical $frame.$corner.log]
     if {[file exists $log]} {
