@@ -50,10 +50,4 @@ xn_k3 out nbias ks vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 xn_k4 out nbias ks vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_ks ks lpb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimates
-cw_d1 d1 vss 15f
-cw_o1 o1 vss 10f
-cw_tail tail vss 15f
-cw_out out vss 5f
-
 .ends slicer
