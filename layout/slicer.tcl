@@ -18,14 +18,22 @@ proc square {layer x y half} {
 
 proc via {level x y} {
     switch $level {
-        1 { square m1 $x $y 0.18; square m2 $x $y 0.18; square via1 $x $y 0.13 }
-        2 { square m2 $x $y 0.19; square m3 $x $y 0.2; square via2 $x $y 0.14 }
+        1 {
+            area m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+            area m2 [expr {$x - 0.18}] [expr {$y - 0.14}] [expr {$x + 0.18}] [expr {$y + 0.14}]
+            square via1 $x $y 0.13
+        }
+        2 {
+            area m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+            square m3 $x $y 0.2
+            square via2 $x $y 0.14
+        }
         3 { square m3 $x $y 0.21; square m4 $x $y 0.21; square via3 $x $y 0.16 }
     }
 }
 
-proc hline {layer x1 x2 y} {
-    area $layer [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
+proc hline {layer x1 x2 y {half 0.2}} {
+    area $layer [expr {min($x1, $x2) - 0.2}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.2}] [expr {$y + $half}]
 }
 
 proc vline {layer x y1 y2 {half 0.2}} {
@@ -75,11 +83,14 @@ proc generate {name type parameters} {
 }
 
 # one device, centred on x y, optionally turned by 90 degrees
-proc device {name type w l x y {turn 0}} {
+proc device {name type w l x y {turn 0} {options {}}} {
     set parameters [sky130::sky130_fd_pr__${type}_defaults]
     dict set parameters w $w
     dict set parameters l $l
     dict set parameters guard 0
+    foreach {key value} $options {
+        dict set parameters $key $value
+    }
     box 0 0 0 0
     generate $name $type $parameters
     select cell $name
@@ -118,10 +129,13 @@ proc well_ring {x1 y1 x2 y2} {
 }
 
 # matched row
-# units are {name drain gate source}; odd columns have the drain on the left, so that
-# neighbours share the orientation of a mirrored pair. dummies get a closed first-metal
-# loop over both pads and both strips, to be tied to the rail by the caller
-proc matched_row {type w l x0 pitch y dummies units buses top_net bottom_net} {
+# units are {name drain gate source}, in ABBA or BAAB order, every drain turned towards
+# the middle of the row: the two middle units face each other with their drains and are
+# joined by a first-metal bridge, and the outer drains and all sources go to second-metal
+# tracks.
+# contacts cover only the middle of each strip, where the tracks run, because a fully
+# contacted strip adds about 1 fF of drain capacitance to a unit
+proc matched_row {type w l coverage x0 pitch y dummies units tracks top_net bottom_net} {
     set strip [expr {$l / 2.0 + 0.145}]
     if {$type eq "pfet_01v8"} {
         set pad [expr {$w / 2.0 + 0.32}]
@@ -131,26 +145,33 @@ proc matched_row {type w l x0 pitch y dummies units buses top_net bottom_net} {
     set outer [expr {$strip + 0.115}]
     set inner [expr {$l / 2.0 - 0.1}]
     set pad_edge [expr {$pad + 0.115}]
+    set options [list diffcov $coverage viasrc $coverage viadrn $coverage]
 
     set column 0
     foreach name [concat [lindex $dummies 0] $units [lindex $dummies 1]] {
         set x [expr {$x0 + $column * $pitch}]
         if {$column == 0 || $column == 5} {
-            device $name $type $w $l $x $y
+            device $name $type $w $l $x $y 0 $options
             area m1 [expr {$x - $outer}] [expr {$y - $pad_edge}] [expr {$x - $inner}] [expr {$y + $pad_edge}]
             area m1 [expr {$x + $inner}] [expr {$y - $pad_edge}] [expr {$x + $outer}] [expr {$y + $pad_edge}]
         } else {
             lassign $name name drain gate source
-            device $name $type $w $l $x $y
-            if {$column % 2 == 1} {
-                set left $drain
-                set right $source
+            device $name $type $w $l $x $y 0 $options
+            if {$column <= 2} {
+                set drain_x [expr {$x + $strip}]
+                set source_x [expr {$x - $strip}]
             } else {
-                set left $source
-                set right $drain
+                set drain_x [expr {$x - $strip}]
+                set source_x [expr {$x + $strip}]
             }
-            via 1 [expr {$x - $strip}] [expr {$y + [dict get $buses $left]}]
-            via 1 [expr {$x + $strip}] [expr {$y + [dict get $buses $right]}]
+            via 1 $source_x [expr {$y + [dict get $tracks $source]}]
+            set track [expr {$y + [dict get $tracks $drain]}]
+            if {$column == 1 || $column == 4} {
+                via 1 $drain_x $track
+            } elseif {$column == 2} {
+                area m1 [expr {$drain_x - 0.115}] [expr {$track - 0.13}] [expr {$drain_x + $pitch - 2 * $strip + 0.115}] [expr {$track + 0.13}]
+                via 1 [expr {$x + $pitch / 2.0}] $track
+            }
             if {$gate eq $top_net} {
                 via 1 $x [expr {$y + $pad}]
             } elseif {$gate eq $bottom_net} {
@@ -162,6 +183,36 @@ proc matched_row {type w l x0 pitch y dummies units buses top_net bottom_net} {
         }
         incr column
     }
+}
+
+# second-metal tracks of a matched row: the outer drains' net from end to end, the middle
+# drains' net from the bridge to its strap (or a short jog out of the contact band, where
+# the strap passes over the bridge), the sources from first to last
+proc row_tracks {x0 pitch strip y units tracks strap_x {source_from {}} {source_to {}}} {
+    set outer_net [lindex $units 0 1]
+    set middle_net [lindex $units 1 1]
+    set source_net [lindex $units 0 3]
+    set first [expr {$x0 + $pitch}]
+    set last [expr {$x0 + 4 * $pitch}]
+    set outer_strap [dict get $strap_x $outer_net]
+    hline m2 [expr {min($first + $strip, $outer_strap)}] [expr {max($last - $strip, $outer_strap)}] \
+        [expr {$y + [dict get $tracks $outer_net]}] 0.14
+    set centre [expr {$x0 + 2.5 * $pitch}]
+    set middle_track [expr {$y + [dict get $tracks $middle_net]}]
+    if {abs([dict get $strap_x $middle_net] - $centre) < 0.01} {
+        set jog [expr {$middle_track + ($middle_track > $y ? 0.6 : -0.6)}]
+        vline m2 $centre $middle_track $jog 0.18
+        via 2 $centre $jog
+    } else {
+        hline m2 $centre [dict get $strap_x $middle_net] $middle_track 0.14
+        via 2 [dict get $strap_x $middle_net] $middle_track
+    }
+    if {$source_from eq ""} {
+        set source_from [expr {$first - $strip}]
+        set source_to [expr {$last + $strip}]
+    }
+    hline m2 $source_from $source_to [expr {$y + [dict get $tracks $source_net]}] 0.14
+    via 2 [dict get $strap_x $outer_net] [expr {$y + [dict get $tracks $outer_net]}]
 }
 
 load slicer_build -silent
@@ -180,34 +231,38 @@ set pair_high 19.93
 set pair_right 20.2
 set pair_top 23.2
 
-set mirror_x 23.1
-set mirror_pitch 2.2
-set mirror_low 17.2
-set mirror_high 26.8
 set well_left 21.6
 set well_bottom 12.2
 set well_top 32.0
-set stage_x 36.05
-set stage_y [expr {$mirror_high + 1.84}]
 set well_right 37.3
+set stage_x 22.83
+set stage_y 17.5
+set mirror_x 24.78
+set mirror_pitch 2.2
+set mirror_low 17.2
+set mirror_high 26.8
+
+# d1 and o1 cross between the pair and the mirror on fourth metal, 5.5 um apart
+set d1_link 14.0
+set o1_link 19.5
 
 # input pair, ABBA over BAAB
-set pair_buses {tail -1.2 d1 0 o1 1.2}
-matched_row nfet_01v8 4 2 $pair_x $pair_pitch $pair_high {xn_pd1 xn_pd2} {
-    {xn_pa1 d1 inp tail} {xn_pb1 o1 inn tail} {xn_pb2 o1 inn tail} {xn_pa2 d1 inp tail}
-} $pair_buses inp inn
-matched_row nfet_01v8 4 2 $pair_x $pair_pitch $pair_low {xn_pd3 xn_pd4} {
-    {xn_pb3 o1 inn tail} {xn_pa3 d1 inp tail} {xn_pa4 d1 inp tail} {xn_pb4 o1 inn tail}
-} $pair_buses inp inn
+set pair_tracks {d1 -0.6 tail -0.06 o1 0.6}
+set pair_d1_x [expr {$pair_x + 1.5 * $pair_pitch}]
+set pair_tail_x [expr {$pair_x + 3.5 * $pair_pitch}]
+set pair_o1_x [expr {$pair_x + 2.5 * $pair_pitch}]
+set pair_straps [list d1 $pair_d1_x o1 $pair_o1_x]
+foreach {y dummies units} [list \
+    $pair_high {xn_pd1 xn_pd2} {{xn_pa1 d1 inp tail} {xn_pb1 o1 inn tail} {xn_pb2 o1 inn tail} {xn_pa2 d1 inp tail}} \
+    $pair_low {xn_pd3 xn_pd4} {{xn_pb3 o1 inn tail} {xn_pa3 d1 inp tail} {xn_pa4 d1 inp tail} {xn_pb4 o1 inn tail}}] {
+    matched_row nfet_01v8 4 2 40 $pair_x $pair_pitch $y $dummies $units $pair_tracks inp inn
+    row_tracks $pair_x $pair_pitch 1.145 $y $units $pair_tracks $pair_straps
+    via 2 $pair_tail_x [expr {$y + [dict get $pair_tracks tail]}]
+}
 
 set pair_first [expr {$pair_x + $pair_pitch}]
 set pair_last [expr {$pair_x + 4 * $pair_pitch}]
 set pair_end [expr {$pair_x + 5 * $pair_pitch}]
-foreach y [list $pair_low $pair_high] {
-    foreach {net offset} $pair_buses {
-        hline m2 [expr {$pair_first - 1.145}] [expr {$pair_last + 1.145}] [expr {$y + $offset}]
-    }
-}
 
 # gate buses: inp over the upper pads, inn under the lower ones, each row joined by a
 # second-metal trunk over a dummy column
@@ -224,74 +279,57 @@ foreach y [list $pair_low $pair_high] {
     area m1 [expr {$pair_end + 0.9}] [expr {$y - 0.4}] $pair_right [expr {$y + 0.4}]
 }
 
-# pair straps: d1, tail and o1 in the gaps between the columns
-set pair_d1_x [expr {$pair_x + 1.5 * $pair_pitch}]
-set pair_tail_x [expr {$pair_x + 2.5 * $pair_pitch}]
-set pair_o1_x [expr {$pair_x + 3.5 * $pair_pitch}]
-foreach y [list $pair_low $pair_high] {
-    via 2 $pair_d1_x $y
-    via 2 $pair_tail_x [expr {$y - 1.2}]
-    via 2 $pair_o1_x [expr {$y + 1.2}]
-}
-vline m3 $pair_d1_x $pair_low $pair_high 0.22
-vline m3 $pair_o1_x [expr {$pair_low + 1.2}] [expr {$pair_high + 1.2}] 0.22
-vline m3 $pair_tail_x [expr {$tail_y + 3.0}] [expr {$pair_high - 1.2}] 0.22
+# pair straps
+vline m3 $pair_d1_x $d1_link [expr {$pair_high - 0.6}] 0.22
+vline m3 $pair_o1_x [expr {$pair_low + 0.6}] [expr {$pair_high + 1.2}] 0.22
+vline m3 $pair_tail_x [expr {$tail_y + 3.0}] [expr {$pair_high - 0.06}] 0.22
 
 # mirror load, interdigitated as the pair; every gate on d1
-set mirror_buses {vdd -2.0 d1 0 o1 2.0}
-matched_row pfet_01v8 8 1 $mirror_x $mirror_pitch $mirror_high {xp_ld1 xp_ld2} {
-    {xp_la1 d1 d1 vdd} {xp_lb1 o1 d1 vdd} {xp_lb2 o1 d1 vdd} {xp_la2 d1 d1 vdd}
-} $mirror_buses d1 none
-matched_row pfet_01v8 8 1 $mirror_x $mirror_pitch $mirror_low {xp_ld3 xp_ld4} {
-    {xp_lb3 o1 d1 vdd} {xp_la3 d1 d1 vdd} {xp_la4 d1 d1 vdd} {xp_lb4 o1 d1 vdd}
-} $mirror_buses d1 none
-
+set mirror_tracks {d1 -0.6 vdd -0.06 o1 0.6}
+set mirror_d1_x [expr {$mirror_x + 3.5 * $mirror_pitch}]
+set mirror_o1_x [expr {$mirror_x + 2.5 * $mirror_pitch}]
+set mirror_straps [list d1 $mirror_d1_x o1 $mirror_o1_x]
 set mirror_first [expr {$mirror_x + $mirror_pitch}]
 set mirror_last [expr {$mirror_x + 4 * $mirror_pitch}]
 set mirror_end [expr {$mirror_x + 5 * $mirror_pitch}]
-foreach y [list $mirror_low $mirror_high] {
-    hline m2 [expr {$mirror_first - 0.645}] [expr {$mirror_last + 0.645}] $y
-    hline m2 [expr {$mirror_first - 0.645}] [expr {$mirror_last + 0.645}] [expr {$y + 2.0}]
-    hline m2 $mirror_first $mirror_last [expr {$y + 4.32}]
-    hline m2 $well_left $well_right [expr {$y - 2.0}]
-    via 1 $well_left [expr {$y - 2.0}]
-    via 1 $well_right [expr {$y - 2.0}]
-    via 1 [expr {$mirror_x - 0.58}] [expr {$y - 2.0}]
-    via 1 [expr {$mirror_end + 0.58}] [expr {$y - 2.0}]
+foreach {y dummies units} [list \
+    $mirror_high {xp_ld1 xp_ld2} {{xp_la1 d1 d1 vdd} {xp_lb1 o1 d1 vdd} {xp_lb2 o1 d1 vdd} {xp_la2 d1 d1 vdd}} \
+    $mirror_low {xp_ld3 xp_ld4} {{xp_lb3 o1 d1 vdd} {xp_la3 d1 d1 vdd} {xp_la4 d1 d1 vdd} {xp_lb4 o1 d1 vdd}}] {
+    matched_row pfet_01v8 8 1 20 $mirror_x $mirror_pitch $y $dummies $units $mirror_tracks d1 none
+    row_tracks $mirror_x $mirror_pitch 0.645 $y $units $mirror_tracks $mirror_straps [expr {$mirror_x - 0.58}] $well_right
+    hline m2 $mirror_first $mirror_last [expr {$y + 4.32}] 0.14
+    via 2 $mirror_d1_x [expr {$y + 4.32}]
+    foreach x [list $well_right [expr {$mirror_x - 0.58}] [expr {$mirror_end + 0.58}]] {
+        via 1 $x [expr {$y + [dict get $mirror_tracks vdd]}]
+    }
 }
 
-# second stage, its gate pad level with a free track above the upper o1 bus
-device xp_cs pfet_01v8 2 0.5 $stage_x $stage_y
+# second stage between the ring and the mirror, under the o1 link, so that its gate
+# reaches the link straight up and its drain goes straight down to the sink units
+device xp_cs pfet_01v8 2 0.5 $stage_x $stage_y 0 {diffcov 40 viasrc 40 viadrn 40}
 set stage_gate [expr {$stage_y + 1.36}]
 via 1 $stage_x $stage_gate
-set mirror_o1_x [expr {$mirror_x + 3.5 * $mirror_pitch}]
-hline m2 $mirror_o1_x $stage_x $stage_gate
-via 1 [expr {$stage_x - 0.395}] $stage_y
-set out_x [expr {$stage_x - 1.05}]
-hline m2 $out_x [expr {$stage_x - 0.395}] $stage_y
-via 2 $out_x $stage_y
-area m1 [expr {$stage_x + 0.28}] [expr {$stage_y - 0.6}] $well_right [expr {$stage_y + 0.6}]
+hline m2 $stage_x [expr {$stage_x + 0.5}] $stage_gate 0.14
+via 2 [expr {$stage_x + 0.5}] $stage_gate
+vline m3 [expr {$stage_x + 0.5}] $stage_gate $o1_link 0.22
+via 3 [expr {$stage_x + 0.5}] $o1_link
+set out_x [expr {$stage_x + 0.395}]
+via 1 $out_x $stage_y
+vline m2 $out_x [expr {$stage_y - 0.8}] $stage_y 0.18
+via 2 $out_x [expr {$stage_y - 0.8}]
+area m1 $well_left [expr {$stage_y - 0.3}] [expr {$stage_x - 0.28}] [expr {$stage_y + 0.3}]
 
 # mirror straps
-set mirror_d1_x [expr {$mirror_x + 1.5 * $mirror_pitch}]
-foreach y [list $mirror_low $mirror_high] {
-    via 2 $mirror_d1_x $y
-    via 2 $mirror_d1_x [expr {$y + 4.32}]
-    via 2 $mirror_o1_x [expr {$y + 2.0}]
-}
-via 2 $mirror_o1_x $stage_gate
-set d1_track 18.0
-set o1_track 19.0
-vline m3 $mirror_d1_x $mirror_low [expr {$mirror_high + 4.32}] 0.22
-vline m3 $mirror_o1_x $o1_track $stage_gate 0.22
+vline m3 $mirror_d1_x $d1_link [expr {$mirror_high + 4.32}] 0.22
+vline m3 $mirror_o1_x [expr {$mirror_low + 0.6}] [expr {$mirror_high + 1.2}] 0.22
 
-# d1 and o1 between the pair and the mirror on fourth metal
-via 3 $pair_d1_x $d1_track
-via 3 $mirror_d1_x $d1_track
-hline m4 $pair_d1_x $mirror_d1_x $d1_track
-via 3 $pair_o1_x $o1_track
-via 3 $mirror_o1_x $o1_track
-hline m4 $pair_o1_x $mirror_o1_x $o1_track
+# links
+via 3 $pair_d1_x $d1_link
+via 3 $mirror_d1_x $d1_link
+hline m4 $pair_d1_x $mirror_d1_x $d1_link
+via 3 $pair_o1_x $o1_link
+via 3 $mirror_o1_x $o1_link
+hline m4 $pair_o1_x $mirror_o1_x $o1_link
 
 # tail row: ten tail and four sink units of 2/4 turned so that the gate heads face
 # along the row; neighbouring active units share one head (a pitch of 2.55 um puts
@@ -358,11 +396,10 @@ pin lpb m1 [expr {($switch_ts_x + $switch_ks_x + 1.0) / 2.0}] $switch_y
 # tail row buses
 foreach {net offset} $drain_buses {
     set xs [lsort -real [dict get $drain_x $net]]
-    set last [lindex $xs end]
     if {$net eq "out"} {
-        set last $out_x
+        set xs [lsort -real [linsert $xs 0 $out_x]]
     }
-    hline m2 [lindex $xs 0] $last [expr {$tail_y + $offset}]
+    hline m2 [lindex $xs 0] [lindex $xs end] [expr {$tail_y + $offset}]
 }
 foreach {net offset} $source_buses {
     set xs [lsort -real [dict get $source_x $net]]
@@ -370,7 +407,7 @@ foreach {net offset} $source_buses {
 }
 via 2 $pair_tail_x [expr {$tail_y + 3.0}]
 via 2 $out_x [expr {$tail_y + 3.8}]
-vline m3 $out_x [expr {$tail_y + 3.8}] $stage_y 0.22
+vline m3 $out_x [expr {$tail_y + 3.8}] [expr {$stage_y - 0.8}] 0.22
 
 # rings: substrate around the tail row and around the pair, joined on first metal; the
 # n-well ring around the mirror and the second stage
