@@ -32,12 +32,27 @@ proc via {level x y} {
     }
 }
 
+# lines end inside the via pads at their ends, so a thin line leaves no notch
 proc hline {layer x1 x2 y {half 0.2}} {
-    area $layer [expr {min($x1, $x2) - 0.2}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.2}] [expr {$y + $half}]
+    set end [expr {min($half, 0.2)}]
+    area $layer [expr {min($x1, $x2) - $end}] [expr {$y - $half}] [expr {max($x1, $x2) + $end}] [expr {$y + $half}]
 }
 
 proc vline {layer x y1 y2 {half 0.2}} {
-    area $layer [expr {$x - $half}] [expr {min($y1, $y2) - 0.2}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.2}]
+    set end [expr {min($half, 0.2)}]
+    area $layer [expr {$x - $half}] [expr {min($y1, $y2) - $end}] [expr {$x + $half}] [expr {max($y1, $y2) + $end}]
+}
+
+# a thin second-metal track through via pads at xs; pads closer than 0.6 um are joined
+# at full height to leave no notch between them
+proc track {xs y} {
+    set xs [lsort -real $xs]
+    hline m2 [lindex $xs 0] [lindex $xs end] $y 0.07
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a < 0.6} {
+            area m2 $a [expr {$y - 0.14}] $b [expr {$y + 0.14}]
+        }
+    }
 }
 
 proc pin {name layer x y} {
@@ -194,17 +209,16 @@ proc row_tracks {x0 pitch strip y units tracks strap_x {source_from {}} {source_
     set source_net [lindex $units 0 3]
     set first [expr {$x0 + $pitch}]
     set last [expr {$x0 + 4 * $pitch}]
-    set outer_strap [dict get $strap_x $outer_net]
-    hline m2 [expr {min($first + $strip, $outer_strap)}] [expr {max($last - $strip, $outer_strap)}] \
-        [expr {$y + [dict get $tracks $outer_net]}] 0.14
+    track [list [expr {$first + $strip}] [expr {$last - $strip}] [dict get $strap_x $outer_net]] \
+        [expr {$y + [dict get $tracks $outer_net]}]
     set centre [expr {$x0 + 2.5 * $pitch}]
     set middle_track [expr {$y + [dict get $tracks $middle_net]}]
     if {abs([dict get $strap_x $middle_net] - $centre) < 0.01} {
         set jog [expr {$middle_track + ($middle_track > $y ? 0.6 : -0.6)}]
-        vline m2 $centre $middle_track $jog 0.18
+        vline m2 $centre $middle_track $jog 0.07
         via 2 $centre $jog
     } else {
-        hline m2 $centre [dict get $strap_x $middle_net] $middle_track 0.14
+        track [list $centre [dict get $strap_x $middle_net]] $middle_track
         via 2 [dict get $strap_x $middle_net] $middle_track
     }
     if {$source_from eq ""} {
@@ -280,8 +294,8 @@ foreach y [list $pair_low $pair_high] {
 }
 
 # pair straps
-vline m3 $pair_d1_x $d1_link [expr {$pair_high - 0.6}] 0.22
-vline m3 $pair_o1_x [expr {$pair_low + 0.6}] [expr {$pair_high + 1.2}] 0.22
+vline m3 $pair_d1_x $d1_link [expr {$pair_high - 0.6}] 0.15
+vline m3 $pair_o1_x [expr {$pair_low + 0.6}] [expr {$pair_high + 1.2}] 0.15
 vline m3 $pair_tail_x [expr {$tail_y + 3.0}] [expr {$pair_high - 0.06}] 0.22
 
 # mirror load, interdigitated as the pair; every gate on d1
@@ -320,16 +334,16 @@ via 2 $out_x [expr {$stage_y - 0.8}]
 area m1 $well_left [expr {$stage_y - 0.3}] [expr {$stage_x - 0.28}] [expr {$stage_y + 0.3}]
 
 # mirror straps
-vline m3 $mirror_d1_x $d1_link [expr {$mirror_high + 4.32}] 0.22
-vline m3 $mirror_o1_x [expr {$mirror_low + 0.6}] [expr {$mirror_high + 1.2}] 0.22
+vline m3 $mirror_d1_x $d1_link [expr {$mirror_high + 4.32}] 0.15
+vline m3 $mirror_o1_x [expr {$mirror_low + 0.6}] [expr {$mirror_high + 1.2}] 0.15
 
 # links
 via 3 $pair_d1_x $d1_link
 via 3 $mirror_d1_x $d1_link
-hline m4 $pair_d1_x $mirror_d1_x $d1_link
+hline m4 $pair_d1_x $mirror_d1_x $d1_link 0.15
 via 3 $pair_o1_x $o1_link
 via 3 $mirror_o1_x $o1_link
-hline m4 $pair_o1_x $mirror_o1_x $o1_link
+hline m4 $pair_o1_x $mirror_o1_x $o1_link 0.15
 
 # tail row: ten tail and four sink units of 2/4 turned so that the gate heads face
 # along the row; neighbouring active units share one head (a pitch of 2.55 um puts
