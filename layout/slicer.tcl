@@ -43,8 +43,8 @@ proc vline {layer x y1 y2 {half 0.2}} {
     area $layer [expr {$x - $half}] [expr {min($y1, $y2) - $end}] [expr {$x + $half}] [expr {max($y1, $y2) + $end}]
 }
 
-# a thin second-metal track through via pads at xs; pads closer than 0.6 um are joined
-# at full height to leave no notch between them
+# thin second-metal track through via pads; pads closer than 0.6 um are joined at full
+# height, to leave no notch between them
 proc track {xs y} {
     set xs [lsort -real $xs]
     hline m2 [lindex $xs 0] [lindex $xs end] $y 0.07
@@ -60,7 +60,7 @@ proc pin {name layer x y} {
     label $name c $layer
 }
 
-# generator output
+# generator call
 # the kit's generators report a refused or clipped size only as a message, so any message
 # other than the bounding-box note stops the build, and the drawn sizes are read back
 proc generate {name type parameters} {
@@ -144,12 +144,10 @@ proc well_ring {x1 y1 x2 y2} {
 }
 
 # matched row
-# units are {name drain gate source}, in ABBA or BAAB order, every drain turned towards
-# the middle of the row: the two middle units face each other with their drains and are
-# joined by a first-metal bridge, and the outer drains and all sources go to second-metal
-# tracks.
-# contacts cover only the middle of each strip, where the tracks run, because a fully
-# contacted strip adds about 1 fF of drain capacitance to a unit
+# units are {name drain gate source} in ABBA or BAAB order, with every drain turned to the
+# middle, so that the two middle drains meet on a first-metal bridge. contacts cover only
+# the middle of each strip, under the tracks, because full strips put about 1 fF more on
+# each drain and the delay row has little room on o1
 proc matched_row {type w l coverage x0 pitch y dummies units tracks top_net bottom_net} {
     set strip [expr {$l / 2.0 + 0.145}]
     if {$type eq "pfet_01v8"} {
@@ -200,9 +198,7 @@ proc matched_row {type w l coverage x0 pitch y dummies units tracks top_net bott
     }
 }
 
-# second-metal tracks of a matched row: the outer drains' net from end to end, the middle
-# drains' net from the bridge to its strap (or a short jog out of the contact band, where
-# the strap passes over the bridge), the sources from first to last
+# second-metal tracks of a matched row
 proc row_tracks {x0 pitch strip y units tracks strap_x {source_from {}} {source_to {}}} {
     set outer_net [lindex $units 0 1]
     set middle_net [lindex $units 1 1]
@@ -318,8 +314,7 @@ foreach {y dummies units} [list \
     }
 }
 
-# second stage between the ring and the mirror, under the o1 link, so that its gate
-# reaches the link straight up and its drain goes straight down to the sink units
+# second stage under the o1 link, its drain straight above the sink units
 device xp_cs pfet_01v8 2 0.5 $stage_x $stage_y 0 {diffcov 40 viasrc 40 viadrn 40}
 set stage_gate [expr {$stage_y + 1.36}]
 via 1 $stage_x $stage_gate
@@ -388,8 +383,7 @@ foreach {name x side} [list xn_td1 $row_x0 -1 xn_td2 $row_end 1] {
     area m1 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$tail_y - 2.03}]
 }
 
-# source switches under the ts units, turned as the row: drains up to their buses,
-# sources down to the ring, gates joined between the two
+# source switches under the ts units
 set switch_ts_x [expr {$row_x1 + 10.5 * $row_pitch}]
 set switch_ks_x [expr {$switch_ts_x + 4.38}]
 device xn_ts nfet_01v8 4 0.15 $switch_ts_x $switch_y 1
@@ -423,8 +417,7 @@ via 2 $pair_tail_x [expr {$tail_y + 3.0}]
 via 2 $out_x [expr {$tail_y + 3.8}]
 vline m3 $out_x [expr {$tail_y + 3.8}] [expr {$stage_y - 0.8}] 0.22
 
-# rings: substrate around the tail row and around the pair, joined on first metal; the
-# n-well ring around the mirror and the second stage
+# tap rings
 set row_right [expr {$row_end + 2.1}]
 substrate_ring 0 0 $row_right $tail_top
 substrate_ring 0 $pair_bottom $pair_right $pair_top
