@@ -56,10 +56,4 @@ xn_gd nsw lpl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xn_li lpl lpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp_li lpl lpb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 
-* wire estimates
-cw_d1 d1 vss 15f
-cw_o1 o1 vss 10f
-cw_tail tail vss 15f
-cw_out out vss 5f
-
 .ends slicer
