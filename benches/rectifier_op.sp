@@ -16,7 +16,7 @@ xthr env thr lp lpb vdd 0 threshold
 * inverting side takes a copy, so that env carries only its real load
 einn envcopy 0 env 0 1
 rinn envcopy inn 1k
-xslc env inn sout nbias lpb vdd 0 slicer
+xslc env inn sout nbias lp lpb vdd 0 slicer
 
 * a tail unit on the same bias line gives the saturation voltage
 vsat nsat 0 0.3

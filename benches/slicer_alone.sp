@@ -20,8 +20,10 @@ xnd2 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 * fast range
 vlpb lpbdrv 0 pwl(0 0 100n 0 110n {vdd})
 rlpb lpbdrv lpb 10k
+vlp lpdrv 0 pwl(0 {vdd} 100n {vdd} 110n 0)
+rlp lpdrv lp 10k
 
-xslc inp inn out nbias lpb vdd 0 slicer
+xslc inp inn out nbias lp lpb vdd 0 slicer
 
 * wiring and the shaper's first input
 cload out 0 5f

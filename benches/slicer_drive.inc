@@ -17,4 +17,4 @@ einp inpdrv cm diff 0 1
 rinp inpdrv inp 10k
 rinn cm inn 10k
 
-xslc inp inn sout nbias lpb vdd 0 slicer
+xslc inp inn sout nbias lp lpb vdd 0 slicer

@@ -13,7 +13,7 @@ renv envdrv env 40k
 xthr env thr lp lpb vdd 0 threshold
 * slicer as the load, second input held at the step's top
 vref ref 0 0.90
-xslc ref thr sout nbias lpb vdd 0 slicer
+xslc ref thr sout nbias lp lpb vdd 0 slicer
 
 * selector test current, off in the transient
 itest 0 thr dc 0

@@ -5,7 +5,7 @@
 xbias iref lp nbias prect lpb vdd vss bias
 xrect rfin env nbias prect vdd vss rectifier
 xthr env thr lp lpb vdd vss threshold
-xslc env thr sout nbias lpb vdd vss slicer
+xslc env thr sout nbias lp lpb vdd vss slicer
 xshp sout dout vdd vss shaper
 
 * top-level wire estimates

@@ -1,6 +1,6 @@
 * two-stage continuous-time slicer for haste-slicer
 
-.subckt slicer inp inn out nbias lpb vdd vss
+.subckt slicer inp inn out nbias lp lpb vdd vss
 
 * input pair, four 4/2 units a side: 32 um2 a side for 0.6 mV of vth mismatch, and
 * a low vgs that leaves the tail 0.1 V above saturation at the lowest envelope
@@ -50,10 +50,8 @@ xn_k2 out nsw vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 xn_k3 out nsw vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_k4 out nsw vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* switched gate line: passed from nbias while lpb is high, held at vss while it is low
-xn_gp nbias lpb nsw vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_gd nsw lpl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_li lpl lpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp_li lpl lpb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
+* switched gate line: passed from nbias in the fast range, held at vss in the low-power one
+xn_gp nbias lpb nsw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_gd nsw lp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends slicer
