@@ -119,6 +119,26 @@ The extracted time constants read about 5% above the schematic. Almost all of th
 
 The units were not shrunk to offset it, because the layout would then be about 4% fast in silicon. With the extracted threshold in place of the schematic, threshold_tc in the macro configuration reads tau_fast_us of 8.62, 10.29, 7.19 and 11.84 us and tau_lp_us of 21.1, 25.2, 17.5 and 29.1 us at typical, slow_cold, fast_hot and hot_rc_high. The hot_rc_high rows of 11.9 and 29.7 us then keep 0.5% and 2% to spare.
 
+The frames at hot_rc_high show what the longer time constants cost (signoff sim of each frame bench at hot_rc_high, all blocks but the threshold from their schematics). The low-power row of 9 mV is missed there with the former schematic already.
+
+.. list-table:: least_overdrive_mv at hot_rc_high
+   :header-rows: 1
+
+   * - Threshold netlist
+     - frame_fast_9
+     - frame_lp_9
+   * - former schematic (one plate, twenty segments)
+     - 10.43
+     - 8.62
+   * - this schematic
+     - 10.38
+     - 8.57
+   * - extracted layout
+     - 9.89
+     - 8.04
+
+All six runs counted every chip with no error.
+
 Failures met
 ------------
 
