@@ -1,7 +1,7 @@
 set segment_length 37.8
 set segments 52
-set fast_unit 21.4
-set lp_unit 24.32
+set fast_unit 21.1
+set lp_unit 23.96
 
 # the kit's generators report a cut plate or a bad size only on stderr and draw on,
 # so any such message stops the script
@@ -149,6 +149,10 @@ proc averager {name x y unit rows row_at} {
     pad_down [lindex $xs 0] $pad_bottom [expr {$bottom - 8.0}]
     pad_down [lindex $xs 1] $pad_bottom [expr {$bottom - 6.0}]
     pad_down $output $pad_bottom [expr {$bottom - 3.9}]
+    if {$row_at eq "centre"} {
+        # the dummy's pad lands beside the plate tab's via; one strip leaves no notch between them
+        rect metal2 [expr {$x - $unit - 2.46 + 0.7}] [expr {$bottom - 8.3}] [expr {[lindex $xs 0] + 0.25}] [expr {$bottom - 7.7}]
+    }
     rect metal2 $x [expr {$bottom - 4.1}] [expr {$output + 0.25}] [expr {$bottom - 3.7}]
     rect metal2 -60.3 [expr {$bottom - 6.2}] [expr {[lindex $xs 1] + 0.25}] [expr {$bottom - 5.8}]
     rect metal2 -58.3 [expr {$bottom - 8.2}] [expr {[lindex $xs 0] + 0.25}] [expr {$bottom - 7.8}]
@@ -205,8 +209,8 @@ load threshold
 units internal
 
 # fast averager above the selector, low-power averager to the right
-set fast_bottom [averager fast -29.86 80.08 $fast_unit 2 centre]
-set lp_bottom [averager lp 26.78 51.24 $lp_unit 4 foot]
+set fast_bottom [averager fast -29.86 79.78 $fast_unit 2 centre]
+set lp_bottom [averager lp 26.78 50.52 $lp_unit 4 foot]
 
 selector xn_sf nfet -51 2 tfast lpb vss
 selector xp_sf pfet -45 8 tfast lp vdd
