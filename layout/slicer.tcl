@@ -230,7 +230,7 @@ load slicer_build -silent
 # floorplan, in um: the tail row at the bottom, the input pair above its left half and
 # the PMOS mirror with the second stage in one n-well beside the pair
 set tail_y 6.0
-set switch_y 1.2
+set switch_y 2.0
 set tail_top 10.6
 
 set pair_bottom 11.2
@@ -341,40 +341,42 @@ via 3 $mirror_o1_x $o1_link
 hline m4 $pair_o1_x $mirror_o1_x $o1_link 0.15
 
 # tail row: ten tail and four sink units of 2/4 turned so that the gate heads face
-# along the row; neighbouring active units share one head (a pitch of 2.55 um puts
-# their contacts on the same spot), dummies keep their own
+# along the row; neighbouring units of one gate line share a head (a pitch of 2.55 um
+# puts their contacts on the same spot). the three always-on units sit at the right
+# end on nbias and the eleven switched ones on nsw, with a break of 3.18 um between
+# the two groups, as between the row and its dummies, which keep their own heads
 set tail_units {
-    {xn_t3 tail ts} {xn_t4 tail ts} {xn_t5 tail ts} {xn_t6 tail ts} {xn_t1 tail vss}
-    {xn_k2 out ks} {xn_k1 out vss} {xn_k3 out ks} {xn_k4 out ks} {xn_t2 tail vss}
-    {xn_t7 tail ts} {xn_t8 tail ts} {xn_t9 tail ts} {xn_t10 tail ts}
+    {xn_t3 tail nsw} {xn_t4 tail nsw} {xn_t5 tail nsw} {xn_t6 tail nsw} {xn_t7 tail nsw}
+    {xn_t8 tail nsw} {xn_t9 tail nsw} {xn_t10 tail nsw} {xn_k2 out nsw} {xn_k3 out nsw}
+    {xn_k4 out nsw} {xn_k1 out nbias} {xn_t1 tail nbias} {xn_t2 tail nbias}
 }
 set drain_buses {tail 3.0 out 3.8}
-set source_buses {ts -2.9 ks -3.7}
 set row_x0 2.1
 set row_x1 [expr {$row_x0 + 3.18}]
 set row_pitch 2.55
-set index 0
+set row_break 3.18
+set x [expr {$row_x1 - $row_pitch}]
+set previous_gate ""
 foreach unit $tail_units {
-    lassign $unit name drain source
-    set x [expr {$row_x1 + $index * $row_pitch}]
+    lassign $unit name drain gate
+    if {$previous_gate eq "" || $gate eq $previous_gate} {
+        set x [expr {$x + $row_pitch}]
+    } else {
+        set x [expr {$x + $row_break}]
+        set break_x [expr {$x - $row_break / 2.0}]
+    }
+    set previous_gate $gate
     dict lappend drain_x $drain $x
-    dict lappend source_x $source $x
+    dict lappend gate_x $gate $x
     device $name nfet_01v8 2 4 $x $tail_y 1
     set top [expr {$tail_y + [dict get $drain_buses $drain]}]
     area m1 [expr {$x - 0.15}] [expr {$tail_y + 2.03}] [expr {$x + 0.15}] $top
     via 1 $x $top
-    if {$source eq "vss"} {
-        area m1 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$tail_y - 2.03}]
-    } else {
-        set bottom [expr {$tail_y + [dict get $source_buses $source]}]
-        area m1 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$tail_y - 2.03}]
-        via 1 $x $bottom
-    }
-    incr index
+    area m1 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$tail_y - 2.03}]
 }
-set row_last [expr {$row_x1 + 13 * $row_pitch}]
-set row_end [expr {$row_last + 3.18}]
-pin nbias m1 [expr {$row_x1 + 1.275}] $tail_y
+set row_last $x
+set row_end [expr {$row_last + $row_break}]
+pin nbias m1 [expr {[lindex [dict get $gate_x nbias] 0] + 1.275}] $tail_y
 
 # tail row dummies
 foreach {name x side} [list xn_td1 $row_x0 -1 xn_td2 $row_end 1] {
@@ -383,23 +385,35 @@ foreach {name x side} [list xn_td1 $row_x0 -1 xn_td2 $row_end 1] {
     area m1 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$tail_y - 2.03}]
 }
 
-# source switches under the ts units
-set switch_ts_x [expr {$row_x1 + 10.5 * $row_pitch}]
-set switch_ks_x [expr {$switch_ts_x + 4.38}]
-device xn_ts nfet_01v8 4 0.15 $switch_ts_x $switch_y 1
-device xn_ks nfet_01v8 2 0.15 $switch_ks_x $switch_y 1
-dict lappend source_x ts $switch_ts_x
-dict lappend source_x ks $switch_ks_x
-foreach {x net} [list $switch_ts_x ts $switch_ks_x ks] {
-    set bottom [expr {$tail_y + [dict get $source_buses $net]}]
-    area m1 [expr {$x - 0.15}] [expr {$switch_y + 0.105}] [expr {$x + 0.15}] $bottom
-    via 1 $x $bottom
-    area m1 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$switch_y - 0.105}]
+# gate line switches under the break, gates towards the ring: xn_gd has vss on its
+# left strip and nsw on its right, xn_gp nbias on its left and nsw on its right, so
+# that each inner strip lies straight under the head of its own group
+set switch_options {topc 0}
+set hold_x [expr {$break_x - 0.535}]
+set pass_x [expr {$break_x + 0.535}]
+device xn_gd nfet_01v8 2 0.15 $hold_x [expr {$switch_y - 0.155}] 0 $switch_options
+device xn_gp nfet_01v8 2 0.15 $pass_x [expr {$switch_y - 0.155}] 0 $switch_options
+set strip_top [expr {$switch_y + 1.0}]
+set head_bottom [expr {$tail_y - 1.69}]
+foreach x [list [expr {$break_x - 0.315}] [expr {$break_x + 0.315}]] {
+    area m1 [expr {$x - 0.115}] [expr {$strip_top - 0.1}] [expr {$x + 0.115}] [expr {$head_bottom + 0.1}]
 }
-area m1 [expr {$switch_ts_x + 2.16}] [expr {$switch_y - 0.145}] [expr {$switch_ks_x - 1.16}] [expr {$switch_y + 0.145}]
-area m1 [expr {$switch_ts_x - 2.49}] [expr {$switch_y - 0.2}] [expr {$switch_ts_x - 2.16}] [expr {$switch_y + 0.2}]
-area m1 [expr {$switch_ks_x + 1.16}] [expr {$switch_y - 0.2}] [expr {$switch_ks_x + 1.49}] [expr {$switch_y + 0.2}]
-pin lpb m1 [expr {($switch_ts_x + $switch_ks_x + 1.0) / 2.0}] $switch_y
+
+# nsw from the hold switch to the far strip of the pass switch
+set link_y [expr {$switch_y + 0.4}]
+via 1 [expr {$break_x - 0.315}] $link_y
+via 1 [expr {$break_x + 0.755}] $link_y
+hline m2 [expr {$break_x - 0.315}] [expr {$break_x + 0.755}] $link_y 0.14
+
+# hold switch source to the vss strap of the last switched unit
+area m1 [expr {$break_x - 1.59}] [expr {$switch_y - 0.6}] [expr {$break_x - 0.755}] [expr {$switch_y - 0.3}]
+
+# gate heads widened outwards for the lp and lpb labels
+set gate_y [expr {$switch_y - 1.275}]
+area m1 [expr {$break_x - 1.2}] [expr {$gate_y - 0.115}] [expr {$hold_x + 0.145}] [expr {$gate_y + 0.115}]
+area m1 [expr {$pass_x - 0.145}] [expr {$gate_y - 0.115}] [expr {$break_x + 1.2}] [expr {$gate_y + 0.115}]
+pin lp m1 [expr {$break_x - 0.9}] $gate_y
+pin lpb m1 [expr {$break_x + 0.9}] $gate_y
 
 # tail row buses
 foreach {net offset} $drain_buses {
@@ -407,10 +421,6 @@ foreach {net offset} $drain_buses {
     if {$net eq "out"} {
         set xs [lsort -real [linsert $xs 0 $out_x]]
     }
-    hline m2 [lindex $xs 0] [lindex $xs end] [expr {$tail_y + $offset}]
-}
-foreach {net offset} $source_buses {
-    set xs [lsort -real [dict get $source_x $net]]
     hline m2 [lindex $xs 0] [lindex $xs end] [expr {$tail_y + $offset}]
 }
 via 2 $pair_tail_x [expr {$tail_y + 3.0}]
