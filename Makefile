@@ -4,7 +4,7 @@ FRAMES := frame_fast_30 frame_fast_9 frame_lp_9 frame_fast_9_200mv
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: check test signoff typical frames layout FORCE
+.PHONY: check test signoff typical frames layout layout-png FORCE
 
 check: test signoff
 
@@ -28,3 +28,9 @@ build/layout/%.gds: layout/%.tcl FORCE
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null \
 		|| { cat $*.log; echo "layout: $< failed"; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "layout: $< wrote no $@"; exit 1; }
+
+# pictures of the drawn cells for the docs; klayout's python module renders them
+layout-png: layout
+	@for cell in $(patsubst build/layout/%.gds,%,$(LAYOUTS)); do \
+		$${PYTHON_EXE:-python3} tools/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
