@@ -1,4 +1,4 @@
-threshold_alone: fast averager time constant of the threshold block on its own
+threshold_alone: averager time constants of the threshold block on its own
 
 vsup vdd 0 {vdd}
 
@@ -17,7 +17,7 @@ xthr env thr lp lpb vdd 0 threshold
 * slicer input as the load
 cload thr 0 50f
 
-.save v(env) v(thr)
+.save v(env) v(thr) v(xthr.tlp)
 
 .control
 tran 20n 70u
@@ -30,5 +30,15 @@ if t63 < 0
 end
 let tau_fast_us = (t63 - 20.025e-6) * 1e6
 print tau_fast_us
+
+* the low-power averager is always charged, so its plate is read in the same run
+let t63_lp = -1
+meas tran t63_lp when v(xthr.tlp)=0.8264 rise=1 from=20u
+if t63_lp < 0
+  echo "error: the low-power averager never reached 63% of the step"
+  quit 1
+end
+let tau_lp_us = (t63_lp - 20.025e-6) * 1e6
+print tau_lp_us
 .endc
 .end

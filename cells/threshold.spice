@@ -64,7 +64,7 @@ xc_f2 tfast vss sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1
 xc_f3 tfast vss sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1
 xc_f4 tfast vss sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1
 
-* low-power averager, 2.0 Mohm and 9.3 pF for 19.5 us, on the same segments
+* low-power averager, 2.0 Mohm and 9.5 pF for 20 us, on the same segments
 xr_l1 env la1 vss sky130_fd_pr__res_high_po w=0.35 l=37.8
 xr_l2 la1 la2 vss sky130_fd_pr__res_high_po w=0.35 l=37.8
 xr_l3 la2 la3 vss sky130_fd_pr__res_high_po w=0.35 l=37.8
@@ -117,15 +117,15 @@ xr_l49 la48 la49 vss sky130_fd_pr__res_high_po w=0.35 l=37.8
 xr_l50 la49 la50 vss sky130_fd_pr__res_high_po w=0.35 l=37.8
 xr_l51 la50 la51 vss sky130_fd_pr__res_high_po w=0.35 l=37.8
 xr_l52 la51 tlp vss sky130_fd_pr__res_high_po w=0.35 l=37.8
-* eight 23.96 um units in two columns, so the top plates join on metal 4 in the gap
-xc_l1 tlp vss sky130_fd_pr__cap_mim_m3_1 w=23.96 l=23.96
-xc_l2 tlp vss sky130_fd_pr__cap_mim_m3_1 w=23.96 l=23.96
-xc_l3 tlp vss sky130_fd_pr__cap_mim_m3_1 w=23.96 l=23.96
-xc_l4 tlp vss sky130_fd_pr__cap_mim_m3_1 w=23.96 l=23.96
-xc_l5 tlp vss sky130_fd_pr__cap_mim_m3_1 w=23.96 l=23.96
-xc_l6 tlp vss sky130_fd_pr__cap_mim_m3_1 w=23.96 l=23.96
-xc_l7 tlp vss sky130_fd_pr__cap_mim_m3_1 w=23.96 l=23.96
-xc_l8 tlp vss sky130_fd_pr__cap_mim_m3_1 w=23.96 l=23.96
+* eight 24.26 um units in two columns, so the top plates join on metal 4 in the gap
+xc_l1 tlp vss sky130_fd_pr__cap_mim_m3_1 w=24.26 l=24.26
+xc_l2 tlp vss sky130_fd_pr__cap_mim_m3_1 w=24.26 l=24.26
+xc_l3 tlp vss sky130_fd_pr__cap_mim_m3_1 w=24.26 l=24.26
+xc_l4 tlp vss sky130_fd_pr__cap_mim_m3_1 w=24.26 l=24.26
+xc_l5 tlp vss sky130_fd_pr__cap_mim_m3_1 w=24.26 l=24.26
+xc_l6 tlp vss sky130_fd_pr__cap_mim_m3_1 w=24.26 l=24.26
+xc_l7 tlp vss sky130_fd_pr__cap_mim_m3_1 w=24.26 l=24.26
+xc_l8 tlp vss sky130_fd_pr__cap_mim_m3_1 w=24.26 l=24.26
 
 * selector, on while lp is low
 xn_sf tfast lpb thr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

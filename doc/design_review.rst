@@ -63,6 +63,47 @@ Findings
      - An upper common-mode row was added (pair Vds at least 100 mV at the 300 mV high level). The load is four 8/1 units a side in moderate inversion, and the rest level was set between the tail and the pair limits. The pair reads 185 mV at slow_cold.
      - slicer_pair_headroom (rectifier_op) at every corner
 
+   * - DR10
+     - No frame printed its margin. Read from the saved frame waveforms, the least 20 ns mean of env less thr on each chip's side, over the middle half of a counted chip, was about 12 mV at 9% and 300 mV and 6 mV at 200 mV at fast_hot, against a 3 sigma offset of 4.9 mV. A change that halved it would have passed every frame row.
+     - margin unguarded
+     - The frame measurement prints least_overdrive_mv and the chip where it falls, with known-answer tests (a doubled overdrive, a flipped sign, the worst chip in both orders, a 5 ns dip under the 20 ns mean, a missing env or thr column). The README sets the figure beside the offset.
+     - rows fast_9pct_least_overdrive and lp_9pct_least_overdrive at every corner, the overdrive tests in tests/run.tcl, the mismatch frames
+   * - DR11
+     - rectifier_op took 200 ps steps on a 2.3 ns carrier. At 50 ps the 200 mV envelope step at fast_hot read 24.97 mV against its own 25 mV row, so the row was met only by the step error.
+     - own row met by step error
+     - rectifier_op takes 50 ps steps. The input capacitor is 3.3 pF in four 20 um units, so the gate's own capacitance costs less of the carrier, and the step reads 25.33 mV at fast_hot.
+     - envelope_step_200mv at 50 ps at every corner
+   * - DR12
+     - A copy of the corner table in each drawn block's configuration could drift from the whole macro's.
+     - minor
+     - The corners stand in their own locked file, included by the locked limits and by the slicer's and the threshold's configurations.
+     - the lock check of each configuration
+   * - DR13
+     - A 5 mV bound on the least overdrive passes a margin halved from 12 to 6 mV, and an offset sigma of 2.5 mV, which the specification allows, then leaves a 3 sigma unit on the wrong side.
+     - margin unguarded
+     - The least-overdrive rows hold 9 mV, three times the specification's offset sigma limit. slicer_offset is sampled at the same corners as the mismatch frames.
+     - the least-overdrive rows; make mismatch-frames
+   * - DR14
+     - The kit's MIM generator draws at most 30 by 30 um and cuts a larger plate with only a message. Twenty 100 um resistor segments do not fit under a 44 um plate.
+     - LVS fails or tau far off
+     - Each averager is 52 segments of 37.8 um in one row under its plates, which are four 21.1 um units (fast) and eight 23.96 um units (low-power). The schematic holds the same units and segments. The layout script stops on any generator message and reads back every drawn size.
+     - lvs of the threshold, threshold_tau rows on the extracted threshold
+   * - DR15
+     - The ff corner narrows the poly, so with res and cap high at 125 C the averagers reach 11.3 and 27.8 us, outside the own rows, and outside the spread assumed in DR7.
+     - own rows missed at a crossing
+     - The locked corner hot_rc_high (ff, 1.62 V, 125 C, res and cap high). The first three corners keep the old time-constant rows, and hot_rc_high has rows derived from the preamble residue (design note "Averager time constant at hot_rc_high").
+     - every row at hot_rc_high in CI
+   * - DR16
+     - At hot_rc_high the 40 us preamble is 3.5 time constants and leaves about 6 mV of the carrier-on step, so the first counted chips keep the least overdrive. No locked corner, mismatch frame or range-toggle run reached that case.
+     - thinnest margin untested
+     - hot_rc_high is a locked corner, and the mismatch frames and range-toggle runs include it.
+     - frame rows and least_overdrive at hot_rc_high; the recorded runs
+   * - DR17
+     - With the least overdrive printed, frame_lp_9 at hot_rc_high read 8.6 mV against 10.4 mV in the fast range. In the low-power range the switched slicer units had floating sources, which kicked nbias by 21 to 25 mV at each output edge. The kick reached the follower's gate through prect and the replica, and env drifted by several millivolts within each chip.
+     - low-power margin under its row
+     - The switched units are turned off at their gates, through the slicer's own line nsw, and their sources sit on vss (design note "Bias line kicked by the slicer's switched units").
+     - lp_9pct_least_overdrive at every corner
+
 Operating points
 ----------------
 

@@ -1,7 +1,7 @@
 set segment_length 37.8
 set segments 52
 set fast_unit 21.1
-set lp_unit 23.96
+set lp_unit 24.26
 
 # the kit's generators report a cut plate or a bad size only on stderr and draw on,
 # so any such message stops the script
@@ -210,7 +210,7 @@ units internal
 
 # fast averager above the selector, low-power averager to the right
 set fast_bottom [averager fast -29.86 79.78 $fast_unit 2 centre]
-set lp_bottom [averager lp 26.78 50.52 $lp_unit 4 foot]
+set lp_bottom [averager lp 26.78 51.12 $lp_unit 4 foot]
 
 selector xn_sf nfet -51 2 tfast lpb vss
 selector xp_sf pfet -45 8 tfast lp vdd
