@@ -28,3 +28,11 @@ build/layout/%.gds: layout/%.tcl FORCE
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null \
 		|| { cat $*.log; echo "layout: $< failed"; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "layout: $< wrote no $@"; exit 1; }
+
+# recorded runs outside CI; each writes its table into doc/ and exits non-zero on a miss or a failed run
+JOBS := 3
+
+.PHONY: crossings
+
+crossings:
+	tclsh runs/crossings.tcl -jobs $(JOBS)

@@ -1,0 +1,188 @@
+# running signoff sim for the recorded runs and reading what it prints
+
+namespace eval record {
+    variable tick [exec getconf CLK_TCK]
+    variable failures {}
+}
+
+# a failure of the run itself (crash, missing figure, unparsed line), kept for the table
+proc record::fail {message} {
+    variable failures
+    lappend failures $message
+    puts stderr "record: $message"
+}
+
+# cpu seconds of the waited-for children of this process, ngspice included
+proc record::child_cpu {} {
+    variable tick
+    set in [open /proc/self/stat r]
+    set stat [read $in]
+    close $in
+    set fields [regexp -all -inline {\S+} [string range $stat [string last ) $stat]+1 end]]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($tick)}]
+}
+
+# keys of each [[corner]] or [[spec]] table of a configuration, and of its includes unless told
+proc record::tables {config kind {follow 1}} {
+    set in [open $config r]
+    set text [read $in]
+    close $in
+    set result {}
+    set inside 0
+    set table ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$table eq "" && [regexp {^include\s*=\s*"([^"]+)"} $line -> included]} {
+            if {$follow} { set result [concat $result [record::tables $included $kind]] }
+            continue
+        }
+        if {[regexp {^\[\[?(\w+)\]\]?$} $line -> table]} {
+            if {$inside} { lappend result $current }
+            set inside [expr {$table eq $kind}]
+            set current [dict create]
+            continue
+        }
+        if {!$inside || $line eq "" || [string match #* $line]} continue
+        if {[regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            regexp {^"(.*)"$} $value -> value
+            dict set current $key $value
+        }
+    }
+    if {$inside} { lappend result $current }
+    return $result
+}
+
+# runs one signoff sim command; returns a dict of its exit code, cpu seconds, rows,
+# bench lines and the view, and records every failure of the run
+proc record::sim {command} {
+    puts "running: $command"
+    set before [record::child_cpu]
+    set code [catch {exec {*}$command 2>@1} output options]
+    set cpu [expr {[record::child_cpu] - $before}]
+    set exit_code 0
+    if {$code} {
+        set status [dict get $options -errorcode]
+        set exit_code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
+        if {$exit_code > 0} { regsub {\n?child process exited abnormally$} $output "" output }
+    }
+    set rows [dict create]
+    set benches [dict create]
+    set view ""
+    set out ""
+    foreach line [split $output \n] {
+        if {[string trim $line] eq ""} continue
+        if {[regexp {^row (\w+), ([^:]+): (.*)$} $line -> name status rest]} {
+            set value ""; set unit ""
+            regexp {^(\S+) (\S+) \(} $rest -> value unit
+            if {![string is double -strict $value]} { set value "" }
+            set verdict [expr {[string match "met*" $status] ? "met" : ([string match "missed*" $status] ? "missed" : "failed")}]
+            dict set rows $name [dict create status $status verdict $verdict value $value unit $unit text $rest]
+        } elseif {[regexp {^(\w+) (\w+)((?: \w+)*): (.*)$} $line -> bench corner mismatch rest]} {
+            if {[regexp {^\w+=} $rest]} {
+                dict lappend benches $bench $line
+            } else {
+                record::fail "$bench at $corner$mismatch: $rest"
+            }
+        } elseif {[regexp {^Not a sign-off\. (.*); runs in (\S+)$} $line -> view out]} {
+        } else {
+            record::fail "unparsed line from signoff sim: $line"
+        }
+    }
+    if {$view eq ""} { record::fail "signoff sim printed no closing line: $command" }
+    set unmet [llength [lmap name [dict keys $rows] { expr {[dict get $rows $name verdict] eq "met" ? [continue] : $name} }]]
+    if {$exit_code != 0 && !$unmet} { record::fail "signoff sim exited with $exit_code, and no row was missed: $command" }
+    puts [format "cpu %.0f s, exit %d" $cpu $exit_code]
+    return [dict create exit_code $exit_code cpu $cpu rows $rows benches $benches view $view out $out \
+        command [join $command " "]]
+}
+
+# netlists simulated, from the last column of values.csv
+proc record::netlists {out} {
+    set path [file join $out spec values.csv]
+    if {![file readable $path]} { record::fail "no $path"; return "" }
+    set in [open $path r]
+    gets $in header
+    if {$header ne "row,where,value,unit,netlist"} { close $in; record::fail "$path: unknown header '$header'"; return "" }
+    set views {}
+    while {[gets $in line] >= 0} {
+        if {$line eq ""} continue
+        set view [lindex [split $line ,] end]
+        if {$view ni {schematic configured layout}} { record::fail "$path: unparsed line '$line'"; continue }
+        if {$view ni $views} { lappend views $view }
+    }
+    close $in
+    return $views
+}
+
+# figures printed as "name = number" in a run's log (deck prints and the post script)
+proc record::log_figures {path names} {
+    set figures [dict create]
+    if {![file readable $path]} { record::fail "no $path"; return $figures }
+    set in [open $path r]
+    while {[gets $in line] >= 0} {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value] && $name in $names} {
+            if {![string is double -strict $value]} { record::fail "$path: unparsed figure line '$line'"; continue }
+            dict set figures $name $value
+        }
+    }
+    close $in
+    foreach name $names {
+        if {![dict exists $figures $name]} { record::fail "$path: no figure $name" }
+    }
+    return $figures
+}
+
+proc record::minutes {seconds} {
+    set seconds [expr {round($seconds)}]
+    if {$seconds < 60} { return "$seconds s" }
+    return [format "%d min %02d s" [expr {$seconds / 60}] [expr {$seconds % 60}]]
+}
+
+# one reStructuredText list-table
+proc record::table {rows {widths ""}} {
+    set text ".. list-table::\n   :header-rows: 1\n"
+    if {$widths ne ""} { append text "   :widths: $widths\n" }
+    append text \n
+    foreach row $rows {
+        set first 1
+        foreach cell $row {
+            append text [expr {$first ? "   * - " : "     - "}] $cell \n
+            set first 0
+        }
+    }
+    return $text
+}
+
+proc record::write {path text} {
+    file mkdir [file dirname $path]
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+    puts "wrote $path"
+}
+
+# where the figures come from, by the netlist column of values.csv and the closing lines
+proc record::views_sentence {views closings} {
+    set said [join [lmap closing $closings { string cat "\"$closing\"" }] ", "]
+    if {$views eq "schematic"} {
+        return "Every figure below comes from the schematic, as the whole-macro configuration simulates it, with junction areas on every device and estimated wire loads. signoff reported the netlists as schematic in values.csv, and closed with $said."
+    }
+    if {[llength $views]} {
+        return "The figures below come from the netlists that the whole-macro configuration names, which signoff reported as [join $views { and }] in values.csv, and closed with $said. A drawn block is simulated from its extracted layout there, and every other block from its schematic."
+    }
+    return "The netlists of these figures could not be read from signoff's values.csv."
+}
+
+# one figure from the line that signoff sim printed for a bench, "" and a failure if absent
+proc record::bench_figure {result bench name} {
+    set lines [expr {[dict exists $result benches $bench] ? [dict get $result benches $bench] : {}}]
+    foreach line $lines {
+        foreach pair [split [lindex [split $line :] end] ,] {
+            if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> key value] && $key eq $name} {
+                if {[string is double -strict $value]} { return $value }
+            }
+        }
+    }
+    record::fail "$bench printed no figure $name"
+    return ""
+}
