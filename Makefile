@@ -30,9 +30,16 @@ build/layout/%.gds: layout/%.tcl FORCE
 	@test -s $@ || { cat build/layout/$*.log; echo "layout: $< wrote no $@"; exit 1; }
 
 # recorded runs outside CI; each writes its table into doc/ and exits non-zero on a miss or a failed run
+SEEDS := 10
+OFFSET_SAMPLES := 30
 JOBS := 3
 
-.PHONY: crossings
+.PHONY: crossings mismatch-frames
 
 crossings:
 	tclsh runs/crossings.tcl -jobs $(JOBS)
+
+mismatch-frames: CORNERS = slow_cold fast_hot hot_rc_high
+mismatch-frames: FRAMES = frame_fast_9 frame_lp_9 frame_fast_9_200mv
+mismatch-frames: frames
+	tclsh runs/mismatch_frames.tcl -seeds $(SEEDS) -offset_samples $(OFFSET_SAMPLES) -corners "$(CORNERS)" -frames "$(FRAMES)" -jobs $(JOBS)

@@ -1,0 +1,222 @@
+#!/usr/bin/env tclsh
+
+source [file join [file dirname [info script]] record.tcl]
+
+# the full set, which a smaller run only samples
+set full_seeds 10
+set full_offset_samples 30
+set full_corners {slow_cold fast_hot hot_rc_high}
+set full_frames {frame_fast_9 frame_lp_9 frame_fast_9_200mv}
+
+array set opt [list -config runs/mismatch.toml -out build/mismatch -doc doc/mismatch_frames.rst -jobs 3 \
+    -seeds $full_seeds -offset_samples $full_offset_samples -corners $full_corners -frames $full_frames]
+foreach {key value} $argv {
+    if {![info exists opt($key)]} { puts stderr "mismatch_frames: unknown option $key"; exit 2 }
+    set opt($key) $value
+}
+foreach key {-seeds -offset_samples} {
+    if {![string is integer -strict $opt($key)] || $opt($key) < 2} { puts stderr "mismatch_frames: $key needs at least 2"; exit 2 }
+}
+
+# each frame runs at the corners of its own sampled rows
+set rows [record::tables $opt(-config) spec 0]
+set runs {}
+foreach frame $opt(-frames) {
+    set corners {}
+    foreach row $rows {
+        if {![string match $frame.* [dict get $row figure]] || ![dict exists $row samples] || ![dict exists $row corners]} continue
+        foreach corner [regexp -all -inline {[\w]+} [dict get $row corners]] {
+            if {$corner ni $corners} { lappend corners $corner }
+        }
+    }
+    if {![llength $corners]} { puts stderr "mismatch_frames: $frame has no sampled row in $opt(-config)"; exit 2 }
+    foreach corner $opt(-corners) {
+        if {$corner in $corners} { lappend runs $frame $corner }
+    }
+}
+if {![llength $runs]} { puts stderr "mismatch_frames: no frame runs at $opt(-corners)"; exit 2 }
+
+set figures {errors chips pwe_pct power_uw least_overdrive_mv least_overdrive_chip}
+
+proc frame_figures {folder} {
+    return [record::log_figures [file join $folder post.log] $::figures]
+}
+
+# frames: the nominal run and every sample, one command for each frame and corner
+set results [dict create]
+foreach {frame corner} $runs {
+    set out [file join $opt(-out) $frame $corner]
+    set result [record::sim [list signoff sim $opt(-config) $frame --corner $corner --samples $opt(-seeds) \
+        -j $opt(-jobs) --out $out]]
+    dict set result netlists [record::netlists $out]
+    set seeds [dict create]
+    set folder [file join $out spec $frame]
+    dict set seeds nominal [frame_figures [file join $folder $corner]]
+    for {set seed 1} {$seed <= $opt(-seeds)} {incr seed} {
+        dict set seeds $seed [frame_figures [file join $folder ${corner}_sample_$seed]]
+    }
+    dict set result seeds $seeds
+    dict set results $frame,$corner $result
+}
+
+# offset at each corner of the frames
+set offsets [dict create]
+foreach corner $opt(-corners) {
+    set out [file join $opt(-out) slicer_offset $corner]
+    set result [record::sim [list signoff sim $opt(-config) slicer_offset --corner $corner \
+        --samples $opt(-offset_samples) -j $opt(-jobs) --out $out]]
+    dict set result netlists [record::netlists $out]
+    dict set offsets slicer_offset,$corner $result
+}
+
+# views and the runs table
+set views {}
+set closings {}
+set total 0.0
+set run_table [list {Bench Corner "Runs" "Netlists" Command CPU}]
+foreach {key result} [concat $results $offsets] {
+    foreach view [dict get $result netlists] { if {$view ni $views} { lappend views $view } }
+    if {[dict get $result view] ni $closings} { lappend closings [dict get $result view] }
+    set total [expr {$total + [dict get $result cpu]}]
+}
+foreach {frame corner} $runs {
+    set result [dict get $results $frame,$corner]
+    lappend run_table [list $frame $corner "nominal and $opt(-seeds) seeds" [join [dict get $result netlists] ", "] \
+        "``[dict get $result command]``" [record::minutes [dict get $result cpu]]]
+}
+foreach corner $opt(-corners) {
+    set result [dict get $offsets slicer_offset,$corner]
+    lappend run_table [list slicer_offset $corner "$opt(-offset_samples) seeds" [join [dict get $result netlists] ", "] \
+        "``[dict get $result command]``" [record::minutes [dict get $result cpu]]]
+}
+
+# figures of every seed
+set seed_tables ""
+foreach frame $opt(-frames) {
+    set table [list {Corner Seed Errors Chips "Pulse-width error (%)" "Least overdrive (mV)" "At chip" "Power (uW)"}]
+    foreach {run_frame corner} $runs {
+        if {$run_frame ne $frame} continue
+        dict for {seed values} [dict get $results $frame,$corner seeds] {
+            set line [list $corner $seed]
+            foreach name {errors chips pwe_pct least_overdrive_mv least_overdrive_chip power_uw} {
+                lappend line [expr {[dict exists $values $name] ? [dict get $values $name] : "**no figure**"}]
+            }
+            lappend table $line
+        }
+    }
+    if {[llength $table] > 1} {
+        append seed_tables "$frame\n[string repeat ~ [string length $frame]]\n\n[record::table $table]\n"
+    }
+}
+
+# rows as signoff judged them, worst over the seeds
+set misses {}
+set row_table [list {Row Bench Corner Bound Worst Status}]
+foreach {key result} [concat $results $offsets] {
+    lassign [split $key ,] bench corner
+    foreach row $rows {
+        set name [dict get $row name]
+        if {![dict exists $row samples] || ![string match $bench.* [dict get $row figure]]} continue
+        if {![dict exists $result rows $name]} {
+            record::fail "row $name printed no figure at $corner"
+            lappend row_table [list $name $bench $corner "" "" "**no figure**"]
+            lappend misses "$name at $corner (no figure)"
+            continue
+        }
+        set entry [dict get $result rows $name]
+        regexp {\(([^)]*)\)} [dict get $entry text] -> bound
+        set status [dict get $entry status]
+        if {[dict get $entry verdict] ne "met"} {
+            set status "**$status**"
+            lappend misses "$name at $corner ([dict get $entry value] [dict get $entry unit])"
+            if {[dict get $entry verdict] eq "failed"} { record::fail "row $name at $corner: [dict get $entry status]" }
+        }
+        set value [dict get $entry value]
+        if {$value ne ""} { set value [format %.4g $value] }
+        lappend row_table [list $name $bench $corner $bound "$value [dict get $entry unit]" $status]
+    }
+}
+
+# margin against offset at each corner
+set margin_table [list {Corner "Offset sigma (mV)" "3 sigma (mV)" "Least overdrive over every seed (mV)" Frame "Least overdrive less 3 sigma (mV)"}]
+foreach corner $opt(-corners) {
+    set sigma ""
+    if {[dict exists $offsets slicer_offset,$corner rows slicer_offset_sigma_corners value]} {
+        set sigma [dict get $offsets slicer_offset,$corner rows slicer_offset_sigma_corners value]
+    }
+    set least ""
+    set where ""
+    foreach {frame run_corner} $runs {
+        if {$run_corner ne $corner} continue
+        dict for {seed values} [dict get $results $frame,$corner seeds] {
+            if {$seed eq "nominal" || ![dict exists $values least_overdrive_mv]} continue
+            set value [dict get $values least_overdrive_mv]
+            if {$least eq "" || $value < $least} { set least $value; set where "$frame, seed $seed" }
+        }
+    }
+    set three [expr {$sigma eq "" ? "**no figure**" : [format %.2f [expr {3 * $sigma}]]}]
+    set left [expr {$sigma eq "" || $least eq "" ? "" : [format %.2f [expr {$least - 3 * $sigma}]]}]
+    lappend margin_table [list $corner [expr {$sigma eq "" ? "**no figure**" : [format %.3f $sigma]}] $three \
+        [expr {$least eq "" ? "no frame" : $least}] $where $left]
+}
+
+set trial [expr {$opt(-seeds) != $full_seeds || $opt(-offset_samples) != $full_offset_samples
+    || [lsort $opt(-corners)] ne [lsort $full_corners] || [lsort $opt(-frames)] ne [lsort $full_frames]}]
+
+set text "Mismatch frames
+===============
+
+The frames in CI run without mismatch, so the margin that the slicer's offset takes from the least overdrive is not seen there. These runs repeat the 9% frames under fixed-seed mismatch at the extreme corners, and sample the slicer's offset at the same corners, so that the least overdrive and three offset sigmas can be compared at one corner. Every run also holds the nominal frame (no mismatch) beside its seeds. Seed N is ngspice's seed N, so every run can be repeated exactly.
+
+[record::views_sentence $views $closings]
+"
+if {$trial} {
+    append text "
+This is a trial of the target on a reduced set ($opt(-seeds) seeds, [join $opt(-frames) {, }] at [join $opt(-corners) {, }], and $opt(-offset_samples) offset samples). It proves the commands and the table only. The full set (10 seeds of frame_fast_9 and frame_lp_9 at slow_cold, fast_hot and hot_rc_high, frame_fast_9_200mv at fast_hot, and 30 offset samples at each corner) has not been run, and ``make mismatch-frames`` replaces this page with it.
+"
+}
+append text "
+Runs
+----
+
+Each line is one ``signoff sim`` command, run by ``make mismatch-frames`` into its own folder under ``$opt(-out)/``. CPU is user and system time of every ngspice run of the command and of the frame measurement, [record::minutes $total] in all.
+
+[record::table $run_table]
+Figures of each seed
+--------------------
+
+The least overdrive is the least 20 ns mean of env less thr on each chip's side over the middle half of the counted chips, and its chip is counted from the first chip after the preamble.
+
+$seed_tables
+Rows
+----
+
+The rows hold every sample, with the bounds of the whole-macro configuration. Their worst over the seeds is given as signoff judged it. The frame_fast_9_200mv rows are stretch rows.
+
+[record::table $row_table]
+Margin and offset
+-----------------
+
+[record::table $margin_table]
+"
+if {![llength $misses] && ![llength $record::failures]} {
+    append text "Every row was met at every corner.\n"
+} else {
+    if {[llength $misses]} {
+        append text "The following rows were missed:\n\n"
+        foreach miss $misses { append text "- $miss\n" }
+        append text \n
+    }
+    if {[llength $record::failures]} {
+        append text "The run failed, so the tables are not complete:\n\n"
+        foreach failure $record::failures { append text "- $failure\n" }
+        append text \n
+    }
+}
+record::write $opt(-doc) $text
+
+if {[llength $misses] || [llength $record::failures]} {
+    puts stderr "mismatch_frames: [llength $misses] rows missed, [llength $record::failures] failures"
+    exit 1
+}
+puts "mismatch_frames: every row met"
