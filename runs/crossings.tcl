@@ -68,6 +68,12 @@ foreach row $rows {
     lappend table $line
 }
 
+proc passives {corner} {
+    set res [dict get $corner res]
+    set cap [dict get $corner cap]
+    return [expr {$res eq $cap ? $res : "res $res, cap $cap"}]
+}
+
 set corner_table [list {Crossing Process Supply Temperature "Resistors and capacitors" Command CPU}]
 set views {}
 set total 0.0
@@ -75,7 +81,7 @@ foreach corner $corners {
     set where [dict get $corner name]
     set result [dict get $results $where]
     lappend corner_table [list $where [dict get $corner process] "[dict get $corner vdd] V" \
-        "[dict get $corner temp] C" "[dict get $corner res] and [dict get $corner cap]" \
+        "[dict get $corner temp] C" [passives $corner] \
         "``[dict get $result command]``" [record::minutes [dict get $result cpu]]]
     set total [expr {$total + [dict get $result cpu]}]
     foreach view [dict get $result netlists] { if {$view ni $views} { lappend views $view } }
@@ -87,7 +93,7 @@ set text "Crossings
 
 The locked corners pair each process extreme with one extreme of the resistors and capacitors. The specification's ranges also allow crossings that no locked corner reaches, and each block's shortest testbench is run once at each of them, outside CI. They put the fastest averager against the slowest transistors, fast transistors at the lowest supply against the fastest averager, and the passives alone at both extremes against typical transistors.
 
-Every figure below comes from the [join $views { and }] netlists (signoff's values.csv), with junction areas on every device and estimated wire loads. The rows are the block rows of the whole-macro configuration with the same bounds. The averager time constants are held to the rows of the first three locked corners (8 us and 20 us with a spread of -27% to +35%) at every crossing, because the rows with wider bounds belong to hot_rc_high alone.
+Every figure below comes from the block schematics, with junction areas on every device and estimated wire loads, and signoff reported the netlists as [join $views { and }] (the netlist column of its values.csv). The rows are the block rows of the whole-macro configuration with the same bounds. The averager time constants are held to the rows of the first three locked corners (8 us and 20 us with a spread of -27% to +35%) at every crossing, because the rows with wider bounds belong to hot_rc_high alone.
 
 Runs
 ----

@@ -71,12 +71,10 @@ foreach corner $opt(-corners) {
 
 # views and the runs table
 set views {}
-set closings {}
 set total 0.0
 set run_table [list {Bench Corner "Runs" "Netlists" Command CPU}]
 foreach {key result} [concat $results $offsets] {
     foreach view [dict get $result netlists] { if {$view ni $views} { lappend views $view } }
-    if {[dict get $result view] ni $closings} { lappend closings [dict get $result view] }
     set total [expr {$total + [dict get $result cpu]}]
 }
 foreach {frame corner} $runs {
@@ -168,7 +166,7 @@ set text "Mismatch frames
 
 The frames in CI run without mismatch, so the margin that the slicer's offset takes from the least overdrive is not seen there. These runs repeat the 9% frames under fixed-seed mismatch at the extreme corners, and sample the slicer's offset at the same corners, so that the least overdrive and three offset sigmas can be compared at one corner. Every run also holds the nominal frame (no mismatch) beside its seeds. Seed N is ngspice's seed N, so every run can be repeated exactly.
 
-[record::views_sentence $views $closings]
+[record::views_sentence $views]
 "
 if {$trial} {
     append text "

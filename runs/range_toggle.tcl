@@ -34,7 +34,6 @@ foreach bench $opt(-benches) {
 }
 
 set views {}
-set closings {}
 set total 0.0
 set misses {}
 set run_table [list {Direction Corner Netlists Command CPU}]
@@ -43,7 +42,6 @@ set row_table [list {Row Corner Bound Figure Status}]
 dict for {key result} $results {
     lassign [split $key ,] bench corner
     foreach view [dict get $result netlists] { if {$view ni $views} { lappend views $view } }
-    if {[dict get $result view] ni $closings} { lappend closings [dict get $result view] }
     set total [expr {$total + [dict get $result cpu]}]
     set direction [expr {[dict exists $about $bench] ? "$bench ([dict get $about $bench])" : $bench}]
     lappend run_table [list $direction $corner [join [dict get $result netlists] ", "] \
@@ -87,7 +85,7 @@ set text "Range toggle
 
 A change of range switches only the slicer's tail and second-stage sinks, and both averagers stay charged, so a frame that follows a change of lp must be received like any other. These runs toggle lp through its 10 kohm driver 1 us before the carrier turns on, with a 20 ns edge, in both directions. Raising lp leads into the 9% low-power frame of frame_lp_9, and lowering it leads into the 9% fast frame of frame_fast_9. They run at slow_cold, for headroom, and at hot_rc_high, where the averager is slowest and the preamble leaves the most residue. Zero errors are expected, and the least overdrive is held to the frame rows' bound.
 
-[record::views_sentence $views $closings]
+[record::views_sentence $views]
 "
 if {$trial} {
     append text "

@@ -161,14 +161,13 @@ proc record::write {path text} {
     puts "wrote $path"
 }
 
-# where the figures come from, by the netlist column of values.csv and the closing lines
-proc record::views_sentence {views closings} {
-    set said [join [lmap closing $closings { string cat "\"$closing\"" }] ", "]
+# where the figures come from, by the netlist column of values.csv
+proc record::views_sentence {views} {
     if {$views eq "schematic"} {
-        return "Every figure below comes from the schematic, as the whole-macro configuration simulates it, with junction areas on every device and estimated wire loads. signoff reported the netlists as schematic in values.csv, and closed with $said."
+        return "Every figure below comes from the schematic, as the whole-macro configuration simulates it, with junction areas on every device and estimated wire loads. signoff reported every netlist as schematic (the netlist column of its values.csv)."
     }
     if {[llength $views]} {
-        return "The figures below come from the netlists that the whole-macro configuration names, which signoff reported as [join $views { and }] in values.csv, and closed with $said. A drawn block is simulated from its extracted layout there, and every other block from its schematic."
+        return "The figures below come from the netlists that the whole-macro configuration names, which signoff reported as [join $views { and }] (the netlist column of its values.csv). A drawn block is simulated there from its extracted layout, and every other block from its schematic."
     }
     return "The netlists of these figures could not be read from signoff's values.csv."
 }
