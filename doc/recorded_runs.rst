@@ -1,0 +1,83 @@
+Recorded runs
+=============
+
+Three sets of runs are too long for CI. Each is a make target that calls ``signoff sim`` on its own configuration in ``runs/``, which CI never reads, and writes its table into ``doc/``. Every ``signoff sim`` command of a target writes into its own folder under ``build/``. The mismatch and range-toggle configurations include the whole-macro configuration, so they simulate whatever it simulates (schematic or drawn core), and their tables name the netlists that were used. The crossing configuration holds its own corners and the block schematics.
+
+A target exits non-zero when a row is missed, a run crashes, a figure is missing or a line of signoff's output cannot be read. The table is written in every case, with the missed rows and the failures listed under it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Runs
+     - Configuration
+     - Table
+     - CPU
+     - Wall time at three jobs
+   * - ``make crossings``
+     - rectifier_op, threshold_tc, slicer_delay, shaper_crowbar and bias_currents, once at each of four crossings
+     - ``runs/crossings.toml``
+     - ``doc/crossings.rst``
+     - 6 min
+     - 5 min
+   * - ``make mismatch-frames``
+     - frame_fast_9 and frame_lp_9 at slow_cold, fast_hot and hot_rc_high, frame_fast_9_200mv at fast_hot, each nominal and with seeds 1 to 10, and slicer_offset with 30 seeds at the three corners
+     - ``runs/mismatch.toml``
+     - ``doc/mismatch_frames.rst``
+     - 5 h 45 min
+     - 2 h 10 min
+   * - ``make range-toggle``
+     - frame_toggle_to_lp and frame_toggle_to_fast at slow_cold and hot_rc_high
+     - ``runs/range_toggle.toml``
+     - ``doc/range_toggle.rst``
+     - 19 min
+     - 19 min
+
+The crossing times were measured on the full run (90 s of CPU a crossing, most of it in rectifier_op). The other two were scaled from their trials on this 8-core machine, shared with other work: a frame_fast_9 run at fast_hot took 198 s of CPU, thirty slicer_offset samples 37 s, and frame_toggle_to_fast at hot_rc_high 194 s. A low-power frame takes about 1.8 times as long as a fast one (Design review, section CPU time). A mismatch command runs the nominal frame and ten seeds on three jobs, in four rounds, and each range-toggle command is a single run.
+
+Options
+-------
+
+The targets take make variables, whose defaults are the full sets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - Target
+     - Default
+   * - ``SEEDS``
+     - mismatch-frames
+     - 10
+   * - ``OFFSET_SAMPLES``
+     - mismatch-frames
+     - 30
+   * - ``FRAMES``
+     - mismatch-frames
+     - frame_fast_9 frame_lp_9 frame_fast_9_200mv
+   * - ``CORNERS``
+     - mismatch-frames, range-toggle
+     - slow_cold fast_hot hot_rc_high, and slow_cold hot_rc_high
+   * - ``TOGGLES``
+     - range-toggle
+     - frame_toggle_to_lp frame_toggle_to_fast
+   * - ``JOBS``
+     - every target
+     - 3
+
+A frame runs only at the corners of its own sampled rows in ``runs/mismatch.toml``, so frame_fast_9_200mv runs at fast_hot alone. A smaller set writes its table as a trial and says so. The tables in ``doc/`` now hold the full crossing run and two such trials, made by these commands:
+
+.. code-block:: sh
+
+   make mismatch-frames SEEDS=2 CORNERS=fast_hot FRAMES=frame_fast_9
+   make range-toggle TOGGLES=frame_toggle_to_fast CORNERS=hot_rc_high
+
+The full runs are started on the final circuit by the plain targets:
+
+.. code-block:: sh
+
+   make crossings
+   make mismatch-frames
+   make range-toggle
+
+The range-toggle decks step lp through the macro pins' own 10 kohm driver with an ``alter`` of its source to a PWL, in a control block that runs before the frame's. The shared pin file is left exactly as the other decks use it.
