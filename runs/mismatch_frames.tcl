@@ -122,16 +122,28 @@ foreach {key result} [concat $results $offsets] {
             continue
         }
         set entry [dict get $result rows $name]
+        set bound ""
         regexp {\(([^)]*)\)} [dict get $entry text] -> bound
         set status [dict get $entry status]
-        if {[dict get $entry verdict] ne "met"} {
-            set status "**$status**"
-            lappend misses "$name at $corner ([dict get $entry value] [dict get $entry unit])"
-            if {[dict get $entry verdict] eq "failed"} { record::fail "row $name at $corner: [dict get $entry status]" }
-        }
         set value [dict get $entry value]
-        if {$value ne ""} { set value [format %.4g $value] }
-        lappend row_table [list $name $bench $corner $bound "$value [dict get $entry unit]" $status]
+        set value [expr {$value eq "" ? "no figure" : "[format %.4g $value] [dict get $entry unit]"}]
+        if {[dict get $entry verdict] ne "met"} {
+            lappend misses "$name at $corner ($value, $status)"
+            if {[dict get $entry verdict] eq "failed"} { record::fail "row $name at $corner: $status" }
+            set status "**$status**"
+        }
+        lappend row_table [list $name $bench $corner $bound $value $status]
+    }
+}
+
+# rows of the included configuration, judged on the nominal runs, are listed only when missed
+set shown [lmap row $rows { expr {[dict exists $row samples] ? [dict get $row name] : [continue]} }]
+foreach {key result} [concat $results $offsets] {
+    lassign [split $key ,] bench corner
+    dict for {name entry} [dict get $result rows] {
+        if {$name in $shown || [dict get $entry verdict] eq "met"} continue
+        lappend misses "$name at $corner, nominal run ([dict get $entry status]: [dict get $entry text])"
+        if {[dict get $entry verdict] eq "failed"} { record::fail "row $name at $corner: [dict get $entry status]" }
     }
 }
 

@@ -67,14 +67,25 @@ dict for {key result} $results {
         set bound ""
         regexp {\(([^)]*)\)} [dict get $entry text] -> bound
         set status [dict get $entry status]
-        if {[dict get $entry verdict] ne "met"} {
-            set status "**$status**"
-            lappend misses "$name at $corner ([dict get $entry value] [dict get $entry unit])"
-            if {[dict get $entry verdict] eq "failed"} { record::fail "row $name at $corner: [dict get $entry status]" }
-        }
         set value [dict get $entry value]
-        if {$value ne ""} { set value [format %.4g $value] }
-        lappend row_table [list $name $corner $bound "$value [dict get $entry unit]" $status]
+        set value [expr {$value eq "" ? "no figure" : "[format %.4g $value] [dict get $entry unit]"}]
+        if {[dict get $entry verdict] ne "met"} {
+            lappend misses "$name at $corner ($value, $status)"
+            if {[dict get $entry verdict] eq "failed"} { record::fail "row $name at $corner: $status" }
+            set status "**$status**"
+        }
+        lappend row_table [list $name $corner $bound $value $status]
+    }
+}
+
+# rows of the included configuration are listed only when missed
+set shown [lmap row $rows { dict get $row name }]
+dict for {key result} $results {
+    lassign [split $key ,] bench corner
+    dict for {name entry} [dict get $result rows] {
+        if {$name in $shown || [dict get $entry verdict] eq "met"} continue
+        lappend misses "$name at $corner ([dict get $entry status]: [dict get $entry text])"
+        if {[dict get $entry verdict] eq "failed"} { record::fail "row $name at $corner: [dict get $entry status]" }
     }
 }
 
