@@ -1,7 +1,7 @@
 Recorded runs
 =============
 
-Three sets of runs are too long for CI. Each is a make target that calls ``signoff sim`` on its own configuration in ``runs/``, which CI never reads, and writes its table into ``doc/``. Every ``signoff sim`` command of a target writes into its own folder under ``build/``. The mismatch and range-toggle configurations include the whole-macro configuration, so they simulate whatever it simulates (schematic or drawn core), and their tables name the netlists that were used. The crossing configuration holds its own corners and the block schematics.
+Three sets of runs are too long for CI. Each is a make target that calls ``signoff sim`` on its own configuration in ``runs/``, which CI never reads, and writes its table into ``doc/``. Every ``signoff sim`` command of a target writes into its own folder under ``build/``. The mismatch and range-toggle configurations include the whole-macro configuration, so they simulate whatever it simulates (schematic or drawn core), and their tables name the netlists that were used. The crossing configuration holds its own corners, and simulates the drawn slicer and threshold from their extracted layouts, as the whole macro does.
 
 A target exits non-zero when a row is missed, a run crashes, a figure is missing or a line of signoff's output cannot be read. The table is written in every case, with the missed rows and the failures listed under it.
 
