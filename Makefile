@@ -34,3 +34,23 @@ layout-png: layout
 	@for cell in $(patsubst build/layout/%.gds,%,$(LAYOUTS)); do \
 		$${PYTHON_EXE:-python3} tools/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
+
+# recorded runs outside CI; each writes its table into doc/ and exits non-zero on a miss or a failed run
+SEEDS := 10
+OFFSET_SAMPLES := 30
+JOBS := 3
+
+.PHONY: crossings mismatch-frames range-toggle
+
+crossings: layout
+	tclsh runs/crossings.tcl -jobs $(JOBS)
+
+mismatch-frames: CORNERS = slow_cold fast_hot hot_rc_high
+mismatch-frames: FRAMES = frame_fast_9 frame_lp_9 frame_fast_9_200mv
+mismatch-frames: frames layout
+	tclsh runs/mismatch_frames.tcl -seeds $(SEEDS) -offset_samples $(OFFSET_SAMPLES) -corners "$(CORNERS)" -frames "$(FRAMES)" -jobs $(JOBS)
+
+range-toggle: CORNERS = slow_cold hot_rc_high
+range-toggle: TOGGLES = frame_toggle_to_lp frame_toggle_to_fast
+range-toggle: frames layout
+	tclsh runs/range_toggle.tcl -corners "$(CORNERS)" -benches "$(TOGGLES)" -jobs $(JOBS)
