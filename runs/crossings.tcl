@@ -86,14 +86,13 @@ foreach corner $corners {
     set total [expr {$total + [dict get $result cpu]}]
     foreach view [dict get $result netlists] { if {$view ni $views} { lappend views $view } }
 }
-if {![llength $views]} { set views unknown }
 
 set text "Crossings
 =========
 
 The locked corners pair each process extreme with one extreme of the resistors and capacitors. The specification's ranges also allow crossings that no locked corner reaches, and each block's shortest testbench is run once at each of them, outside CI. They put the fastest averager against the slowest transistors, fast transistors at the lowest supply against the fastest averager, and the passives alone at both extremes against typical transistors.
 
-Every figure below comes from the block schematics, with junction areas on every device and estimated wire loads, and signoff reported the netlists as [join $views { and }] (the netlist column of its values.csv). The rows are the block rows of the whole-macro configuration with the same bounds. The averager time constants are held to the rows of the first three locked corners (8 us and 20 us with a spread of -27% to +35%) at every crossing, because the rows with wider bounds belong to hot_rc_high alone.
+[record::views_sentence $views] The rows are the block rows of the whole-macro configuration with the same bounds. The averager time constants are held to the rows of the first three locked corners (8 us and 20 us with a spread of -27% to +35%) at every crossing, because the rows with wider bounds belong to hot_rc_high alone.
 
 Runs
 ----

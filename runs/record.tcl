@@ -96,80 +96,62 @@ proc record::sim {command} {
         command [join $command " "]]
 }
 
-# netlists simulated, from the last column of values.csv
+# the view of each project block, from the netlists that the run simulated: signoff writes a
+# schematic as CELL.schematic.spice and an extracted layout as CELL.spice headed "extracted by Magic"
 proc record::netlists {out} {
-    set path [file join $out spec values.csv]
-    if {![file readable $path]} { record::fail "no $path"; return "" }
-    set in [open $path r]
-    gets $in header
-    if {$header ne "row,where,value,unit,netlist"} { close $in; record::fail "$path: unknown header '$header'"; return "" }
+    set folder [file join $out netlists]
+    if {![file isdirectory $folder]} { record::fail "no $folder"; return "" }
     set views {}
-    while {[gets $in line] >= 0} {
-        if {$line eq ""} continue
-        set view [lindex [split $line ,] end]
-        if {$view ni {schematic configured layout}} { record::fail "$path: unparsed line '$line'"; continue }
-        if {$view ni $views} { lappend views $view }
+    foreach path [lsort [glob -nocomplain -directory $folder *.spice]] {
+        set name [file rootname [file tail $path]]
+        if {[string match sky130_* $name]} continue
+        if {[string match *.schematic $name]} {
+            lappend views "[file rootname $name] schematic"
+            continue
+        }
+        set in [open $path r]
+        gets $in first
+        close $in
+        if {[string match "*extracted by Magic*" $first]} {
+            lappend views "$name extracted"
+        } else {
+            record::fail "$path: neither a schematic nor a Magic extraction"
+        }
     }
-    close $in
+    if {![llength $views]} { record::fail "no project netlist in $folder" }
     return $views
 }
 
-# figures printed as "name = number" in a run's log (deck prints and the post script)
-proc record::log_figures {path names} {
-    set figures [dict create]
-    if {![file readable $path]} { record::fail "no $path"; return $figures }
-    set in [open $path r]
-    while {[gets $in line] >= 0} {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value] && $name in $names} {
-            if {![string is double -strict $value]} { record::fail "$path: unparsed figure line '$line'"; continue }
-            dict set figures $name $value
-        }
-    }
-    close $in
-    foreach name $names {
-        if {![dict exists $figures $name]} { record::fail "$path: no figure $name" }
-    }
-    return $figures
+# a, b and c
+proc record::series {items} {
+    if {[llength $items] < 2} { return [join $items] }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
 }
 
-proc record::minutes {seconds} {
-    set seconds [expr {round($seconds)}]
-    if {$seconds < 60} { return "$seconds s" }
-    return [format "%d min %02d s" [expr {$seconds / 60}] [expr {$seconds % 60}]]
-}
-
-# one reStructuredText list-table
-proc record::table {rows {widths ""}} {
-    set text ".. list-table::\n   :header-rows: 1\n"
-    if {$widths ne ""} { append text "   :widths: $widths\n" }
-    append text \n
-    foreach row $rows {
-        set first 1
-        foreach cell $row {
-            append text [expr {$first ? "   * - " : "     - "}] $cell \n
-            set first 0
-        }
-    }
-    return $text
-}
-
-proc record::write {path text} {
-    file mkdir [file dirname $path]
-    set out [open $path w]
-    puts -nonewline $out $text
-    close $out
-    puts "wrote $path"
-}
-
-# where the figures come from, by the netlist column of values.csv
+# where the figures come from, by the netlists that the runs simulated
 proc record::views_sentence {views} {
-    if {$views eq "schematic"} {
-        return "Every figure below comes from the schematic, as the whole-macro configuration simulates it, with junction areas on every device and estimated wire loads. signoff reported every netlist as schematic (the netlist column of its values.csv)."
+    set extracted {}
+    set schematic {}
+    foreach view $views {
+        lassign $view cell kind
+        if {$kind eq "extracted" && $cell ni $extracted} { lappend extracted $cell }
+        if {$kind eq "schematic" && $cell ni $schematic} { lappend schematic $cell }
     }
-    if {[llength $views]} {
-        return "The figures below come from the netlists that the whole-macro configuration names, which signoff reported as [join $views { and }] (the netlist column of its values.csv). A drawn block is simulated there from its extracted layout, and every other block from its schematic."
+    set both [lmap cell $extracted {if {$cell ni $schematic} continue; set cell}]
+    if {![llength $extracted] && ![llength $schematic]} {
+        return "The netlists of these figures could not be read from the runs' netlist folders."
     }
-    return "The netlists of these figures could not be read from signoff's values.csv."
+    set sentence "Read from each run's netlist folder,"
+    if {[llength $extracted]} {
+        append sentence " [record::series $extracted] [expr {[llength $extracted] > 1 ? "are simulated from their extracted layouts" : "is simulated from its extracted layout"}]"
+        if {[llength $schematic]} { append sentence ", and" }
+    }
+    if {[llength $schematic]} {
+        append sentence " [record::series $schematic] from [expr {[llength $schematic] > 1 ? "their schematics" : "its schematic"}], with junction areas on every device and estimated wire loads"
+    }
+    append sentence "."
+    if {[llength $both]} { append sentence " The runs differ for [join $both {, }], which some took from the schematic." }
+    return $sentence
 }
 
 # one figure from the line that signoff sim printed for a bench, "" and a failure if absent
