@@ -31,12 +31,12 @@ Findings
      - The least overdrive (droop at the end of a two-chip run plus preamble residue) is 7.6 to 8.9 mV at the threshold extremes, against a 3 sigma offset of 6 to 9 mV. Frames in CI run without mismatch, so the loss would not show there.
      - erodes margin in silicon
      - Offset sigma held near 1.5 mV (1.63 mV measured). The least-overdrive budget is stated with the residue.
-     - make target with frame_fast_9 and frame_lp_9 at slow_cold and fast_hot and 10 mismatch seeds each. Not built yet, listed in signoff/pending (mismatch_frames).
+     - make mismatch-frames, with frame_fast_9 and frame_lp_9 at slow_cold, fast_hot and hot_rc_high and 10 seeds each, tabled in Mismatch frames, and the least-overdrive rows in CI
    * - DR4
      - Scaling the rectifier currents with the range moves the rest level by up to 0.25 V, and with lp toggled 1 us before a frame 6.9 mV of threshold error is left at the first two-chip run. An all-ones PRBS start repeats the preamble and hides the acquisition limit.
      - erodes margin
-     - The follower sink and replica stay at 1 uA in both ranges. Only the slicer tail and second-stage sink are switched, at their sources. The PRBS7 starts from the all-ones state, so its first bit is 0 and the first counted chip ends a two-chip low run.
-     - bias_unit_current rows (bias_currents) in both ranges, the frame tests first_counted_chip_ends_a_low_run and preamble_is_1010 in tests/run.tcl. Frames with lp toggled before the carrier are not built yet (range_toggle_frames in signoff/pending).
+     - The follower sink and replica stay at 1 uA in both ranges. Only the slicer tail and second-stage sink are switched, at their gates since DR17. The PRBS7 starts from the all-ones state, so its first bit is 0 and the first counted chip ends a two-chip low run.
+     - bias_unit_current rows (bias_currents) in both ranges, the frame tests first_counted_chip_ends_a_low_run and preamble_is_1010 in tests/run.tcl, and make range-toggle at slow_cold and hot_rc_high in both directions, tabled in Range toggle
    * - DR5
      - A model fault that makes the threshold capacitor a tenth of its area leaves a threshold that never crosses the envelope, and a noiseless model with a fixed offset still reads 0 errors.
      - planted fault not caught
@@ -51,7 +51,7 @@ Findings
      - res_high_po rises with temperature, so the threshold extremes lie at res and cap low at -40 C (-27%) and res and cap high at 125 C (+35%), which no locked corner reaches. At +35% the preamble is 3.7 time constants long and leaves about 5.3 mV.
      - minor
      - Both extremes are stated. The averager time-constant rows hold 8 us and 20 us within that spread at the locked corners (6.82 to 9.77 us and 16.7 to 24.0 us).
-     - threshold_tau_fast and threshold_tau_lp at every corner. The crossing runs at both extremes are not built yet (crossing_runs in signoff/pending).
+     - threshold_tau_fast and threshold_tau_lp at the first three corners, their own rows at hot_rc_high (DR15), the corner cold_rc_low in the threshold's own configuration, and make crossings, tabled in Crossings
    * - DR8
      - No frame bench had been timed. The CI budget assumed at least 150 carrier cycles per CPU-second.
      - risk to CI landing
@@ -86,7 +86,7 @@ Findings
    * - DR14
      - The kit's MIM generator draws at most 30 by 30 um and cuts a larger plate with only a message. Twenty 100 um resistor segments do not fit under a 44 um plate.
      - LVS fails or tau far off
-     - Each averager is 52 segments of 37.8 um in one row under its plates, which are four 21.1 um units (fast) and eight 23.96 um units (low-power). The schematic holds the same units and segments. The layout script stops on any generator message and reads back every drawn size.
+     - Each averager is 52 segments of 37.8 um in one row under its plates, which are four 21.1 um units (fast) and eight 24.26 um units (low-power). The schematic holds the same units and segments. The layout script stops on any generator message and reads back every drawn size.
      - lvs of the threshold, threshold_tau rows on the extracted threshold
    * - DR15
      - The ff corner narrows the poly, so with res and cap high at 125 C the averagers reach 11.3 and 27.8 us, outside the own rows, and outside the spread assumed in DR7.
@@ -107,7 +107,7 @@ Findings
 Operating points
 ----------------
 
-The rectifier bench drives the rectifier with 200 mV and 300 mV carriers at their high and 9% low levels, with the threshold block and the slicer as loads. The slicer's pair has both inputs at env, so its tail follows the envelope. The tail unit's saturation voltage is read from a unit on the same bias line.
+The rectifier bench drives the rectifier with 200 mV and 300 mV carriers at their high and 9% low levels, with the threshold block and the slicer as loads. The slicer's pair has both inputs at env, so its tail follows the envelope. The tail unit's saturation voltage is read from a unit on the same bias line. The figures come from rectifier_op in ``make check`` on the final circuit before its last change to the low-power plates, with the slicer and threshold extracted and the rectifier from its schematic, at 50 ps steps.
 
 .. list-table::
    :header-rows: 1
@@ -116,64 +116,76 @@ The rectifier bench drives the rectifier with 200 mV and 300 mV carriers at thei
      - typical
      - slow_cold
      - fast_hot
+     - hot_rc_high
      - Limit
    * - rest level of env (mV)
      - 764
      - 816
      - 703
-     -
+     - 729
+     - 
    * - follower gate (mV)
      - 1218
      - 1386
      - 1013
-     -
+     - 1053
+     - 
    * - replica PMOS source Vsd (mV)
      - 582
      - 234
      - 967
+     - 567
      - at least 200
    * - env rise, 300 mV carrier (mV)
-     - 205
-     - 212
-     - 196
-     -
+     - 207
+     - 214
+     - 198
+     - 197
+     - 
    * - tail Vds, 200 mV carrier at its low level (mV)
      - 233
      - 222
      - 250
-     -
+     - 269
+     - 
    * - tail unit saturation voltage (mV)
      - 97
      - 78
      - 123
-     -
+     - 123
+     - 
    * - tail margin above saturation (mV)
      - 136
      - 144
      - 127
+     - 146
      - at least 100
    * - pair Vds, 300 mV carrier at its high level (mV)
-     - 491
-     - 185
-     - 844
+     - 489
+     - 183
+     - 842
+     - 463
      - at least 100
    * - env step at 9%, 300 mV (mV)
-     - 40.7
-     - 41.5
-     - 39.6
+     - 41.1
+     - 41.8
+     - 40.0
+     - 40.3
      - at least 38
    * - env step at 9%, 200 mV (mV)
-     - 26.2
-     - 26.9
-     - 25.2
+     - 26.3
+     - 27.0
+     - 25.4
+     - 25.7
      - at least 25
    * - hold-node decay slew (V/us)
-     - 0.97
-     - 0.89
-     - 1.05
+     - 0.94
+     - 0.86
+     - 1.01
+     - 0.84
      - at least 0.8
 
-The 200 mV step at fast_hot is the thinnest margin. The design notes record the attempts that raised it.
+The thinnest margins are the 200 mV step at fast_hot (1.4%), which is also held at 1.62 V where it reads 25.06 mV, and the decay slew at hot_rc_high (5%), where the extracted threshold's resistor adds to the hold node. The design notes record the attempts that raised the step.
 
 Offset budget
 -------------

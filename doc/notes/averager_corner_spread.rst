@@ -32,3 +32,8 @@ which is 11.8 us in the fast range and 29.6 us in the low-power range. The lower
    * - threshold_tau_lp_hot_rc_high
      - hot_rc_high
      - 18.1 to 29.6 us
+
+Crossings
+---------
+
+The fastest averager is at ss, -40 C and 1.62 V with res and cap low, a crossing that no locked corner reaches. There the first units of the drawn threshold gave a low-power time constant of 14.52 us against 14.6 us (threshold_alone, extracted). The low-power plates were made 1.2% larger, which gives 14.87 us there and 29.02 us at hot_rc_high against 29.6 us (threshold_tc, extracted). The fast averager reads 5.95 us and 11.56 us at the same two ends against 5.84 us and 11.8 us. The crossing stays in CI as the corner cold_rc_low of the threshold's own configuration, whose rows span the whole macro's averager bounds.

@@ -36,3 +36,8 @@ Time step and input capacitor
 -----------------------------
 
 With 200 ps steps the 25.2 mV above held only by the simulator's step error. rectifier_op now takes 50 ps steps, which read 24.97 mV at fast_hot with the 2 pF input capacitor. The loss that remains in the circuit, apart from the slope factor, is the gate's own capacitance of about 70 fF (the follower's overlap and the poly fringe of the 400 kohm gate bias) against the input capacitor. A wider follower lowers its slope loss but adds gate capacitance, and 48/0.15 gave 24.6 mV. Raising the input capacitor to 3.3 pF in four 20 um units gives 25.33 mV at fast_hot, 25.68 mV at hot_rc_high, 26.27 mV at typical and 26.94 mV at slow_cold (rectifier_op at 50 ps, one corner at a time with signoff sim, schematic). A 4 pF capacitor gave only 0.08 mV more, and a gate bias of 800 kohm 0.19 mV more at the cost of a gate time constant of 2.6 us, so neither was kept.
+
+At the lowest supply
+--------------------
+
+The step shrinks with the supply at 125 C. At ff, 125 C and 1.62 V with res and cap low, a crossing of the specification's ranges, the first circuit with its 2 pF capacitor read 24.69 mV. With the 3.3 pF capacitor it reads 25.02 mV on the schematic and 25.06 mV with the drawn slicer and threshold (rectifier_op, ``signoff sim --corner fast_hot --at vdd=1.62``). A 48/0.15 follower read 24.93 mV and an 800 kohm gate bias 25.06 mV there. The row envelope_step_200mv is now held at 1.62 V and at 1.98 V at every corner (``at`` in the configuration), so CI keeps this case.

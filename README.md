@@ -24,64 +24,76 @@ A body-tied NMOS follower rectifies the carrier onto a hold capacitor. The follo
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | substrate and ground |
-| rfin | input | carrier from a 50 ohm source, AC-coupled inside the macro by a 2 pF MIM capacitor |
+| rfin | input | carrier from a 50 ohm source, AC-coupled inside the macro by a 3.3 pF MIM capacitor |
 | iref | input | reference current, 1.0 uA sunk by the macro |
 | lp | input | range select: 0 selects 500 kchip/s, 1 selects 200 kchip/s |
 | dout | output | recovered chips, high while the carrier is at its high level |
 
 ## Blocks
 
-| Block | File | Content |
-|---|---|---|
-| rectifier | `cells/rectifier.spice` | 2 pF input MIM, 400 kohm res_high_po gate bias, body-tied 32/0.15 follower, 0.85 pF hold MIM, 1 uA sink, replica on a diode NMOS and a 145 um poly drop |
-| threshold | `cells/threshold.spice` | two averagers of twenty 100 um res_high_po segments (2 Mohm) with 3.7 pF and 9.5 pF MIM plates, both always charged, and a transmission-gate selector |
-| slicer | `cells/slicer.spice` | NMOS pair of four 4/2 units a side, PMOS mirror load of four 8/1 units a side, 2/0.5 PMOS second stage; tail 5 uA and sink 2 uA in the fast range, 1 uA and 0.5 uA in the low-power range, switched at their sources |
-| shaper | `cells/shaper.spice` | three inverters, the first 1 um long |
-| bias | `cells/bias.spice` | reference diode of two 0.5 uA units, filtered nbias line, prect branch, lp inverter |
+| Block | File | View in the whole-macro runs | Content |
+|---|---|---|---|
+| rectifier | `cells/rectifier.spice` | schematic | 3.3 pF input MIM in four units, 400 kohm res_high_po gate bias, body-tied 32/0.15 follower, 0.85 pF hold MIM, 1 uA sink, replica on a diode NMOS and a 145 um poly drop |
+| threshold | `cells/threshold.spice`, `layout/threshold.tcl` | extracted layout | two averagers of 52 res_high_po segments of 37.8 um (2 Mohm) under MIM plates of four 21.1 um units (3.6 pF) and eight 24.26 um units (9.5 pF), both always charged, and a transmission-gate selector |
+| slicer | `cells/slicer.spice`, `layout/slicer.tcl` | extracted layout | NMOS pair of four 4/2 units a side in two-dimensional common centroid, PMOS mirror load of four 8/1 units a side, 2/0.5 PMOS second stage; tail 5 uA and sink 2 uA in the fast range, 1 uA and 0.5 uA in the low-power range, switched at their gates |
+| shaper | `cells/shaper.spice` | schematic | three inverters, the first 1 um long |
+| bias | `cells/bias.spice` | schematic | reference diode of two 0.5 uA units, filtered nbias line, prect branch, lp inverter |
 
-The top level `cells/haste_slicer.spice` only connects the five blocks. Every device carries junction areas and every long net an estimated wire capacitance.
+The top level `cells/haste_slicer.spice` only connects the five blocks. Every device carries junction areas. The slicer and the threshold are drawn by Magic scripts on the kit's own device generators (`make layout` writes `build/layout/`), and every whole-macro bench simulates them from Magic's extraction of that layout. The other blocks carry estimated wire loads on their long nets.
+
+| Drawn cell | Area | DRC | LVS | Own configuration |
+|---|---|---|---|---|
+| slicer | 1,454 um2 (44.8 by 32.5 um) | clean in KLayout's deck and Magic's rules | match | `signoff/slicer.toml`: delay at 10 mV of the slicer alone, at most 100 ns; planted pair-unit fault caught by LVS |
+| threshold | 12,670 um2 (113.8 by 111.3 um) | clean in both | match | `signoff/threshold.toml`: both averager time constants of the threshold alone, also at the crossing cold_rc_low |
+
+![slicer layout](doc/slicer_layout.png)
+
+![threshold layout](doc/threshold_layout.png)
 
 ## Results
 
-Figures come from the full run `signoff run signoff/haste_slicer.toml` on the schematic (no block is drawn yet), at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 125 C, res and cap low). The bench named in each row made its figure.
+Figures come from `make check` (the test command of CI), that is `signoff run` on `signoff/haste_slicer.toml`, at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high), fast_hot (ff, 1.98 V, 125 C, res and cap low) and hot_rc_high (ff, 1.62 V, 125 C, res and cap high), with the slicer and threshold extracted and the other blocks from their schematics. The run's notes name the blocks that came from a schematic, while its row lines and `values.csv` say "schematic" for every figure of this kind of configuration, the extracted ones included. The bench named in each row made its figure.
 
-| Figure | Bench | typical | slow_cold | fast_hot | Limit |
-|---|---|---|---|---|---|
-| chip errors, fast range, 30% index, 300 mV | frame_fast_30 | 0 |  |  | 0 at typical |
-| chips counted | frame_fast_30 | 32 |  |  | 32 at typical |
-| chip errors, fast range, 9% index, 300 mV | frame_fast_9 | 0 | 0 | 0 | 0 |
-| chips counted | frame_fast_9 | 32 | 32 | 32 | 32 |
-| pulse-width error (% of T) | frame_fast_9 | 2.28 | 3.38 | 1.28 | 15 |
-| supply power, fast range (uW) | frame_fast_9 | 17.9 | 15.9 | 20.3 | 30 at typical |
-| chip errors, low-power range, 9% index, 300 mV | frame_lp_9 | 0 | 0 | 0 | 0 |
-| chips counted | frame_lp_9 | 16 | 16 | 16 | 16 |
-| pulse-width error, low-power range (% of T) | frame_lp_9 | 1.82 | 2.73 | 1.16 | no row |
-| supply power, low-power range (uW) | frame_lp_9 | 9.5 | 8.4 | 11.0 | 15 at typical |
-| chip errors, fast range, 9% index, 200 mV (stretch) | frame_fast_9_200mv | 0 | 0 | 0 | 0 |
-| chips counted (stretch) | frame_fast_9_200mv | 32 | 32 | 32 | 32 |
-| slicer offset sigma (mV) | slicer_offset | 1.63 | | | 3 |
-| replica PMOS source Vsd (mV) | rectifier_op | 582 | 234 | 967 | at least 200 |
-| slicer tail above saturation, 200 mV carrier (mV) | rectifier_op | 136 | 144 | 127 | at least 100 |
-| slicer pair Vds, 300 mV carrier (mV) | rectifier_op | 491 | 185 | 844 | at least 100 |
-| envelope step at 9%, 300 mV (mV) | rectifier_op | 40.7 | 41.5 | 39.6 | at least 38 |
-| envelope step at 9%, 200 mV (mV) | rectifier_op | 26.2 | 26.9 | 25.2 | at least 25 |
-| hold-node decay slew (V/us) | rectifier_op | 0.97 | 0.89 | 1.05 | at least 0.8 |
-| fast averager time constant (us) | threshold_tc | 8.19 | 9.77 | 6.82 | 5.84 to 10.8 |
-| low-power averager time constant (us) | threshold_tc | 20.1 | 24.0 | 16.7 | 14.6 to 27 |
-| selector on-resistance, worst (kohm) | threshold_tc | 2.9 | 23.7 | 0.7 | 1000 |
-| slicer delay at 10 mV, fast range, slower edge (ns) | slicer_delay | 83 | 83 | 87 | 100 |
-| slicer delay at 30 mV, fast range, rising dout (ns) | slicer_delay | 42 | 33 | 54 | no row |
-| slicer delay at 10 mV, low-power range, rising dout (ns) | slicer_delay | 218 | 131 | 343 | no row |
-| shaper mean current, fast range (uA) | shaper_crowbar | 0.019 | 0.015 | 0.211 | 0.5 |
-| shaper mean current, low-power range (uA) | shaper_crowbar | 0.008 | 0.006 | 0.093 | 0.2 |
-| bias unit current, fast range (uA) | bias_currents | 0.496 | 0.495 | 0.501 | 0.4 to 0.6 |
-| bias unit current, low-power range (uA) | bias_currents | 0.501 | 0.497 | 0.500 | 0.4 to 0.6 |
+| Figure | Bench | typical | slow_cold | fast_hot | hot_rc_high | Limit |
+|---|---|---|---|---|---|---|
+| chip errors, fast range, 30% index, 300 mV | frame_fast_30 | 0 |  |  |  | 0 at typical |
+| chips counted | frame_fast_30 | 32 |  |  |  | 32 at typical |
+| chip errors, fast range, 9% index, 300 mV | frame_fast_9 | 0 | 0 | 0 | 0 | 0 |
+| chips counted | frame_fast_9 | 32 | 32 | 32 | 32 | 32 |
+| pulse-width error (% of T) | frame_fast_9 | 2.41 | 3.66 | 1.34 | 3.86 | 15 |
+| supply power, fast range (uW) | frame_fast_9 | 18.0 | 16.0 | 20.4 | 16.4 | 30 at typical |
+| chip errors, low-power range, 9% index, 300 mV | frame_lp_9 | 0 | 0 | 0 | 0 | 0 |
+| chips counted | frame_lp_9 | 16 | 16 | 16 | 16 | 16 |
+| pulse-width error, low-power range (% of T) | frame_lp_9 | 1.84 | 2.90 | 1.42 | 2.71 | no row |
+| supply power, low-power range (uW) | frame_lp_9 | 9.5 | 8.4 | 10.9 | 8.7 | 15 at typical |
+| chip errors, fast range, 9% index, 200 mV (stretch) | frame_fast_9_200mv | 0 | 0 | 0 | 0 | 0 |
+| chips counted (stretch) | frame_fast_9_200mv | 32 | 32 | 32 | 32 | 32 |
+| slicer offset sigma (mV) | slicer_offset | 1.63 |  |  |  | 3 |
+| least overdrive, fast range, 9%, 300 mV (mV) | frame_fast_9 | 12.33 | 11.78 | 11.99 | 9.98 | at least 9 |
+| least overdrive, low-power range, 9%, 300 mV (mV) | frame_lp_9 | 13.67 | 13.14 | 13.38 | 11.57 | at least 9 |
+| least overdrive, fast range, 9%, 200 mV (mV) | frame_fast_9_200mv | 7.60 | 7.30 | 7.16 | 6.34 | no row |
+| replica PMOS source Vsd (mV) | rectifier_op | 582 | 234 | 967 | 567 | at least 200 |
+| slicer tail above saturation, 200 mV carrier (mV) | rectifier_op | 136 | 144 | 127 | 146 | at least 100 |
+| slicer pair Vds, 300 mV carrier (mV) | rectifier_op | 489 | 183 | 842 | 463 | at least 100 |
+| envelope step at 9%, 300 mV (mV) | rectifier_op | 41.1 | 41.8 | 40.0 | 40.3 | at least 38 |
+| envelope step at 9%, 200 mV, lower of 1.62 and 1.98 V (mV) | rectifier_op | 26.30 | 26.98 | 25.35 | 25.70 | at least 25 |
+| hold-node decay slew (V/us) | rectifier_op | 0.94 | 0.86 | 1.01 | 0.84 | at least 0.8 |
+| fast averager time constant (us) | threshold_tc | 8.42 | 10.04 | 7.02 | 11.56 | 5.84 to 10.8; 7.4 to 11.8 at hot_rc_high |
+| low-power averager time constant (us) | threshold_tc | 20.5 | 24.5 | 17.1 | 28.3 | 14.6 to 27; 18.1 to 29.6 at hot_rc_high |
+| selector on-resistance, worst (kohm) | threshold_tc | 2.9 | 23.7 | 0.7 | 1.7 | 1000 |
+| slicer delay at 10 mV, fast range, slower edge (ns) | slicer_delay | 87 | 86 | 92 | 89 | 100 |
+| shaper mean current, fast range (uA) | shaper_crowbar | 0.018 | 0.015 | 0.230 | 0.111 | 0.5 |
+| shaper mean current, low-power range (uA) | shaper_crowbar | 0.009 | 0.006 | 0.091 | 0.045 | 0.2 |
+| bias unit current, fast range (uA) | bias_currents | 0.499 | 0.494 | 0.499 | 0.500 | 0.4 to 0.6 |
+| bias unit current, low-power range (uA) | bias_currents | 0.496 | 0.493 | 0.498 | 0.498 | 0.4 to 0.6 |
 
-The offset sigma is over 30 fixed-seed mismatch samples at typical. The rows from the replica PMOS source down are the design's own block budgets, held at every corner as rows of the project's configuration. The rows that the specification holds for the extracted core are met on the schematic only, and stay in `signoff/pending` until the core is drawn. The real-number model is not built yet, so its two rows are open. The verdict of the run is SIGNOFF OPEN.
+The offset sigma is over 30 fixed-seed mismatch samples at typical, and the least overdrive is the smallest 20 ns mean of env less thr on each chip's side over the middle half of the counted chips, so the two can be compared directly: the least overdrive must hold three sigma of any offset that the specification allows. The rows from the least overdrive down are the design's own budgets, held as rows of the project's configuration. The averager rows of the first three corners and of hot_rc_high have their own bounds (design note "Averager time constant at hot_rc_high"). The real-number model is not built yet, so its two rows are open, and the verdict of the run is SIGNOFF OPEN. `signoff/slicer.toml` and `signoff/threshold.toml` end SIGNOFF PASS.
+
+The runs that are too long for CI are recorded in `doc/`: the crossings of the specification's ranges (`make crossings`), the mismatch frames (`make mismatch-frames`) and the range toggle before a frame (`make range-toggle`). `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it.
 
 ## Use
 
-Two commands serve the design. The first runs the whole circuit at typical, in all four frame benches, and prints their figures.
+Two commands serve the design. The first builds the layout and runs the whole circuit at typical in all four frame benches side by side, one ngspice thread each, and ends with one table of their figures. It takes about 9 minutes of wall time.
 
 ```
 make typical
@@ -95,14 +107,17 @@ make check
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on these machines, and its verdict decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`. It also needs ngspice 45, tclsh 8.6, GNU make, patch, and the sky130A kit under `$PDK_ROOT`.
+The project needs `signoff`, the sign-off command installed on these machines, and its verdict decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`. It also needs ngspice 45, Magic and KLayout, tclsh 8.6, GNU make, patch, and the sky130A kit under `$PDK_ROOT`. `make layout-png` draws the layout pictures with KLayout's Python module under `$PYTHON_EXE`.
 
 ## Folders
 
 | Folder | Content |
 |---|---|
 | `cells/` | the five blocks and the top level |
+| `layout/` | the Magic scripts of the drawn slicer and threshold |
 | `benches/` | ngspice decks, the generator of the frame envelopes (`make frames` writes them into `build/frames/`), the frame measurement |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations of the whole macro and of each drawn block, the locked limits and corners, and the pending list |
+| `runs/` | the configurations and table writers of the recorded runs outside CI |
+| `tools/` | the side-by-side frame runner of `make typical` and the layout picture writer |
 | `tests/` | the measurement's tests, the generator of their known-answer waveforms in `tests/cases/` (written into `build/tests/cases/` at each run), and the planted faults in `tests/faults/` |
-| `doc/` | the design review and the design notes |
+| `doc/` | the design review, the recorded runs, the design notes and the layout pictures |
