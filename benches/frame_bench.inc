@@ -18,4 +18,6 @@ tran 1n $&tstop_frame 0 200p
 let qvdd = integ(-i(vsup))
 linearize v(dout) qvdd v(xdut.env) v(xdut.thr)
 wrdata frame.dat v(dout) qvdd v(xdut.env) v(xdut.thr)
+* analysis time of the one thread, for the design review's cpu table
+rusage time
 .endc
