@@ -122,6 +122,53 @@ proc record::netlists {out} {
     return $views
 }
 
+# figures printed as "name = number" in a run's log (deck prints and the post script)
+proc record::log_figures {path names} {
+    set figures [dict create]
+    if {![file readable $path]} { record::fail "no $path"; return $figures }
+    set in [open $path r]
+    while {[gets $in line] >= 0} {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value] && $name in $names} {
+            if {![string is double -strict $value]} { record::fail "$path: unparsed figure line '$line'"; continue }
+            dict set figures $name $value
+        }
+    }
+    close $in
+    foreach name $names {
+        if {![dict exists $figures $name]} { record::fail "$path: no figure $name" }
+    }
+    return $figures
+}
+
+proc record::minutes {seconds} {
+    set seconds [expr {round($seconds)}]
+    if {$seconds < 60} { return "$seconds s" }
+    return [format "%d min %02d s" [expr {$seconds / 60}] [expr {$seconds % 60}]]
+}
+
+# one reStructuredText list-table
+proc record::table {rows {widths ""}} {
+    set text ".. list-table::\n   :header-rows: 1\n"
+    if {$widths ne ""} { append text "   :widths: $widths\n" }
+    append text \n
+    foreach row $rows {
+        set first 1
+        foreach cell $row {
+            append text [expr {$first ? "   * - " : "     - "}] $cell \n
+            set first 0
+        }
+    }
+    return $text
+}
+
+proc record::write {path text} {
+    file mkdir [file dirname $path]
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+    puts "wrote $path"
+}
+
 # a, b and c
 proc record::series {items} {
     if {[llength $items] < 2} { return [join $items] }
