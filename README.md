@@ -105,6 +105,14 @@ The second runs the project's own tests and `signoff run` on every configuration
 make check
 ```
 
+The longer runs are make targets outside CI, each writing its table into `doc/`.
+
+| Command | Runs | Table |
+|---|---|---|
+| `make crossings` | each block's shortest bench at four crossings of the specification's ranges | `doc/crossings.rst` |
+| `make mismatch-frames` | frame_fast_9 and frame_lp_9 at slow_cold, fast_hot and hot_rc_high, frame_fast_9_200mv at fast_hot, 10 mismatch seeds each, and the offset at those corners | `doc/mismatch_frames.rst` |
+| `make range-toggle` | frames with lp toggled 1 us before the carrier turns on, in both directions, at slow_cold and hot_rc_high | `doc/range_toggle.rst` |
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on these machines, and its verdict decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`. It also needs ngspice 45, Magic and KLayout, tclsh 8.6, GNU make, patch, and the sky130A kit under `$PDK_ROOT`. `make layout-png` draws the layout pictures with KLayout's Python module under `$PYTHON_EXE`.
