@@ -104,6 +104,43 @@ Findings
      - The switched units are turned off at their gates, through the slicer's own line nsw, and their sources sit on vss (design note "Bias line kicked by the slicer's switched units").
      - lp_9pct_least_overdrive at every corner
 
+Recorded cases
+--------------
+
+The crossing, mismatch and range-toggle runs are recorded outside CI (Crossings, Mismatch frames, Range toggle). Each case below failed or came within 20% of its bound. The crossing figures come from the final circuit with the slicer and threshold extracted, and the first two cases also from the first run on the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Row and case
+     - Figure against bound
+     - Fix or reason for no change
+   * - envelope_step_200mv at ff, 125 C, 1.62 V, res and cap low
+     - 24.69 mV on the first circuit, missed; 25.07 mV now, against at least 25
+     - The input capacitor went from 2 pF to 3.3 pF (DR11). The row is held at 1.62 V and 1.98 V at every corner in CI, which covers this crossing. It is the design's thinnest own row, and the step is limited by the follower's slope factor at 125 C (design note "Envelope step at fast_hot").
+   * - threshold_tau_lp at ss, -40 C, 1.62 V, res and cap low
+     - 14.46 us on the first schematic, missed; 15.13 us now, against 14.6 to 27
+     - The low-power plates were resized to centre the averager between this crossing and hot_rc_high, and the crossing is the corner cold_rc_low of the threshold's own configuration in CI (design note "Averager time constant at hot_rc_high").
+   * - threshold_tau_fast and threshold_tau_lp at tt, res and cap high, and at ss, -40 C, res and cap low
+     - 10.62 us and 26.62 us against 10.8 us and 27 us; 6.12 us against 5.84 us
+     - No change. These rows are the first three corners' budget, and the kit's spread is wider than it (DR15). The frames at hot_rc_high, where the averagers are slower still, keep 9.98 mV and 11.57 mV of least overdrive.
+   * - envelope_step_300mv at the four crossings
+     - 39.41 to 41.45 mV against at least 38
+     - No change. The step at 300 mV sets the least overdrive of the 9% frames, whose own rows hold 9 mV.
+   * - slicer_tail_headroom at ff, 125 C, 1.62 V, at ss, -40 C, and at tt, res and cap low
+     - 110.2, 114.9 and 119 mV against at least 100
+     - No change. The low supply and the low envelope rest level of these cases are the tail budget's worst, and the margin holds at both ends.
+   * - hold_decay_slew at tt, res and cap high
+     - 0.858 V/us against at least 0.8
+     - No change. The hold capacitor is high there and the sink current is not, as at hot_rc_high (0.84 V/us in CI).
+   * - least overdrive of frame_toggle_to_fast at hot_rc_high (lp falls 1 us before the carrier turns on)
+     - 9.78 mV at the first counted chip, against the 9 mV of the frame rows; 0 errors
+     - No change. The fast frame at hot_rc_high keeps 9.98 mV without the toggle, so the toggle costs 0.2 mV, and the rest is the preamble residue of DR16. The low-power direction keeps 11.23 mV there.
+   * - slicer_delay_10mv at the four crossings
+     - 85.0 to 90.0 ns against at most 100
+     - No change. The extracted o1 node sets this delay (design note "Slicer layout").
+
 Operating points
 ----------------
 
