@@ -107,7 +107,7 @@ Findings
 Recorded cases
 --------------
 
-The crossing, mismatch and range-toggle runs are recorded outside CI (Crossings, Mismatch frames, Range toggle). Each case below failed or came within 20% of its bound. The crossing figures come from the final circuit with the slicer and threshold extracted, and the first two cases also from the first run on the schematics.
+The crossing, mismatch and range-toggle runs are recorded outside CI (Crossings, Mismatch frames, Range toggle), and every row of them was met. Each case below failed or came within 20% of its bound. The crossing figures come from the final circuit with the slicer and threshold extracted, and the first two cases also from the first run on the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,9 @@ The crossing, mismatch and range-toggle runs are recorded outside CI (Crossings,
    * - least overdrive of frame_toggle_to_fast at hot_rc_high (lp falls 1 us before the carrier turns on)
      - 9.78 mV at the first counted chip, against the 9 mV of the frame rows; 0 errors
      - No change. The fast frame at hot_rc_high keeps 9.98 mV without the toggle, so the toggle costs 0.2 mV, and the rest is the preamble residue of DR16. The low-power direction keeps 11.23 mV there.
+   * - least overdrive of frame_fast_9 at hot_rc_high under mismatch, 10 seeds
+     - 9.91 mV at worst (seed 3), against 9 mV; 0 errors in every seed. The offset sigma there is 1.71 mV over 30 samples, so 4.8 mV remain after three sigma
+     - No change. The margin is the preamble residue of DR16, and the 9 mV row holds three sigma of the largest offset that the specification allows.
    * - slicer_delay_10mv at the four crossings
      - 85.0 to 90.0 ns against at most 100
      - No change. The extracted o1 node sets this delay (design note "Slicer layout").
