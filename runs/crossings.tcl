@@ -107,24 +107,5 @@ Each cell gives the figure in the row's unit and whether signoff found the row m
 
 [record::table $table]
 "
-if {![llength $misses] && ![llength $record::failures]} {
-    append text "Every row was met at every crossing.\n"
-} else {
-    if {[llength $misses]} {
-        append text "The following rows were missed:\n\n"
-        foreach miss $misses { append text "- $miss\n" }
-        append text \n
-    }
-    if {[llength $record::failures]} {
-        append text "The run failed, so the table is not complete:\n\n"
-        foreach failure $record::failures { append text "- $failure\n" }
-        append text \n
-    }
-}
-record::write $opt(-doc) $text
+record::finish crossings $opt(-doc) $text $misses "Every row was met at every crossing." "table is"
 
-if {[llength $misses] || [llength $record::failures]} {
-    puts stderr "crossings: [llength $misses] rows missed, [llength $record::failures] failures"
-    exit 1
-}
-puts "crossings: every row met"

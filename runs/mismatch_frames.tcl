@@ -209,24 +209,5 @@ Margin and offset
 
 [record::table $margin_table]
 "
-if {![llength $misses] && ![llength $record::failures]} {
-    append text "Every row was met at every corner.\n"
-} else {
-    if {[llength $misses]} {
-        append text "The following rows were missed:\n\n"
-        foreach miss $misses { append text "- $miss\n" }
-        append text \n
-    }
-    if {[llength $record::failures]} {
-        append text "The run failed, so the tables are not complete:\n\n"
-        foreach failure $record::failures { append text "- $failure\n" }
-        append text \n
-    }
-}
-record::write $opt(-doc) $text
+record::finish mismatch_frames $opt(-doc) $text $misses "Every row was met at every corner." "tables are"
 
-if {[llength $misses] || [llength $record::failures]} {
-    puts stderr "mismatch_frames: [llength $misses] rows missed, [llength $record::failures] failures"
-    exit 1
-}
-puts "mismatch_frames: every row met"

@@ -121,24 +121,5 @@ Rows
 
 [record::table $row_table]
 "
-if {![llength $misses] && ![llength $record::failures]} {
-    append text "Every row was met.\n"
-} else {
-    if {[llength $misses]} {
-        append text "The following rows were missed:\n\n"
-        foreach miss $misses { append text "- $miss\n" }
-        append text \n
-    }
-    if {[llength $record::failures]} {
-        append text "The run failed, so the tables are not complete:\n\n"
-        foreach failure $record::failures { append text "- $failure\n" }
-        append text \n
-    }
-}
-record::write $opt(-doc) $text
+record::finish range_toggle $opt(-doc) $text $misses "Every row was met." "tables are"
 
-if {[llength $misses] || [llength $record::failures]} {
-    puts stderr "range_toggle: [llength $misses] rows missed, [llength $record::failures] failures"
-    exit 1
-}
-puts "range_toggle: every row met"

@@ -214,3 +214,29 @@ proc record::bench_figure {result bench name} {
     record::fail "$bench printed no figure $name"
     return ""
 }
+
+# closes a table with its misses and failures, writes it, and exits 1 on either
+proc record::finish {name path text misses all_met tables} {
+    variable failures
+    if {![llength $misses] && ![llength $failures]} {
+        append text "$all_met\n"
+    } else {
+        if {[llength $misses]} {
+            append text "The following rows were missed:\n\n"
+            foreach miss $misses { append text "- $miss\n" }
+            append text \n
+        }
+        if {[llength $failures]} {
+            append text "The run failed, so the $tables not complete:\n\n"
+            foreach failure $failures { append text "- $failure\n" }
+            append text \n
+        }
+    }
+    record::write $path $text
+
+    if {[llength $misses] || [llength $failures]} {
+        puts stderr "$name: [llength $misses] rows missed, [llength $failures] failures"
+        exit 1
+    }
+    puts "$name: every row met"
+}
