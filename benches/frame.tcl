@@ -34,3 +34,83 @@ proc frame::chips {counted} {
     }
     return [concat $chips [frame::manchester [frame::prbs7 [expr {$counted / 2}]]]]
 }
+
+# carrier amplitude at the pin as pwl points {t v ...}: carrier off for one chip, then every
+# chip, with edges of 2.5% of a chip centred on the chip boundaries
+proc frame::envelope {chips chip_s index amplitude} {
+    set edge [expr {0.025 * $chip_s}]
+    set high $amplitude
+    set low [expr {$amplitude * (1.0 - $index) / (1.0 + $index)}]
+    set points [list 0 0]
+    set level 0
+    set t $chip_s
+    foreach c $chips {
+        set next [expr {$c ? $high : $low}]
+        if {$next != $level} {
+            lappend points [expr {$t - $edge / 2}] $level [expr {$t + $edge / 2}] $next
+            set level $next
+        }
+        set t [expr {$t + $chip_s}]
+    }
+    lappend points $t $level
+    return $points
+}
+
+# first crossing of a direction inside [from, to) in a list of {time direction}
+proc frame::first_crossing {edges direction from to} {
+    foreach edge $edges {
+        lassign $edge t d
+        if {$t >= $to} break
+        if {$t >= $from && $d == $direction} { return $t }
+    }
+    return ""
+}
+
+# dout latency: mean delay of the last eight preamble edges after their chip boundaries,
+# empty when fewer than four are found
+proc frame::latency {edges chips start chip} {
+    variable preamble
+    set delays {}
+    for {set k [expr {$preamble - 8}]} {$k < $preamble} {incr k} {
+        set boundary [expr {$start + $k * $chip}]
+        set t [frame::first_crossing $edges [lindex $chips $k] $boundary [expr {$boundary + $chip / 2}]]
+        if {$t ne ""} { lappend delays [expr {$t - $boundary}] }
+    }
+    if {[llength $delays] < 4} { return "" }
+    return [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+}
+
+# level of dout at time t from its crossings and its level at the start
+proc frame::level_at {edges initial t} {
+    set level $initial
+    foreach edge $edges {
+        lassign $edge at direction
+        if {$at > $t} break
+        set level $direction
+    }
+    return $level
+}
+
+# chip errors: a counted chip is right when dout stays on its side over the middle half of
+# the chip, shifted by the latency; returns {errors seen}
+proc frame::chip_errors {edges initial chips start chip counted latency end_time} {
+    variable preamble
+    set errors 0
+    set seen 0
+    for {set k $preamble} {$k < $preamble + $counted} {incr k} {
+        set shift [expr {$latency eq "" ? 0 : $latency}]
+        set from [expr {$start + ($k + 0.25) * $chip + $shift}]
+        set to [expr {$start + ($k + 0.75) * $chip + $shift}]
+        if {$to > $end_time} continue
+        incr seen
+        if {$latency eq ""} { incr errors; continue }
+        set wrong [expr {[frame::level_at $edges $initial $from] != [lindex $chips $k]}]
+        foreach edge $edges {
+            set t [lindex $edge 0]
+            if {$t > $to} break
+            if {$t > $from} { set wrong 1; break }
+        }
+        incr errors $wrong
+    }
+    return [list $errors $seen]
+}

@@ -116,16 +116,6 @@ proc crossings {times values level} {
     return $result
 }
 
-# first crossing of a direction inside [from, to)
-proc first_crossing {edges direction from to} {
-    foreach edge $edges {
-        lassign $edge t d
-        if {$t >= $to} break
-        if {$t >= $from && $d == $direction} { return $t }
-    }
-    return ""
-}
-
 proc measure {opt_list} {
     array set opt $opt_list
     lassign [read_wave $opt(-file)] times douts charges envs thrs
@@ -140,36 +130,10 @@ proc measure {opt_list} {
     set edges [crossings $times $douts $half]
     set end_time [lindex $times end]
 
-    # latency from the last eight preamble edges
-    set delays {}
-    for {set k [expr {$preamble - 8}]} {$k < $preamble} {incr k} {
-        set boundary [expr {$start + $k * $chip}]
-        set t [first_crossing $edges [lindex $chips $k] $boundary [expr {$boundary + $chip / 2}]]
-        if {$t ne ""} { lappend delays [expr {$t - $boundary}] }
-    }
-    set latency ""
-    if {[llength $delays] >= 4} {
-        set latency [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
-    }
-
-    # chips: dout on the chip's side of vdd/2 over the middle half, shifted by the latency
-    set errors 0
-    set seen 0
-    for {set k $preamble} {$k < $preamble + $counted} {incr k} {
-        set shift [expr {$latency eq "" ? 0 : $latency}]
-        set from [expr {$start + ($k + 0.25) * $chip + $shift}]
-        set to [expr {$start + ($k + 0.75) * $chip + $shift}]
-        if {$to > $end_time} continue
-        incr seen
-        if {$latency eq ""} { incr errors; continue }
-        set wrong [expr {([sample $times $douts $from] >= $half) != [lindex $chips $k]}]
-        foreach edge $edges {
-            set t [lindex $edge 0]
-            if {$t > $to} break
-            if {$t > $from} { set wrong 1; break }
-        }
-        incr errors $wrong
-    }
+    # latency from the last eight preamble edges, then the counted chips
+    set latency [frame::latency $edges $chips $start $chip]
+    set initial [expr {[lindex $douts 0] >= $half}]
+    lassign [frame::chip_errors $edges $initial $chips $start $chip $counted $latency $end_time] errors seen
 
     # pulse width: pulses between the matched edges that bound the counted chips
     set first $preamble
@@ -180,7 +144,7 @@ proc measure {opt_list} {
         for {set k $first} {$k <= $preamble + $counted} {incr k} {
             if {[lindex $chips $k] == [lindex $chips $k-1]} continue
             set expected [expr {$start + $k * $chip + $latency}]
-            set t [first_crossing $edges [lindex $chips $k] [expr {$expected - $chip / 2}] [expr {$expected + $chip / 2}]]
+            set t [frame::first_crossing $edges [lindex $chips $k] [expr {$expected - $chip / 2}] [expr {$expected + $chip / 2}]]
             if {$t eq ""} { set matched {}; break }
             lappend matched $t
         }

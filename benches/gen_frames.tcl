@@ -17,27 +17,9 @@ set frames {
 }
 
 proc envelope {chip_us index amplitude counted} {
-    set chip [expr {$chip_us * 1e-6}]
-    set edge [expr {0.025 * $chip}]
-    set high $amplitude
-    set low [expr {$amplitude * (1.0 - $index) / (1.0 + $index)}]
-
-    # carrier off for one chip, then the frame and one trailing chip
     set chips [frame::chips $counted]
     lappend chips [expr {![lindex $chips end]}]
-    set points [list 0 0]
-    set level 0
-    set t $chip
-    foreach c $chips {
-        set next [expr {$c ? $high : $low}]
-        if {$next != $level} {
-            lappend points [expr {$t - $edge / 2}] $level [expr {$t + $edge / 2}] $next
-            set level $next
-        }
-        set t [expr {$t + $chip}]
-    }
-    lappend points $t $level
-    return $points
+    return [frame::envelope $chips [expr {$chip_us * 1e-6}] $index $amplitude]
 }
 
 foreach {name chip_us index amplitude counted} $frames {
