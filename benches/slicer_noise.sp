@@ -45,15 +45,16 @@ btemp tkelvin 0 v = temper + 273.15
 .csparam low_hz = {band_low}
 
 .control
-* poly check: one segment's density at 100 kHz against 4kTR; the operating point is
-* kept in shell variables, because vectors stay behind in their own plot
+* poly check: one segment's density at 100 kHz against 4kTR. the operating point is
+* kept in shell variables, because vectors stay behind in their own plot, and each
+* noise run leaves its densities in the plot before the current one
 op
 let r_poly = (1.0 - v(pa)) / 0.1e-6
 let kelvin = v(tkelvin)
 set r_poly = "$&r_poly"
 set kelvin = "$&kelvin"
 noise v(pa) vpoly lin 2 100k 101k
-setplot noise1
+setplot previous
 let density = onoise_spectrum[0]
 let poly_noise_ratio = density^2 / (4 * 1.380649e-23 * $kelvin * $r_poly)
 let r_poly_kohm = $r_poly / 1000
@@ -111,7 +112,7 @@ let steps = ceil(50 * log10(bw / low_hz))
 let start_hz = bw / 10^(steps / 50)
 let stop_hz = bw * 1.000001
 noise v(sout) vin dec 50 $&start_hz $&stop_hz 1
-setplot noise3
+setplot previous
 set wr_vecnames
 set wr_singlescale
 wrdata slicer_noise.dat all
