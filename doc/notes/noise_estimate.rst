@@ -15,6 +15,8 @@ Band and integration
 
 The band starts at 500 Hz, the inverse of a 1000-chip fast-range frame (2 ms), and ends at the slicer's -3 dB bandwidth, which an .ac run at the same operating point measures. The noise grid has 50 points a decade and is started just under 500 Hz (482 to 499 Hz), so that its last point falls on the bandwidth.
 
+This bandwidth belongs to the slicer together with its sources, not to the slicer alone. At typical the gain from vin to sout is 80 dB up to a few kilohertz, rises by about 1.5 dB near 12 kHz, and falls to a shelf near 64 dB between 150 and 500 kHz. With both slicer inputs held by ideal DC sources instead (a scratch run of the same deck at typical, outside CI and not recorded), the nulled slicer keeps 80 dB up to 2.7 MHz, and with only inn held the shelf remains. The drop therefore comes through env. It is consistent with the path in the design note "Bias line kicked by the slicer's switched units": sout couples onto nbias, which moves the replica node vb, and the follower's 400 kohm gate bias carries that onto env until the 3.3 pF input coupling shorts it above about 120 kHz. The band of the row ends at the -3 dB point as defined, and the wider bands under Contributors show what lies above it.
+
 The post script (benches/noise_post.tcl) integrates the input-referred power density (inoise_spectrum squared) over the band by the trapezoid rule and prints its root as noise_uv_rms. ngspice's own integrated input noise is not used, because it applies one gain to each frequency step and reads about 1% high where the gain changes. The script refers every source's output density to the input with the gain at its frequency, sums the powers by block, and prints each block's share of the noise power. A file whose sources do not add up to the total output density within 1% at every frequency fails.
 
 Results
