@@ -14,6 +14,12 @@ set frames {
     frame_fast_9       2.0 0.09 0.300 32
     frame_fast_9_200mv 2.0 0.09 0.200 32
     frame_lp_9         5.0 0.09 0.300 16
+
+    frame_fast_9_100mv  2.0 0.09 0.100 32
+    frame_fast_9_150mv  2.0 0.09 0.150 32
+    frame_fast_9_500mv  2.0 0.09 0.500 32
+    frame_fast_9_700mv  2.0 0.09 0.700 32
+    frame_fast_9_1000mv 2.0 0.09 1.000 32
 }
 
 proc envelope {chip_us index amplitude counted} {
