@@ -54,3 +54,11 @@ range-toggle: CORNERS = slow_cold hot_rc_high
 range-toggle: TOGGLES = frame_toggle_to_lp frame_toggle_to_fast
 range-toggle: frames layout
 	tclsh runs/range_toggle.tcl -corners "$(CORNERS)" -benches "$(TOGGLES)" -jobs $(JOBS)
+
+# the input-range sweep, outside CI like the recorded runs above
+amplitude-sweep: AMPLITUDES = 100 150 200 300 500 700 1000
+amplitude-sweep: CORNERS = typical slow_cold fast_hot hot_rc_high
+amplitude-sweep: frames layout
+	tclsh runs/amplitude_sweep.tcl -amplitudes "$(AMPLITUDES)" -corners "$(CORNERS)" -jobs $(JOBS)
+
+.PHONY: amplitude-sweep
