@@ -61,4 +61,9 @@ amplitude-sweep: CORNERS = typical slow_cold fast_hot hot_rc_high
 amplitude-sweep: frames layout
 	tclsh runs/amplitude_sweep.tcl -amplitudes "$(AMPLITUDES)" -corners "$(CORNERS)" -jobs $(JOBS)
 
-.PHONY: amplitude-sweep
+# datasheet plots; gnuplot draws both, and the frame plot reruns its frame
+plots: frames layout
+	tclsh tools/plot_frame.tcl
+	gnuplot tools/plot_amplitude.gp
+
+.PHONY: amplitude-sweep plots

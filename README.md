@@ -116,6 +116,7 @@ The longer runs are make targets outside CI, each writing its table into `doc/`.
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on these machines, and its verdict decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`. It also needs ngspice 45, Magic and KLayout, tclsh 8.6, GNU make, patch, and the sky130A kit under `$PDK_ROOT`. `make layout-png` draws the layout pictures with KLayout's Python module under `$PYTHON_EXE`.
+`make plots` draws the amplitude sweep and the slow_cold frame into `doc/` with gnuplot (Debian's `gnuplot-nox`), which CI neither needs nor installs.
 
 ## Folders
 
