@@ -1,7 +1,7 @@
 Recorded runs
 =============
 
-Three sets of runs are too long for CI. Each is a make target that calls ``signoff sim`` on its own configuration in ``runs/``, which CI never reads, and writes its table into ``doc/``. Every ``signoff sim`` command of a target writes into its own folder under ``build/``. The mismatch and range-toggle configurations include the whole-macro configuration, so they simulate whatever it simulates (schematic or drawn core), and their tables name the netlists that were used. The crossing configuration holds its own corners, and simulates the drawn slicer and threshold from their extracted layouts, as the whole macro does.
+Four sets of runs are too long for CI. Each is a make target that calls ``signoff sim`` on its own configuration in ``runs/``, which CI never reads, and writes its table into ``doc/``. Every ``signoff sim`` command of a target writes into its own folder under ``build/``. The mismatch, range-toggle and amplitude configurations include the whole-macro configuration, so they simulate whatever it simulates (schematic or drawn core), and their tables name the netlists that were used. The crossing configuration holds its own corners, and simulates the drawn slicer and threshold from their extracted layouts, as the whole macro does.
 
 A target exits non-zero when a row is missed, a run crashes, a figure is missing or a line of signoff's output cannot be read. The table is written in every case, with the missed rows and the failures listed under it.
 
@@ -32,8 +32,16 @@ A target exits non-zero when a row is missed, a run crashes, a figure is missing
      - ``doc/range_toggle.rst``
      - 19 min
      - 19 min
+   * - ``make amplitude-sweep``
+     - frame_fast_9's frame at 100, 150, 200, 300, 500, 700 and 1000 mV at the pin, at typical, slow_cold, fast_hot and hot_rc_high, 28 frames in one command
+     - ``runs/amplitude.toml``
+     - ``doc/amplitude_sweep.rst`` and ``doc/amplitude_sweep.dat``
+     - 2 h 22 min
+     - 50 min
 
-The crossing times were measured on the full run (90 s of CPU a crossing, most of it in rectifier_op). The other two were scaled from their trials on this 8-core machine, shared with other work: a frame_fast_9 run at fast_hot took 198 s of CPU, thirty slicer_offset samples 37 s, and frame_toggle_to_fast at hot_rc_high 194 s. A low-power frame takes about 1.8 times as long as a fast one (Design review, section CPU time). A mismatch command runs the nominal frame and ten seeds on three jobs, in four rounds, and each range-toggle command is a single run.
+The crossing times were measured on the full run (90 s of CPU a crossing, most of it in rectifier_op). The other two were scaled from their trials on this 8-core machine, shared with other work: a frame_fast_9 run at fast_hot took 198 s of CPU, thirty slicer_offset samples 37 s, and frame_toggle_to_fast at hot_rc_high 194 s. A low-power frame takes about 1.8 times as long as a fast one (Design review, section CPU time). A mismatch command runs the nominal frame and ten seeds on three jobs, in four rounds, and each range-toggle command is a single run. The amplitude sweep's time was measured on its full run, 8521 s of CPU, with 278 to 342 s of ngspice analysis a frame.
+
+The sweep's frames at 300 and 200 mV are frame_fast_9 and frame_fast_9_200mv themselves, and the other five are copies with only the level changed (``make frames`` writes their envelopes). It gave zero errors from 100 to 500 mV at every corner. The 700 mV frame at slow_cold and the 1000 mV frames at slow_cold and hot_rc_high lost every chip. There env rises to between 1.28 and 1.61 V on the 1.62 V supply, and dout stops following the chips even though env still clears thr by 25 mV or more, so the upper edge of the input range is set by the slicer's input common mode at low supply, not by the threshold. The least overdrive held the 9 mV budget of the 300 mV rows only from 300 to 500 mV.
 
 Options
 -------
@@ -61,11 +69,17 @@ The targets take make variables, whose defaults are the full sets.
    * - ``TOGGLES``
      - range-toggle
      - frame_toggle_to_lp frame_toggle_to_fast
+   * - ``AMPLITUDES``
+     - amplitude-sweep
+     - 100 150 200 300 500 700 1000 (mV at the pin, each with its own bench)
+   * - ``CORNERS``
+     - amplitude-sweep
+     - typical slow_cold fast_hot hot_rc_high
    * - ``JOBS``
      - every target
      - 3
 
-A frame runs only at the corners of its own sampled rows in ``runs/mismatch.toml``, so frame_fast_9_200mv runs at fast_hot alone. A smaller set writes its table as a trial and says so. The tables in ``doc/`` now hold the full crossing run and two such trials, made by these commands:
+A frame runs only at the corners of its own sampled rows in ``runs/mismatch.toml``, so frame_fast_9_200mv runs at fast_hot alone. A smaller set writes its table as a trial and says so. The tables in ``doc/`` now hold the full crossing run, the full amplitude sweep and two such trials, made by these commands:
 
 .. code-block:: sh
 
@@ -79,5 +93,6 @@ The full runs are started on the final circuit by the plain targets:
    make crossings
    make mismatch-frames
    make range-toggle
+   make amplitude-sweep
 
 The range-toggle decks step lp through the macro pins' own 10 kohm driver with an ``alter`` of its source to a PWL, in a control block that runs before the frame's. The shared pin file is left exactly as the other decks use it.
