@@ -37,8 +37,9 @@ proc ngspice_start {name} {
     return [open [list | ngspice -b $name.sp 2>@1] r]
 }
 
-# a deck's output, which must end cleanly and hold no error line
-proc ngspice_finish {channel name} {
+# a deck's output, which must end cleanly and hold no error line but those of measures that
+# the deck checks itself
+proc ngspice_finish {channel name {checked_measures {}}} {
     set text [read $channel]
     set code [catch {close $channel} message]
     set log [open $name.log w]
@@ -46,7 +47,9 @@ proc ngspice_finish {channel name} {
     close $log
     if {$code} { fail "ngspice failed on $name.sp (see $name.log): $message" }
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|error)\M} $line]} { fail "$name.sp: $line" }
+        if {![regexp {^\s*(Error|error)\M} $line]} continue
+        if {[regexp {^\s*Error: measure\s+(\w+)\s} $line -> measure] && $measure in $checked_measures} continue
+        fail "$name.sp: $line"
     }
     return $text
 }
@@ -104,11 +107,11 @@ set attack [model::time_constant $rise_times $rise_values 6.5005e-6]
 set params [dict create ENV_REST_V $env_rest_v ENV_GAIN $gain ENV_KNEE_V $knee ATTACK_NS [expr {$attack * 1e9}] \
     DECAY_V_PER_US $decay_v_per_us DECAY_TAIL_V $tail]
 
-# threshold, from the 50 ns source edge's middle
+# threshold, from the 50 ns source edge's middle towards the source's 0.90 V
 ngspice_run fit_threshold
 foreach range {fast lp} {
     lassign [model::read_columns tau_$range.dat {time v(thr)}] times values
-    dict set params TAU_[string toupper $range]_US [expr {1e6 * [model::time_constant $times $values 10.025e-6]}]
+    dict set params TAU_[string toupper $range]_US [expr {1e6 * [model::time_constant $times $values 10.025e-6 0.90]}]
 }
 
 # slicer and shaper: the 1 ns input edge reaches its overdrive 0.5 ns after the trip point
@@ -172,7 +175,6 @@ set step [model_run fit model_step [list +chips=step_chips.txt +chip_ns=[expr {$
     +high_v=0.3 +index=0.09 +lp=0 +counted=0 +tail_ns=[expr {$step_tail * 1e9}]]]
 set model_rise [frame::first_crossing [dict get $step edges] 1 $rise_step $fall_step]
 set model_fall [frame::first_crossing [dict get $step edges] 0 $fall_step $step_stop]
-if {$model_rise eq "" || $model_fall eq ""} { fail "the model gives no dout edge after the last preamble steps" }
 
 # prbs frames: 1000 chips after the preamble, from the carrier off
 set counted 1000
@@ -198,20 +200,28 @@ foreach {range chip lp} {fast 2e-6 0 lp 5e-6 1} {
 }
 puts "prbs_errors = $total"
 
-# the same step on the transistors
-set figures [model::figures [ngspice_finish $step_channel step] {rise_delay_ns fall_delay_ns}]
-set model_rise_ns [expr {($model_rise - $rise_step) * 1e9}]
-set model_fall_ns [expr {($model_fall - $fall_step) * 1e9}]
-puts [format "model_rise_delay_ns = %.2f" $model_rise_ns]
-puts [format "model_fall_delay_ns = %.2f" $model_fall_ns]
-puts [format "transistor_rise_delay_ns = %.2f" [dict get $figures rise_delay_ns]]
-puts [format "transistor_fall_delay_ns = %.2f" [dict get $figures fall_delay_ns]]
-if {[dict get $figures rise_delay_ns] <= 0 || [dict get $figures fall_delay_ns] <= 0} {
-    # a circuit that never slices the step has no delay to compare, so the row gets no figure
-    puts stderr "model: the whole circuit gives no dout edge after one of the last preamble steps"
+# the same step on the transistors; a circuit that never slices the step has no delay to
+# compare, so the row gets no figure and fails
+set figures [model::figures [ngspice_finish $step_channel step {dout_rise dout_fall}] {rise_delay_ns fall_delay_ns}]
+set transistor_rise_ns [dict get $figures rise_delay_ns]
+set transistor_fall_ns [dict get $figures fall_delay_ns]
+set missing {}
+foreach {name value} [list "transistor rise" $transistor_rise_ns "transistor fall" $transistor_fall_ns] {
+    if {$value > 0} { puts [format "[string map {{ } _} $name]_delay_ns = %.2f" $value] } else { lappend missing $name }
+}
+foreach {name edge step_at} [list "model rise" $model_rise $rise_step "model fall" $model_fall $fall_step] {
+    if {$edge ne ""} {
+        set [string map {{ } _} $name]_ns [expr {($edge - $step_at) * 1e9}]
+        puts [format "[string map {{ } _} $name]_delay_ns = %.2f" [set [string map {{ } _} $name]_ns]]
+    } else {
+        lappend missing $name
+    }
+}
+if {[llength $missing]} {
+    puts stderr "model: no dout edge after the last preamble steps: [join $missing {, }]"
     exit 0
 }
 puts [format "delay_error_pct = %.2f" [model::delay_error_pct \
-    [list [dict get $figures rise_delay_ns] [dict get $figures fall_delay_ns]] [list $model_rise_ns $model_fall_ns]]]
+    [list $transistor_rise_ns $transistor_fall_ns] [list $model_rise_ns $model_fall_ns]]]
 
 } message]} { fail $message }

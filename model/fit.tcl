@@ -53,15 +53,15 @@ proc model::read_columns {path wanted} {
 }
 
 # first-order time constant from a step response: the time from the step to 63.2% of the way
-# from the level before the step to the final level
-proc model::time_constant {times values t_step} {
+# from the level before the step to the final level, the last sample's unless given
+proc model::time_constant {times values t_step {final ""}} {
     set before ""
     foreach t $times v $values {
         if {$t > $t_step} break
         set before $v
     }
     if {$before eq ""} { error "no sample before the step at $t_step s" }
-    set final [lindex $values end]
+    if {$final eq ""} { set final [lindex $values end] }
     set level [expr {$before + 0.632 * ($final - $before)}]
     set rising [expr {$final > $before}]
     set previous_t ""

@@ -1,4 +1,5 @@
-* averager step responses in both ranges, from the follower's impedance, slicer as the load
+* averager step responses in both ranges, from the follower's impedance, slicer as the load;
+* 240 us after the step leaves room for ten times the slowest corner's time constant
 
 vsup vdd 0 {vdd}
 iref vdd iref 1u
@@ -19,11 +20,11 @@ xslc ref thr sout nbias lp lpb vdd 0 slicer
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 60u
+tran 50n 250u
 linearize v(thr)
 wrdata tau_fast.dat v(thr)
 alter vlp dc = supply
-tran 50n 120u
+tran 50n 250u
 linearize v(thr)
 wrdata tau_lp.dat v(thr)
 .endc
