@@ -61,9 +61,10 @@ amplitude-sweep: CORNERS = typical slow_cold fast_hot hot_rc_high
 amplitude-sweep: frames layout
 	tclsh runs/amplitude_sweep.tcl -amplitudes "$(AMPLITUDES)" -corners "$(CORNERS)" -jobs $(JOBS)
 
-# datasheet plots; gnuplot draws both, and the frame plot reruns its frame
+# datasheet plots; gnuplot draws them, and the frame and delay plots rerun their benches
 plots: frames layout
 	tclsh tools/plot_frame.tcl
+	tclsh tools/plot_delay.tcl
 	gnuplot tools/plot_amplitude.gp
 
 .PHONY: amplitude-sweep plots
