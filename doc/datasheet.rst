@@ -1,0 +1,229 @@
+haste-slicer datasheet
+======================
+
+haste-slicer is an ASK data slicer for SKY130. It takes a 433.92 MHz carrier, amplitude-modulated
+at a 9 to 30% index, from a 50 ohm source and delivers Manchester chips on dout at 500 kchip/s, or
+at 200 kchip/s in its low-power range. It is a hard macro of five analog blocks and holds no logic
+that acts while data is received.
+
+Operation
+---------
+
+The carrier is coupled by 3.3 pF onto the gate of a body-tied NMOS follower, whose gate is biased
+through 400 kohm from a replica. The follower charges a hold capacitor at each carrier peak against
+a 1 uA sink, so env follows the carrier's envelope, about 0.83 V for each volt of carrier above a
+knee near 50 mV, on a rest level of 0.70 to 0.82 V. An RC averager of poly resistors and MIM plates
+forms the threshold thr from env with a time constant of 8 us in the fast range and 20 us in the
+low-power range. Both averagers are charged at all times, so a change of range finds its threshold
+settled. A two-stage comparator slices env against thr, and three inverters drive dout. dout is high
+while the carrier is at its high level.
+
+A frame starts with the carrier off. The 20-chip 1010 preamble charges the averager to the middle
+of the envelope's two levels before the first data chip. The slicer's tail and sink units are
+switched at their gates by lp, which sets 5 uA of tail current in the fast range and 1 uA in the
+low-power range.
+
+Pins
+----
+
+======  =========  ==================================================================
+Pin     Direction  Function
+======  =========  ==================================================================
+vdd     supply     1.62 to 1.98 V
+vss     ground     ground and substrate
+rfin    input      carrier from a 50 ohm source, AC-coupled inside the macro
+iref    input      reference current, 1.0 uA sunk by the macro
+lp      input      range: 0 for 500 kchip/s, 1 for 200 kchip/s, decoded by one inverter
+dout    output     recovered chips, drives one sky130_fd_sc_hd buf_2 and 20 fF
+======  =========  ==================================================================
+
+Operating conditions
+--------------------
+
+===========================================  ========  ========  ========
+Condition                                    Min       Typical   Max
+===========================================  ========  ========  ========
+Supply (V)                                   1.62      1.80      1.98
+Temperature (C)                              -40       27        125
+Reference current (uA)                                 1.0
+Carrier frequency (MHz)                                433.92
+Modulation index, (Amax-Amin)/(Amax+Amin)    9%                  30%
+Carrier high level at the pin (mV)           100       300       500
+Chip rate, fast range (kchip/s)                        500
+Chip rate, low-power range (kchip/s)                   200
+===========================================  ========  ========  ========
+
+The carrier range is the one that the amplitude sweep met with zero errors at every corner. Its
+lower edge was not reached at 100 mV, where the least overdrive is only 1.7 to 2.9 mV and mismatch
+has not been run. Above 500 mV the macro fails at 1.62 V (design note "Large carriers at 1.62 V").
+
+Electrical characteristics
+--------------------------
+
+Min and max are taken over the four locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss,
+1.62 V, -40 C, R and C high), fast_hot (ff, 1.98 V, 125 C, R and C low) and hot_rc_high (ff,
+1.62 V, 125 C, R and C high). Transistor figures come from the whole macro with the slicer and the
+threshold simulated from their extracted layouts and the rectifier, bias and shaper from their
+schematics.
+
+The runs that made them are: CI, ``signoff run signoff/haste_slicer.toml`` through ``.ci/run`` on a
+clean clone; model, ``signoff sim signoff/haste_slicer.toml model`` at the four corners; sweep,
+``make amplitude-sweep``; mismatch, ``make mismatch-frames``; noise, ``signoff sim
+signoff/haste_slicer.toml slicer_noise`` at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - Min
+     - Typical
+     - Max
+     - Run and view
+   * - Chip errors, fast range, 9% index, 300 mV, 32 chips
+     -
+     - 0
+     - 0
+     - CI, extracted core
+   * - Chip errors, low-power range, 9% index, 300 mV, 16 chips
+     -
+     - 0
+     - 0
+     - CI, extracted core
+   * - Chip errors in 1000-chip PRBS frames, 9 to 30%, both ranges, offset at 0 and at plus and minus 3 sigma
+     -
+     - 0
+     - 0
+     - model
+   * - Supply power, fast range (uW)
+     - 16.0
+     - 18.0
+     - 20.4
+     - CI, extracted core
+   * - Supply power, low-power range (uW)
+     - 8.4
+     - 9.5
+     - 10.9
+     - CI, extracted core
+   * - Slicer offset sigma (mV), 30 mismatch samples
+     - 1.63
+     - 1.63
+     - 1.72
+     - CI at typical, mismatch at the other corners, extracted slicer
+   * - Least overdrive, fast range, 9%, 300 mV (mV)
+     - 9.99
+     - 12.33
+     - 12.33
+     - CI, extracted core
+   * - Least overdrive, low-power range, 9%, 300 mV (mV)
+     - 11.25
+     - 13.64
+     - 13.64
+     - CI, extracted core
+   * - Least overdrive over 10 mismatch seeds, fast range, 9%, 300 mV (mV)
+     - 9.91
+     -
+     -
+     - mismatch, extracted core
+   * - Pulse-width error, fast range (% of a chip)
+     -
+     - 2.40
+     - 3.86
+     - CI, extracted core
+   * - Envelope step to dout, rising, 9% at 300 mV after the preamble (ns)
+     - 59.5
+     - 70.5
+     - 92.1
+     - model bench, whole circuit, extracted core
+   * - Envelope step to dout, falling (ns)
+     - 103.6
+     - 109.6
+     - 146.9
+     - model bench, whole circuit, extracted core
+   * - Slicer delay at 10 mV overdrive, fast range, slower edge (ns)
+     - 86
+     - 87
+     - 92
+     - CI, extracted slicer
+   * - Fast averager time constant (us)
+     - 7.02
+     - 8.42
+     - 11.56
+     - CI, extracted threshold
+   * - Low-power averager time constant (us)
+     - 17.5
+     - 21.0
+     - 29.0
+     - CI, extracted threshold
+   * - Envelope step at 9%, 300 mV (mV)
+     - 40.0
+     - 41.1
+     - 41.8
+     - CI, schematic rectifier
+   * - Slicer input-referred noise, 500 Hz to the slicer's bandwidth (uV rms), an estimate from .noise
+     - 50.2
+     - 50.2
+     - 59.3
+     - noise, extracted core
+   * - Model against transistors, envelope-step-to-data delay, worse edge
+     - 3.0%
+     - 6.9%
+     - 11.6%
+     - model
+   * - Area of the drawn slicer (um2)
+     -
+     - 1,454
+     -
+     - layout
+   * - Area of the drawn threshold (um2)
+     -
+     - 12,670
+     -
+     - layout
+
+The noise figure is an estimate from a .noise run at the rest operating point with the offset
+nulled, since ngspice's devices are silent in transient and a carrier has no dc operating point.
+Six times the worst figure, 0.36 mV, is small beside the least overdrive. The rectifier, bias and
+shaper are not drawn yet, so the macro's own area is not stated.
+
+Curves
+------
+
+.. figure:: frame_slow_cold.png
+
+   frame_fast_9 at slow_cold: the carrier's envelope at the pin, env, thr and dout over the last
+   preamble chips and the first counted chips (``make plots``, slicer and threshold extracted).
+
+.. figure:: slicer_delay.png
+
+   Delay from a sharp input step past the trip point to dout, fast range, typical, against the
+   overdrive, with the model's law t0 + k / overdrive fitted at 10 and 30 mV (``make plots``,
+   extracted slicer). Below 10 mV the circuit is faster than the law, so the model errs on the
+   slow side there.
+
+.. figure:: amplitude_sweep.png
+
+   Chip errors and least overdrive of frame_fast_9's frame against the carrier's high level at the
+   pin, at each locked corner (``make amplitude-sweep``, extracted core).
+
+.. figure:: slicer_layout.png
+
+   The drawn slicer, 1,454 um2.
+
+.. figure:: threshold_layout.png
+
+   The drawn threshold, 12,670 um2.
+
+Model
+-----
+
+``model/haste_slicer.sv`` is a real-number model of the macro for chip-level simulation in
+Icarus, with the same pins and a real input for the carrier's envelope at rfin. Its parameters are
+fitted at each corner by the model bench, and their values are tabled in doc/model.rst with its
+agreement and its PRBS frames.
+
+Logic
+-----
+
+No logic acts while data is received (lp is decoded by one inverter in the bias block), so there is
+no logic testbench, reset test or place-and-route flow to judge. Clock recovery by majority vote
+over each chip is future work.

@@ -86,8 +86,12 @@ Figures come from `make check` (the test command of CI, run through `.ci/run` on
 | shaper mean current, low-power range (uA) | shaper_crowbar | 0.009 | 0.006 | 0.091 | 0.045 | 0.2 |
 | bias unit current, fast range (uA) | bias_currents | 0.496 | 0.494 | 0.498 | 0.500 | 0.4 to 0.6 |
 | bias unit current, low-power range (uA) | bias_currents | 0.496 | 0.493 | 0.498 | 0.498 | 0.4 to 0.6 |
+| model against transistors, envelope-step-to-data delay, worse edge (%) | model | 6.85 | 3.03 | 7.11 | 11.55 | 20 |
+| model chip errors, 24 PRBS frames of 1000 chips (9 to 30%, both ranges, offset at 0 and plus and minus 3 sigma) | model | 0 | 0 | 0 | 0 | 0 |
+| slicer input-referred noise, an estimate from .noise (uV rms) | slicer_noise | 50.2 | 53.5 | 54.1 | 59.3 | 1500 |
+| poly resistor noise against 4kTR | slicer_noise | 0.999 | 0.999 | 1.000 | 0.999 | 0.8 to 1.25 |
 
-The offset sigma is over 30 fixed-seed mismatch samples at typical, and the least overdrive is the smallest 20 ns mean of env less thr on each chip's side over the middle half of the counted chips, so the two can be compared directly: the least overdrive must hold three sigma of any offset that the specification allows. The rows from the least overdrive down are the design's own budgets, held as rows of the project's configuration. The averager rows of the first three corners and of hot_rc_high have their own bounds (design note "Averager time constant at hot_rc_high"). The real-number model is not built yet, so its two rows are open, and the verdict of the run is SIGNOFF OPEN. `signoff/slicer.toml` and `signoff/threshold.toml` end SIGNOFF PASS.
+The offset sigma is over 30 fixed-seed mismatch samples at typical, and the least overdrive is the smallest 20 ns mean of env less thr on each chip's side over the middle half of the counted chips, so the two can be compared directly: the least overdrive must hold three sigma of any offset that the specification allows. The rows from the least overdrive down are the design's own budgets, held as rows of the project's configuration. The averager rows of the first three corners and of hot_rc_high have their own bounds (design note "Averager time constant at hot_rc_high"). The model rows come from the model bench, which fits the real-number model at each corner from its own block decks and compares it with the whole circuit (doc/model.rst). The noise rows are estimates from .noise at the rest operating point (design note "Slicer input noise estimate"). The model and noise figures in this table come from `signoff sim` runs of those benches at the four corners on the final circuit, and the others from the clean-clone CI run before the model was added. The datasheet, `doc/datasheet.rst`, gathers the figures as min, typical and max with the input range and the curves.
 
 The runs that are too long for CI are recorded in `doc/`: the crossings of the specification's ranges (`make crossings`), the mismatch frames (`make mismatch-frames`) and the range toggle before a frame (`make range-toggle`). `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it.
 
@@ -112,11 +116,12 @@ The longer runs are make targets outside CI, each writing its table into `doc/`.
 | `make crossings` | each block's shortest bench at four crossings of the specification's ranges | `doc/crossings.rst` |
 | `make mismatch-frames` | frame_fast_9 and frame_lp_9 at slow_cold, fast_hot and hot_rc_high, frame_fast_9_200mv at fast_hot, 10 mismatch seeds each, and the offset at those corners | `doc/mismatch_frames.rst` |
 | `make range-toggle` | frames with lp toggled 1 us before the carrier turns on, in both directions, at slow_cold and hot_rc_high | `doc/range_toggle.rst` |
+| `make amplitude-sweep` | frame_fast_9's frame from 100 to 1000 mV at the pin at every locked corner | `doc/amplitude_sweep.rst` |
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on these machines, and its verdict decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`. It also needs ngspice 45, Magic and KLayout, tclsh 8.6, GNU make, patch, and the sky130A kit under `$PDK_ROOT`. `make layout-png` draws the layout pictures with KLayout's Python module under `$PYTHON_EXE`.
-`make plots` draws the amplitude sweep and the slow_cold frame into `doc/` with gnuplot (Debian's `gnuplot-nox`), which CI neither needs nor installs.
+The project needs `signoff`, the sign-off command installed on these machines, and its verdict decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`. It also needs ngspice 45, Magic and KLayout, Icarus Verilog (iverilog and vvp) for the model, tclsh 8.6, GNU make, patch, and the sky130A kit under `$PDK_ROOT`. `make layout-png` draws the layout pictures with KLayout's Python module under `$PYTHON_EXE`.
+`make plots` draws the amplitude sweep, the slicer delay against overdrive and the slow_cold frame into `doc/` with gnuplot (Debian's `gnuplot-nox`), which CI neither needs nor installs.
 
 ## Folders
 
@@ -125,8 +130,9 @@ The project needs `signoff`, the sign-off command installed on these machines, a
 | `cells/` | the five blocks and the top level |
 | `layout/` | the Magic scripts of the drawn slicer and threshold |
 | `benches/` | ngspice decks, the generator of the frame envelopes (`make frames` writes them into `build/frames/`), the frame measurement |
+| `model/` | the real-number model, its frame testbench, and the model bench with its fitting decks |
 | `signoff/` | the configurations of the whole macro and of each drawn block, the locked limits and corners, and the pending list |
 | `runs/` | the configurations and table writers of the recorded runs outside CI |
 | `tools/` | the side-by-side frame runner of `make typical` and the layout picture writer |
-| `tests/` | the measurement's tests, the generator of their known-answer waveforms in `tests/cases/` (written into `build/tests/cases/` at each run), and the planted faults in `tests/faults/` |
-| `doc/` | the design review, the recorded runs, the design notes and the layout pictures |
+| `tests/` | the tests of the frame measurement, the noise integration and the model's fitting and counting, the generator of their known-answer waveforms in `tests/cases/` (written into `build/tests/cases/` at each run), and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet, the model, the design review, the recorded runs, the design notes, the plots and the layout pictures |
