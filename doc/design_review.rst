@@ -41,12 +41,12 @@ Findings
      - A model fault that makes the threshold capacitor a tenth of its area leaves a threshold that never crosses the envelope, and a noiseless model with a fixed offset still reads 0 errors.
      - planted fault not caught
      - The model fault makes the capacitor ten times its area, which leaves about 90 mV of error after the preamble, and model frames start with the carrier off.
-     - the model fault entry failing model_prbs_errors. Not built yet (model_fault in signoff/pending).
+     - the fault entry tests/faults/threshold_fast_plates_x10.patch (twenty rows of fast plate units in the drawn threshold, rebuilt by make layout), failing model_prbs_errors. At typical the model bench then fits 78.3 us and counts 12000 errors.
    * - DR6
      - A fixed slicer delay fitted at 10 mV (about 120 ns) disagrees with the 17 to 34 mV seen in a whole-circuit step by 50 to 145%.
      - blocks model_delay_agreement
      - The model delay is t0 + k / overdrive, fitted at two overdrives. slicer_delay prints both overdrives in both ranges and both edge directions at every corner.
-     - model_delay_agreement at each corner. Not built yet (model_bench in signoff/pending).
+     - model_delay_agreement at each corner: 6.85/3.03/7.11/11.55% at typical, slow_cold, fast_hot and hot_rc_high, after the decay law of the model was given its tail (design note "Model decay law").
    * - DR7
      - res_high_po rises with temperature, so the threshold extremes lie at res and cap low at -40 C (-27%) and res and cap high at 125 C (+35%), which no locked corner reaches. At +35% the preamble is 3.7 time constants long and leaves about 5.3 mV.
      - minor
@@ -140,6 +140,12 @@ The crossing, mismatch and range-toggle runs are recorded outside CI (Crossings,
    * - least overdrive of frame_fast_9 at hot_rc_high under mismatch, 10 seeds
      - 9.91 mV at worst (seed 3), against 9 mV; 0 errors in every seed. The offset sigma there is 1.71 mV over 30 samples, so 4.8 mV remain after three sigma
      - No change. The margin is the preamble residue of DR16, and the 9 mV row holds three sigma of the largest offset that the specification allows.
+   * - frame_fast_9's frame at 700 and 1000 mV at the pin (amplitude sweep, no row)
+     - 32 errors of 32 at 700 mV at slow_cold and at 1000 mV at slow_cold and hot_rc_high; 0 errors from 100 to 500 mV at every corner
+     - No change yet. The input range of the datasheet is 100 to 500 mV. Both failing corners have a 1.62 V supply, and the slicer's pair and tail lose their headroom under the high envelope (design note "Large carriers at 1.62 V").
+   * - model_prbs_errors with the offset 3 sigma low at hot_rc_high
+     - 0 errors; least overdrive 5.9 mV fast and 5.7 mV low-power at 9%
+     - No change. The model frames hold three sigma of the largest recorded offset sigma on top of the preamble residue of DR16.
    * - slicer_delay_10mv at the four crossings
      - 85.0 to 90.0 ns against at most 100
      - No change. The extracted o1 node sets this delay (design note "Slicer layout").
