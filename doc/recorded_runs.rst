@@ -43,6 +43,36 @@ The crossing times were measured on the full run (90 s of CPU a crossing, most o
 
 The sweep's frames at 300 and 200 mV are frame_fast_9 and frame_fast_9_200mv themselves, and the other five are copies with only the level changed (``make frames`` writes their envelopes). It gave zero errors from 100 to 500 mV at every corner. The 700 mV frame at slow_cold and the 1000 mV frames at slow_cold and hot_rc_high lost every chip. There env rises to between 1.28 and 1.61 V on the 1.62 V supply, and dout stops following the chips even though env still clears thr by 25 mV or more, so the upper edge of the input range is set by the slicer's input common mode at low supply, not by the threshold. The least overdrive held the 9 mV budget of the 300 mV rows only from 300 to 500 mV.
 
+Release run
+-----------
+
+``signoff run --release`` was run once on each configuration outside CI, from commit bd7e44c (the
+model bench, its fault and the empty pending list but for the datasheet, which was committed while
+the run went on; later commits change only documents, the plot scripts and ``runs/``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Verdict
+     - Wall time
+     - What it judged
+   * - ``signoff/haste_slicer.toml``
+     - SIGNOFF PASS
+     - 27 min 46 s
+     - lock; spec, 32 of 32 items (every row at every corner, on the extracted slicer and threshold); faults, 2 of 2 caught (swap_slicer_inputs by fast_30pct_errors, threshold_fast_plates_x10 by model_prbs_errors)
+   * - ``signoff/slicer.toml``
+     - SIGNOFF PASS
+     - 10 s
+     - lock, DRC, LVS, spec, faults (the pair-unit fault caught by LVS)
+   * - ``signoff/threshold.toml``
+     - SIGNOFF PASS
+     - 8 s
+     - lock, DRC, LVS, spec
+
+The drawn blocks' checks are short as the run printed them: for the slicer DRC 5 s, LVS 1 s, spec 3 s
+and faults 5 s, and for the threshold DRC 8 s, LVS 1 s and spec 2 s.
+
 Options
 -------
 
