@@ -83,7 +83,10 @@ SHAPER_FALL_NS           0.9        2.1        0.0        1.0
 =======================  =========  =========  =========  ===========
 
 The split between slicer and shaper is taken at sout's crossing of vdd/2, which is not the
-shaper's own trip point, so only their sum is meaningful. The averager time constants agree with
+shaper's own trip point. The shaper delays are the mean over both ranges and both overdrives,
+while sout's slower edges in the low-power range make the shaper's rising delay there about 14.5 ns
+against 5.7 ns in the fast range (typical). The model's fast rising edge is therefore about 4.4 ns
+late, which is part of its rising-edge error below. The averager time constants agree with
 the block bench threshold_tc (8.42/10.05/7.02/11.56 us fast and 21.0/25.1/17.5/29.0 us
 low-power in the clean-clone CI run).
 
