@@ -4,6 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source runs/record.tcl
 source benches/frame.tcl
+source model/fit.tcl
 
 set config signoff/haste_slicer.toml
 set bench frame_fast_9
@@ -43,31 +44,20 @@ if {[llength $extracted] && [llength $schematic]} { append view_text ", other bl
 file mkdir build/plots
 set wave [file join $out spec $bench $corner frame.dat]
 if {![file readable $wave]} { puts stderr "plot_frame: no $wave"; exit 1 }
-set in [open $wave r]
-gets $in header
-set names [regexp -all -inline {\S+} $header]
-set columns {}
-foreach name {time v(dout) v(xdut.env) v(xdut.thr)} {
-    set column [lsearch -exact $names $name]
-    if {$column < 0} { puts stderr "plot_frame: $wave has no column $name"; exit 1 }
-    lappend columns $column
+if {[catch {model::read_columns $wave {time v(dout) v(xdut.env) v(xdut.thr)}} columns]} {
+    puts stderr "plot_frame: $columns"
+    exit 1
 }
 set window [open build/plots/frame_window.dat w]
 puts $window "# time_us dout_v env_v thr_v from $wave"
 set rows 0
-while {[gets $in line] >= 0} {
-    set fields [regexp -all -inline {\S+} $line]
-    if {![llength $fields]} continue
-    set values [lmap column $columns { lindex $fields $column }]
-    foreach value $values {
-        if {![string is double -strict $value]} { puts stderr "plot_frame: $wave: unparsed line '$line'"; exit 1 }
-    }
-    set t [expr {1e6 * [lindex $values 0]}]
+lassign $columns times douts envs thrs
+foreach t $times dout_v $douts env_v $envs thr_v $thrs {
+    set t [expr {1e6 * $t}]
     if {$t < $from_us || $t > $to_us} continue
-    puts $window "[format %.4f $t] [join [lrange $values 1 end] { }]"
+    puts $window "[format %.4f $t] $dout_v $env_v $thr_v"
     incr rows
 }
-close $in
 close $window
 if {$rows < 100} { puts stderr "plot_frame: $wave holds only $rows samples in the window"; exit 1 }
 

@@ -91,7 +91,7 @@ Figures come from `make check` (the test command of CI, run through `.ci/run` on
 | slicer input-referred noise, an estimate from .noise (uV rms) | slicer_noise | 50.2 | 53.5 | 54.1 | 59.3 | 1500 |
 | poly resistor noise against 4kTR | slicer_noise | 0.999 | 0.999 | 1.000 | 0.999 | 0.8 to 1.25 |
 
-The offset sigma is over 30 fixed-seed mismatch samples at typical, and the least overdrive is the smallest 20 ns mean of env less thr on each chip's side over the middle half of the counted chips, so the two can be compared directly: the least overdrive must hold three sigma of any offset that the specification allows. The rows from the least overdrive down are the design's own budgets, held as rows of the project's configuration. The averager rows of the first three corners and of hot_rc_high have their own bounds (design note "Averager time constant at hot_rc_high"). The model rows come from the model bench, which fits the real-number model at each corner from its own block decks and compares it with the whole circuit (doc/model.rst). The noise rows are estimates from .noise at the rest operating point (design note "Slicer input noise estimate"). The model and noise figures in this table come from `signoff sim` runs of those benches at the four corners on the final circuit, and the others from the clean-clone CI run before the model was added. The datasheet, `doc/datasheet.rst`, gathers the figures as min, typical and max with the input range and the curves.
+The offset sigma is over 30 fixed-seed mismatch samples at typical, and the least overdrive is the smallest 20 ns mean of env less thr on each chip's side over the middle half of the counted chips, so the two can be compared directly: the least overdrive must hold three sigma of any offset that the specification allows. The rows from the least overdrive down are the design's own budgets, held as rows of the project's configuration. The averager rows of the first three corners and of hot_rc_high have their own bounds (design note "Averager time constant at hot_rc_high"). The model rows come from the model bench, which fits the real-number model at each corner from its own block decks and compares it with the whole circuit (doc/model.rst). The noise rows are estimates from .noise at the rest operating point (design note "Slicer input noise estimate"). The model and noise figures in this table come from `signoff sim` runs of those benches at the four corners on the final circuit, and the others from the clean-clone CI run before the model was added; the clean-clone CI run with the model gave the same figures for every row. The datasheet, `doc/datasheet.rst`, gathers the figures as min, typical and max with the input range and the curves.
 
 The runs that are too long for CI are recorded in `doc/`: the crossings of the specification's ranges (`make crossings`), the mismatch frames (`make mismatch-frames`) and the range toggle before a frame (`make range-toggle`). `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it.
 
