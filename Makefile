@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FRAMES := frame_fast_30 frame_fast_9 frame_lp_9 frame_fast_9_200mv
 
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/primitives.tcl,$(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: check test signoff typical frames layout layout-png FORCE
@@ -25,6 +25,7 @@ layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl FORCE
 	@mkdir -p build/layout
+	@rm -f $@
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null \
 		|| { cat $*.log; echo "layout: $< failed"; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "layout: $< wrote no $@"; exit 1; }

@@ -199,6 +199,16 @@ proc measure {opt_list} {
     }
     if {$least eq ""} { fail "no counted chip lies inside the waveform" }
 
+    # dout pulses shorter than a quarter chip over the whole frame, carrier-off time and
+    # preamble included: each interval between successive vdd/2 crossings is one pulse
+    set short 0
+    set previous ""
+    foreach edge $edges {
+        set t [lindex $edge 0]
+        if {$previous ne "" && $t - $previous < $chip / 4} { incr short }
+        set previous $t
+    }
+
     # power over the counted chips, reference current included
     set from [expr {$start + $preamble * $chip}]
     set to [expr {$start + ($preamble + $counted) * $chip}]
@@ -213,6 +223,7 @@ proc measure {opt_list} {
     if {$latency ne ""} { puts [format "latency_ns = %.2f" [expr {$latency * 1e9}]] }
     puts [format "least_overdrive_mv = %.3f" [expr {1e3 * $least}]]
     puts "least_overdrive_chip = $least_chip"
+    puts "short_pulses = $short"
 }
 
 measure [options $argv]

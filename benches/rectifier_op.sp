@@ -3,7 +3,7 @@ rectifier_op: envelope levels, steps, decay slew and the operating points of the
 vsup vdd 0 {vdd}
 iref vdd iref 1u
 vlp lp 0 0
-xbias iref lp nbias prect lpb vdd 0 bias
+xbias iref lp nbias nslc prect lpb vdd 0 bias
 
 * 200 mV and 300 mV carriers, each at its high and its 9% low level, then off
 vamp amp 0 pwl(0 0 1.5u 0 1.505u 0.2 4.0u 0.2 4.05u 0.166972 6.5u 0.166972 6.55u 0.3
@@ -16,11 +16,11 @@ xthr env thr lp lpb vdd 0 threshold
 * inverting side takes a copy, so that env carries only its real load
 einn envcopy 0 env 0 1
 rinn envcopy inn 1k
-xslc env inn sout nbias lp lpb vdd 0 slicer
+xslc env inn sout nslc lp lpb vdd 0 slicer
 
 * a tail unit on the same bias line gives the saturation voltage
 vsat nsat 0 0.3
-xn_sat nsat nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_sat nsat nslc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xshp sout dout vdd 0 shaper
 
 .csparam supply = {vdd}

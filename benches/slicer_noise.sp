@@ -10,7 +10,7 @@ vsup vdd 0 {vdd}
 iref vdd iref 1u
 vlp lpdrv 0 {lp_level*vdd}
 rlp lpdrv lp 10k
-xbias iref lp nbias prect lpb vdd 0 bias
+xbias iref lp nbias nslc prect lpb vdd 0 bias
 
 * rectifier at rest behind the 50 ohm source; a carrier has no operating point
 rrf rfin 0 50
@@ -22,7 +22,7 @@ xthr env thr lp lpb vdd 0 threshold
 vrise_p envup env {cm_rise}
 vin inp envup dc 0 ac 1
 vrise_n inn thr {cm_rise}
-xslc inp inn sout nbias lp lpb vdd 0 slicer
+xslc inp inn sout nslc lp lpb vdd 0 slicer
 xshp sout dout vdd 0 shaper
 xload dout 0 0 vdd vdd dout_buf sky130_fd_sc_hd__buf_2
 cload dout 0 20f
@@ -30,7 +30,8 @@ cload dout 0 20f
 * top-level wire estimates
 cw_env env 0 30f
 cw_thr thr 0 20f
-cw_nbias nbias 0 40f
+cw_nbias nbias 0 30f
+cw_nslc nslc 0 20f
 cw_lpb lpb 0 30f
 cw_sout sout 0 5f
 

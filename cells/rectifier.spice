@@ -2,11 +2,13 @@
 
 .subckt rectifier rfin env nbias prect vdd vss
 
-* input coupling, 3.3 pF in four units, so that the gate's own 70 fF costs under 2% of the carrier
-xc_in1 rfin gate sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xc_in2 rfin gate sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xc_in3 rfin gate sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xc_in4 rfin gate sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* input coupling, 3.3 pF in four units, so that the gate's own 70 fF costs under 2% of the carrier.
+* the gate is the top plate (listed first); the metal 3 bottom plate and its parasitic sit on rfin,
+* where the 50 ohm source drives them
+xc_in1 gate rfin sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc_in2 gate rfin sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc_in3 gate rfin sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc_in4 gate rfin sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * gate bias from the replica, 400 kohm
 xr_g1 vb g1 vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -32,6 +34,11 @@ xp_src2 vb prect vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xn_rep vb vb rs rs sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xr_drop rs rd vss sky130_fd_pr__res_high_po w=0.35 l=145
 xn_dio rd rd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bias decoupling where the lines enter, 0.2 pF each: with the 1/gm of the diodes that set them
+* (about 100 kohm) a kick from elsewhere on the lines is filtered over 20 ns and more
+xc_dn nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc_dp prect vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * p-well to deep n-well junctions, estimates
 cj_fol env vdd 40f

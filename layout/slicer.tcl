@@ -2,45 +2,11 @@ units internal
 snap internal
 drc off
 
-proc grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
+source [file join [file dirname [info script]] primitives.tcl]
 
-proc area {layer x1 y1 x2 y2} {
-    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
-        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc square {layer x y half} {
-    area $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via {level x y} {
-    switch $level {
-        1 {
-            area m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-            area m2 [expr {$x - 0.18}] [expr {$y - 0.14}] [expr {$x + 0.18}] [expr {$y + 0.14}]
-            square via1 $x $y 0.13
-        }
-        2 {
-            area m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
-            square m3 $x $y 0.2
-            square via2 $x $y 0.14
-        }
-        3 { square m3 $x $y 0.21; square m4 $x $y 0.21; square via3 $x $y 0.16 }
-    }
-}
-
-# lines end inside the via pads at their ends, so a thin line leaves no notch
-proc hline {layer x1 x2 y {half 0.2}} {
-    set end [expr {min($half, 0.2)}]
-    area $layer [expr {min($x1, $x2) - $end}] [expr {$y - $half}] [expr {max($x1, $x2) + $end}] [expr {$y + $half}]
-}
-
-proc vline {layer x y1 y2 {half 0.2}} {
-    set end [expr {min($half, 0.2)}]
-    area $layer [expr {$x - $half}] [expr {min($y1, $y2) - $end}] [expr {$x + $half}] [expr {max($y1, $y2) + $end}]
+# one transistor, centred on x y, optionally turned by 90 degrees
+proc device {name type w l x y {turn 0} {options {}}} {
+    place $type $name $x $y [concat [list w $w l $l guard 0] $options] [expr {$turn ? "rotate" : "none"}]
 }
 
 # thin second-metal track through via pads; pads closer than 0.6 um are joined at full
@@ -53,94 +19,6 @@ proc track {xs y} {
             area m2 $a [expr {$y - 0.14}] $b [expr {$y + 0.14}]
         }
     }
-}
-
-proc pin {name layer x y} {
-    box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
-    label $name c $layer
-}
-
-# generator call
-# the kit's generators report a refused or clipped size only as a message, so any message
-# other than the bounding-box note stops the build, and the drawn sizes are read back
-proc generate {name type parameters} {
-    set ::generator_messages {}
-    rename ::puts ::kit_puts
-    proc ::puts {args} {
-        set text [lindex $args end]
-        if {![string match "Diagnostic: Device bounding box*" $text]} {
-            lappend ::generator_messages $text
-        }
-    }
-    set failed [catch {magic::gencell sky130::sky130_fd_pr__$type $name {*}$parameters} result]
-    rename ::puts {}
-    rename ::kit_puts ::puts
-    if {$failed} {
-        lappend ::generator_messages $result
-    }
-    set cell [instance list celldef $name]
-    if {$cell eq ""} {
-        lappend ::generator_messages "no cell was placed"
-    } else {
-        set drawn [cellname list property $cell parameters]
-        foreach key {w l nf m} {
-            if {![dict exists $drawn $key] || [dict get $drawn $key] != [dict get $parameters $key]} {
-                lappend ::generator_messages "$key drawn differs from [dict get $parameters $key]"
-            }
-        }
-    }
-    if {[llength $::generator_messages] > 0} {
-        foreach message $::generator_messages {
-            puts stderr "layout: $name ($type w=[dict get $parameters w] l=[dict get $parameters l]): $message"
-        }
-        exit 1
-    }
-}
-
-# one device, centred on x y, optionally turned by 90 degrees
-proc device {name type w l x y {turn 0} {options {}}} {
-    set parameters [sky130::sky130_fd_pr__${type}_defaults]
-    dict set parameters w $w
-    dict set parameters l $l
-    dict set parameters guard 0
-    foreach {key value} $options {
-        dict set parameters $key $value
-    }
-    box 0 0 0 0
-    generate $name $type $parameters
-    select cell $name
-    if {$turn} {
-        rotate 90
-        select cell $name
-    }
-    set bounds [box values]
-    set width [magic::i2u [expr {[lindex $bounds 2] - [lindex $bounds 0]}]]
-    set height [magic::i2u [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]
-    move to [grid [expr {$x - $width / 2.0}]]um [grid [expr {$y - $height / 2.0}]]um
-    select clear
-}
-
-# tap rings on their centre lines, with first metal over the local interconnect
-proc ring_metal {x1 y1 x2 y2} {
-    foreach {a1 b1 a2 b2} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2 $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
-        area m1 [expr {$a1 - 0.175}] [expr {$b1 - 0.175}] [expr {$a2 + 0.175}] [expr {$b2 + 0.175}]
-    }
-    area mcon [expr {$x1 + 0.4}] [expr {$y1 - 0.085}] [expr {$x2 - 0.4}] [expr {$y1 + 0.085}]
-    area mcon [expr {$x1 + 0.4}] [expr {$y2 - 0.085}] [expr {$x2 - 0.4}] [expr {$y2 + 0.085}]
-    area mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.4}] [expr {$x1 + 0.085}] [expr {$y2 - 0.4}]
-    area mcon [expr {$x2 - 0.085}] [expr {$y1 + 0.4}] [expr {$x2 + 0.085}] [expr {$y2 - 0.4}]
-}
-
-proc substrate_ring {x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    sky130::subconn_guard_draw
-    ring_metal $x1 $y1 $x2 $y2
-}
-
-proc well_ring {x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    sky130::nwell_draw
-    ring_metal $x1 $y1 $x2 $y2
 }
 
 # matched row

@@ -3,66 +3,13 @@ set segments 52
 set fast_unit 21.1
 set lp_unit 24.26
 
-# the kit's generators report a cut plate or a bad size only on stderr and draw on,
-# so any such message stops the script
-rename puts tcl_puts
-set generating 0
-proc puts {args} {
-    set words $args
-    if {[lindex $words 0] eq "-nonewline"} {set words [lrange $words 1 end]}
-    if {$::generating && [llength $words] == 2 && [lindex $words 0] eq "stderr"} {
-        tcl_puts stderr "threshold: generator message: [lindex $words 1]"
-        exit 1
-    }
-    tcl_puts {*}$args
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# contact of a square size with a metal pad on both sides
-proc via {type x y size pad} {
-    set lower [dict get {via1 metal1 via2 metal2 via3 metal3} $type]
-    set upper [dict get {via1 metal2 via2 metal3 via3 metal4} $type]
-    set half [expr {$size / 2.0}]
-    set outer [expr {$half + $pad}]
-    rect $lower [expr {$x - $outer}] [expr {$y - $outer}] [expr {$x + $outer}] [expr {$y + $outer}]
-    rect $upper [expr {$x - $outer}] [expr {$y - $outer}] [expr {$x + $outer}] [expr {$y + $outer}]
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# place a generated device with its centre at x y; the cell is checked against what was asked
-proc place {device name x y changes {flip 0}} {
-    set parameters [sky130::${device}_defaults]
-    foreach {key value} $changes {dict set parameters $key $value}
-    box values 0 0 0 0
-    set ::generating 1
-    magic::gencell sky130::$device $name {*}$parameters
-    set ::generating 0
-    set drawn [cellname list property [instance list celldef $name] parameters]
-    foreach {key value} $changes {
-        if {[dict get $drawn $key] != $value} {
-            tcl_puts stderr "threshold: $name drawn with $key [dict get $drawn $key], not $value"
-            exit 1
-        }
-    }
-    select cell $name
-    if {$flip} {sideways}
-    lassign [select bbox] x1 y1 x2 y2
-    box values $x1 $y1 $x2 $y2
-    set width [expr {($x2 - $x1) / 200.0}]
-    set height [expr {($y2 - $y1) / 200.0}]
-    move to [expr {$x - $width / 2.0}]um [expr {$y - $height / 2.0}]um
-    select clear
-}
+source [file join [file dirname [info script]] primitives.tcl]
 
 # resistor row, every segment a separate device; the end segments are dummies tied to the guard ring
 proc resistor_row {name x y} {
     global segment_length segments
     set count [expr {$segments + 2}]
-    place sky130_fd_pr__res_high_po_0p35 $name $x $y [list l $segment_length nx $count]
+    place res_high_po_0p35 $name $x $y [list l $segment_length nx $count]
     set pitch 0.83
     set ring [expr {(($count - 1) * $pitch + 0.35) / 2.0 + 0.65}]
     set top1 [expr {$y + $segment_length / 2.0 - 0.055}]
@@ -79,9 +26,9 @@ proc resistor_row {name x y} {
         set left [expr {[lindex $xs $k] - 0.125}]
         set right [expr {[lindex $xs [expr {$k + 1}]] + 0.125}]
         if {$k % 2} {
-            rect metal1 $left $top1 $right $top2
+            area m1 $left $top1 $right $top2
         } else {
-            rect metal1 $left $bottom1 $right $bottom2
+            area m1 $left $bottom1 $right $bottom2
         }
     }
 
@@ -91,9 +38,9 @@ proc resistor_row {name x y} {
         set pad [expr {[lindex $xs $k] - $side * 0.125}]
         foreach {low high} [list $top1 $top2 $bottom1 $bottom2] {
             set middle [expr {($low + $high) / 2.0}]
-            rect locali $edge [expr {$middle - 0.2}] [expr {$edge + $side * 0.6}] [expr {$middle + 0.2}]
-            rect mcon [expr {$edge + $side * 0.33}] [expr {$middle - 0.085}] [expr {$edge + $side * 0.5}] [expr {$middle + 0.085}]
-            rect metal1 [expr {$edge + $side * 0.56}] $low $pad $high
+            area locali $edge [expr {$middle - 0.2}] [expr {$edge + $side * 0.6}] [expr {$middle + 0.2}]
+            area mcon [expr {$edge + $side * 0.33}] [expr {$middle - 0.085}] [expr {$edge + $side * 0.5}] [expr {$middle + 0.085}]
+            area m1 [expr {$edge + $side * 0.56}] $low $pad $high
         }
     }
     return $xs
@@ -101,8 +48,8 @@ proc resistor_row {name x y} {
 
 # line from a segment's bottom pad down to a via at level
 proc pad_down {x bottom level} {
-    rect metal1 [expr {$x - 0.125}] [expr {$level - 0.25}] [expr {$x + 0.125}] [expr {$bottom + 0.01}]
-    via via1 $x $level 0.3 0.1
+    area m1 [expr {$x - 0.125}] [expr {$level - 0.25}] [expr {$x + 0.125}] [expr {$bottom + 0.01}]
+    via 1 $x $level 0.3 0.1
 }
 
 # plate array of two columns; the left column is mirrored so that both top plates face the gap
@@ -111,26 +58,26 @@ proc plate_array {name x y unit rows} {
     set left [expr {$x - $pitch / 2.0}]
     set right [expr {$x + $pitch / 2.0}]
     set changes [list w $unit l $unit ny $rows]
-    place sky130_fd_pr__cap_mim_m3_1 ${name}_a $left $y $changes 1
-    place sky130_fd_pr__cap_mim_m3_1 ${name}_b $right $y $changes
+    place cap_mim_m3_1 ${name}_a $left $y $changes sideways
+    place cap_mim_m3_1 ${name}_b $right $y $changes
     set height [expr {$rows * ($unit + 0.4) + ($rows - 1) * 1.2}]
     set bottom [expr {$y - $height / 2.0}]
 
     # bottom plates joined on metal 3; top plates joined by one metal 4 strip in the gap,
     # which runs on below the array to the via stack
-    rect metal3 [expr {$left + $unit / 2.0 + 0.93}] $bottom [expr {$right - $unit / 2.0 - 0.93}] [expr {$bottom + $height}]
-    rect metal4 [expr {$left + $unit / 2.0 + 0.535}] [expr {$bottom - 3.3}] \
+    area m3 [expr {$left + $unit / 2.0 + 0.93}] $bottom [expr {$right - $unit / 2.0 - 0.93}] [expr {$bottom + $height}]
+    area m4 [expr {$left + $unit / 2.0 + 0.535}] [expr {$bottom - 3.3}] \
         [expr {$right - $unit / 2.0 - 0.535}] [expr {$bottom + $height - 1.0}]
 
     # top plate down to metal 2 below the array
-    rect metal3 [expr {$x - 0.3}] [expr {$bottom - 4.3}] [expr {$x + 0.3}] [expr {$bottom - 2.5}]
-    rect via3 [expr {$x - 0.2}] [expr {$bottom - 3.1}] [expr {$x + 0.2}] [expr {$bottom - 2.7}]
-    via via2 $x [expr {$bottom - 3.9}] 0.4 0.1
+    area m3 [expr {$x - 0.3}] [expr {$bottom - 4.3}] [expr {$x + 0.3}] [expr {$bottom - 2.5}]
+    area via3 [expr {$x - 0.2}] [expr {$bottom - 3.1}] [expr {$x + 0.2}] [expr {$bottom - 2.7}]
+    via 2 $x [expr {$bottom - 3.9}] 0.4 0.1
 
     # bottom plate tab to the vss line
     set edge [expr {$x - $pitch / 2.0 - $unit / 2.0 - 0.93}]
-    rect metal3 [expr {$edge + 0.5}] [expr {$bottom - 8.5}] [expr {$edge + 1.5}] [expr {$bottom + 0.5}]
-    via via2 [expr {$edge + 1.0}] [expr {$bottom - 8.0}] 0.4 0.1
+    area m3 [expr {$edge + 0.5}] [expr {$bottom - 8.5}] [expr {$edge + 1.5}] [expr {$bottom + 0.5}]
+    via 2 [expr {$edge + 1.0}] [expr {$bottom - 8.0}] 0.4 0.1
     return $bottom
 }
 
@@ -151,13 +98,13 @@ proc averager {name x y unit rows row_at} {
     pad_down $output $pad_bottom [expr {$bottom - 3.9}]
     if {$row_at eq "centre"} {
         # the dummy's pad lands beside the plate tab's via; one strip leaves no notch between them
-        rect metal2 [expr {$x - $unit - 2.46 + 0.7}] [expr {$bottom - 8.3}] [expr {[lindex $xs 0] + 0.25}] [expr {$bottom - 7.7}]
+        area m2 [expr {$x - $unit - 2.46 + 0.7}] [expr {$bottom - 8.3}] [expr {[lindex $xs 0] + 0.25}] [expr {$bottom - 7.7}]
     }
-    rect metal2 $x [expr {$bottom - 4.1}] [expr {$output + 0.25}] [expr {$bottom - 3.7}]
-    rect metal2 -60.3 [expr {$bottom - 6.2}] [expr {[lindex $xs 1] + 0.25}] [expr {$bottom - 5.8}]
-    rect metal2 -58.3 [expr {$bottom - 8.2}] [expr {[lindex $xs 0] + 0.25}] [expr {$bottom - 7.8}]
-    via via2 -60.0 [expr {$bottom - 6.0}] 0.4 0.1
-    via via2 -58.0 [expr {$bottom - 8.0}] 0.4 0.1
+    area m2 $x [expr {$bottom - 4.1}] [expr {$output + 0.25}] [expr {$bottom - 3.7}]
+    area m2 -60.3 [expr {$bottom - 6.2}] [expr {[lindex $xs 1] + 0.25}] [expr {$bottom - 5.8}]
+    area m2 -58.3 [expr {$bottom - 8.2}] [expr {[lindex $xs 0] + 0.25}] [expr {$bottom - 7.8}]
+    via 2 -60.0 [expr {$bottom - 6.0}] 0.4 0.1
+    via 2 -58.0 [expr {$bottom - 8.0}] 0.4 0.1
     return $bottom
 }
 
@@ -174,34 +121,34 @@ proc selector {name device x width drain gate ring} {
         set ring_out 0.915
         set gate_pad 0.205
     }
-    place sky130_fd_pr__${device}_01v8 $name $x $y [list w $width l 0.15]
+    place ${device}_01v8 $name $x $y [list w $width l 0.15]
     set half [expr {$width / 2.0}]
 
     foreach side {-1 1} net [list $drain thr] {
         set stub [expr {$x + $side * 1.6}]
-        rect metal1 [expr {$x + $side * 0.105}] [expr {$y - 0.4}] [expr {$x + $side * 2.0}] [expr {$y + 0.4}]
-        via via1 $stub $y 0.3 0.1
+        area m1 [expr {$x + $side * 0.105}] [expr {$y - 0.4}] [expr {$x + $side * 2.0}] [expr {$y + 0.4}]
+        via 1 $stub $y 0.3 0.1
         set level [dict get $bus $net]
-        rect metal2 [expr {$stub - 0.2}] [expr {min($y, $level) - 0.3}] [expr {$stub + 0.2}] [expr {max($y, $level) + 0.3}]
-        via via2 $stub $level 0.4 0.1
+        area m2 [expr {$stub - 0.2}] [expr {min($y, $level) - 0.3}] [expr {$stub + 0.2}] [expr {max($y, $level) + 0.3}]
+        via 2 $stub $level 0.4 0.1
     }
 
     set top [expr {$y + $half + $ring_out}]
-    rect metal1 [expr {$x - 0.145}] [expr {$y + $half + $gate_pad}] [expr {$x + 0.145}] [expr {$top + 1.25}]
-    via via1 $x [expr {$top + 1.0}] 0.3 0.1
-    rect metal2 [expr {$x - 0.2}] [expr {$top + 0.8}] [expr {$x + 0.2}] [expr {[dict get $bus $gate] + 0.3}]
-    via via2 $x [dict get $bus $gate] 0.4 0.1
+    area m1 [expr {$x - 0.145}] [expr {$y + $half + $gate_pad}] [expr {$x + 0.145}] [expr {$top + 1.25}]
+    via 1 $x [expr {$top + 1.0}] 0.3 0.1
+    area m2 [expr {$x - 0.2}] [expr {$top + 0.8}] [expr {$x + 0.2}] [expr {[dict get $bus $gate] + 0.3}]
+    via 2 $x [dict get $bus $gate] 0.4 0.1
 
     # the unused lower gate pad is too small alone
-    rect metal1 [expr {$x - 0.3}] [expr {$y - $half - $gate_pad - 0.23}] [expr {$x + 0.3}] [expr {$y - $half - $gate_pad}]
+    area m1 [expr {$x - 0.3}] [expr {$y - $half - $gate_pad - 0.23}] [expr {$x + 0.3}] [expr {$y - $half - $gate_pad}]
 
     set low [expr {$y - $half - $ring_out}]
-    rect locali [expr {$x - 0.2}] [expr {$low - 0.6}] [expr {$x + 0.2}] $low
-    rect mcon [expr {$x - 0.085}] [expr {$low - 0.5}] [expr {$x + 0.085}] [expr {$low - 0.33}]
-    rect metal1 [expr {$x - 0.25}] [expr {$low - 1.6}] [expr {$x + 0.25}] [expr {$low - 0.27}]
-    via via1 $x [expr {$low - 1.35}] 0.3 0.1
-    rect metal2 [expr {$x - 0.2}] [expr {[dict get $bus $ring] - 0.3}] [expr {$x + 0.2}] [expr {$low - 1.15}]
-    via via2 $x [dict get $bus $ring] 0.4 0.1
+    area locali [expr {$x - 0.2}] [expr {$low - 0.6}] [expr {$x + 0.2}] $low
+    area mcon [expr {$x - 0.085}] [expr {$low - 0.5}] [expr {$x + 0.085}] [expr {$low - 0.33}]
+    area m1 [expr {$x - 0.25}] [expr {$low - 1.6}] [expr {$x + 0.25}] [expr {$low - 0.27}]
+    via 1 $x [expr {$low - 1.35}] 0.3 0.1
+    area m2 [expr {$x - 0.2}] [expr {[dict get $bus $ring] - 0.3}] [expr {$x + 0.2}] [expr {$low - 1.15}]
+    via 2 $x [dict get $bus $ring] 0.4 0.1
 }
 
 cellname create threshold
@@ -221,32 +168,32 @@ selector xn_sl nfet -33 2 tlp lp vss
 foreach {net x1 x2} {thr -49.7 -31.1 lp -45.3 -32.7 lpb -51.3 -38.7 tfast -52.9 -29.56
                      tlp -40.9 -19.7 vss -58.3 -32.7 vdd -45.3 -38.7} {
     set level [dict get $bus $net]
-    rect metal3 $x1 [expr {$level - 0.3}] $x2 [expr {$level + 0.3}]
+    area m3 $x1 [expr {$level - 0.3}] $x2 [expr {$level + 0.3}]
 }
 
 # tfast and tlp down to their buses
-rect metal2 -30.06 21.7 -29.66 [expr {$fast_bottom - 3.5}]
-via via2 -29.86 22 0.4 0.1
-rect metal2 -20.2 [expr {$lp_bottom - 4.1}] 47.95 [expr {$lp_bottom - 3.7}]
-rect metal2 -20.2 [expr {$lp_bottom - 4.1}] -19.8 20.3
-via via2 -20 20 0.4 0.1
+area m2 -30.06 21.7 -29.66 [expr {$fast_bottom - 3.5}]
+via 2 -29.86 22 0.4 0.1
+area m2 -20.2 [expr {$lp_bottom - 4.1}] 47.95 [expr {$lp_bottom - 3.7}]
+area m2 -20.2 [expr {$lp_bottom - 4.1}] -19.8 20.3
+via 2 -20 20 0.4 0.1
 
 # env and vss trunks on metal 3 at the left edge
-rect metal3 -60.3 [expr {$lp_bottom - 6.3}] -59.7 [expr {$fast_bottom - 5.7}]
-rect metal3 -58.3 [expr {$lp_bottom - 8.3}] -57.7 [expr {$fast_bottom - 7.7}]
+area m3 -60.3 [expr {$lp_bottom - 6.3}] -59.7 [expr {$fast_bottom - 5.7}]
+area m3 -58.3 [expr {$lp_bottom - 8.3}] -57.7 [expr {$fast_bottom - 7.7}]
 
 # ports, in the order of the schematic
 set index 0
 foreach {net x y} {env -60 20 thr -40 38 lp -39 40 lpb -45 42 vdd -42 16 vss -58 10} {
     incr index
     box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
-    label $net c metal3
+    label $net c m3
     port make $index
 }
 
 select top cell
 lassign [select bbox] x1 y1 x2 y2
-tcl_puts "threshold: [expr {($x2 - $x1) / 200.0}] by [expr {($y2 - $y1) / 200.0}] um"
+puts "threshold: [expr {($x2 - $x1) / 200.0}] by [expr {($y2 - $y1) / 200.0}] um"
 select clear
 
 gds write threshold.gds

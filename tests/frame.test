@@ -43,6 +43,13 @@ expect worst_pulse_small_first unequal_small_first.dat 2.0 32 {pwe_pct 11.0 0.2}
 expect worst_pulse_large_first unequal_large_first.dat 2.0 32 {pwe_pct 11.0 0.2}
 expect swapped_polarity_fails_every_chip swapped.dat 2.0 32 {errors 32 0}
 
+# pulses shorter than a quarter chip over the whole frame
+expect short_pulses_clean clean_fast.dat 2.0 32 {short_pulses 0 0}
+expect short_pulses_clean_lp clean_lp.dat 5.0 16 {short_pulses 0 0}
+expect short_pulses_burst burst.dat 2.0 32 {short_pulses 5 0 errors 0 0}
+expect short_pulses_one_fifth_of_chip one_short_pulse.dat 2.0 32 {short_pulses 1 0}
+expect short_pulses_two_fifths_not_short one_long_glitch.dat 2.0 32 {short_pulses 0 0}
+
 # least overdrive: env minus thr on the chip's side, 20 ns mean, middle half of each counted chip
 expect overdrive_known clean_fast.dat 2.0 32 {least_overdrive_mv 12.0 0.05 least_overdrive_chip 1 0}
 expect overdrive_lp_known clean_lp.dat 5.0 16 {least_overdrive_mv 12.0 0.05}

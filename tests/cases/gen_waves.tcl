@@ -47,6 +47,22 @@ proc move_edge {edges chip k share} {
     return $result
 }
 
+# adds a pulse of the other level at time t, width long, to a list of {time level} edges
+proc add_pulse {edges t width} {
+    set level 0
+    set result {}
+    set added 0
+    foreach edge $edges {
+        if {!$added && [lindex $edge 0] > $t} {
+            lappend result [list $t [expr {!$level}]] [list [expr {$t + $width}] $level]
+            set added 1
+        }
+        lappend result $edge
+        set level [lindex $edge 1]
+    }
+    return $result
+}
+
 proc flip_chip {chips k} {
     set at [expr {$frame::preamble + $k}]
     return [lreplace $chips $at $at [expr {![lindex $chips $at]}]]
@@ -142,6 +158,16 @@ write_case unequal_large_first.dat [move_edge [move_edge $edges $chip 5 0.11] $c
 write_case no_charge.dat $edges $stop 10e-6 $chips $chip -columns {time v(dout) v(xdut.env) v(xdut.thr)}
 write_case flipped_chip.dat {*}[chip_edges [flip_chip $chips 9] $chip] 10e-6 $chips $chip
 write_case swapped.dat {*}[chip_edges [invert $chips] $chip] 10e-6 $chips $chip
+
+# short pulses: three 200 ns pulses 100 ns apart with the carrier off make five intervals under a
+# quarter chip; one 400 ns pulse (a fifth of a chip) inside a two-chip run; one 800 ns pulse
+# (two fifths of a chip), which is not short
+write_case burst.dat [add_pulse [add_pulse [add_pulse $edges 0.2e-6 0.2e-6] 0.5e-6 0.2e-6] 0.8e-6 0.2e-6] \
+    $stop 10e-6 $chips $chip
+write_case one_short_pulse.dat [add_pulse $edges [expr {$chip * (1 + $frame::preamble) + 0.5e-6}] 0.4e-6] \
+    $stop 10e-6 $chips $chip
+write_case one_long_glitch.dat [add_pulse $edges [expr {$chip * (1 + $frame::preamble) + 0.5e-6}] 0.8e-6] \
+    $stop 10e-6 $chips $chip
 
 # least overdrive cases on the clean fast frame
 write_case overdrive_doubled.dat $edges $stop 10e-6 $chips $chip -overdrive 0.024
