@@ -20,7 +20,8 @@ signoff: frames layout
 typical: frames layout
 	@tclsh tools/typical.tcl -frames "$(FRAMES)"
 
-# magic runs each layout script in build/layout; a script that meets a generator message exits non-zero
+# magic runs each layout script in build/layout; a script that meets a generator message exits non-zero.
+# the lef of each cell is written from its gds
 layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl FORCE
@@ -29,6 +30,10 @@ build/layout/%.gds: layout/%.tcl FORCE
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null \
 		|| { cat $*.log; echo "layout: $< failed"; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "layout: $< wrote no $@"; exit 1; }
+	@rm -f build/layout/$*.lef
+	@cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../tools/write_lef.tcl > $*.lef.log 2>&1 < /dev/null \
+		|| { cat $*.lef.log; echo "layout: no lef for $*"; exit 1; }
+	@test -s build/layout/$*.lef || { cat build/layout/$*.lef.log; echo "layout: no lef for $*"; exit 1; }
 
 # pictures of the drawn cells for the docs; klayout's python module renders them
 layout-png: layout
