@@ -14,6 +14,7 @@ set frames {
     frame_fast_9       2.0 0.09 0.300 32
     frame_fast_9_200mv 2.0 0.09 0.200 32
     frame_lp_9         5.0 0.09 0.300 16
+    macro_frame_fast_9 2.0 0.09 0.300 16
 
     frame_fast_9_100mv  2.0 0.09 0.100 32
     frame_fast_9_150mv  2.0 0.09 0.150 32

@@ -1,15 +1,5 @@
-* the whole macro with its supply, reference current, range pin and dout load
+* the whole macro from its blocks, with its top-level wiring and its pins driven
 
 .include cells/haste_slicer.spice
-
-vsup vdd 0 {vdd}
-iref vdd iref 1u
-
-* range pin through a driver's impedance
-vlp lpdrv 0 {lp_level*vdd}
-rlp lpdrv lp 10k
-
-xdut vdd 0 rfin iref lp dout haste_slicer
-
-xload dout 0 0 vdd vdd dout_buf sky130_fd_sc_hd__buf_2
-cload dout 0 20f
+.include benches/macro_wires.inc
+.include benches/macro_drive.inc

@@ -8,12 +8,4 @@ xthr env thr lp lpb vdd vss threshold
 xslc env thr sout nslc lp lpb vdd vss slicer
 xshp sout dout vdd vss shaper
 
-* top-level wire estimates
-cw_env env vss 30f
-cw_thr thr vss 20f
-cw_nbias nbias vss 30f
-cw_nslc nslc vss 20f
-cw_lpb lpb vss 30f
-cw_sout sout vss 5f
-
 .ends haste_slicer

@@ -59,6 +59,15 @@ proc pin {name layer x y {index ""}} {
     if {$index ne ""} { port make $index }
 }
 
+# port brought up to a fourth-metal pad by stacked vias from its own level, labelled there,
+# so that the level above reaches every port from above; the pads meet the least area
+proc terminal {name level x y {index ""}} {
+    for {set step $level} {$step < 4} {incr step} { via $step $x $y }
+    if {$level < 3} { square m3 $x $y 0.25 }
+    square m4 $x $y 0.25
+    pin $name m4 $x $y $index
+}
+
 # guarded generator call
 # the kit's generators report a refused or clipped size only as a message and draw on, so
 # any message other than the bounding-box note stops the build, and every changed

@@ -254,7 +254,7 @@ foreach unit $tail_units {
 }
 set row_last $x
 set row_end [expr {$row_last + $row_break}]
-pin nbias m1 [expr {[lindex [dict get $gate_x nbias] 0] + 1.275}] $tail_y
+terminal nbias 1 [expr {[lindex [dict get $gate_x nbias] 0] + 1.275}] $tail_y
 
 # tail row dummies
 foreach {name x side} [list xn_td1 $row_x0 -1 xn_td2 $row_end 1] {
@@ -290,8 +290,8 @@ area m1 [expr {$break_x - 1.59}] [expr {$switch_y - 0.6}] [expr {$break_x - 0.75
 set gate_y [expr {$switch_y - 1.275}]
 area m1 [expr {$break_x - 1.2}] [expr {$gate_y - 0.115}] [expr {$hold_x + 0.145}] [expr {$gate_y + 0.115}]
 area m1 [expr {$pass_x - 0.145}] [expr {$gate_y - 0.115}] [expr {$break_x + 1.2}] [expr {$gate_y + 0.115}]
-pin lp m1 [expr {$break_x - 0.9}] $gate_y
-pin lpb m1 [expr {$break_x + 0.9}] $gate_y
+terminal lp 1 [expr {$break_x - 0.9}] $gate_y
+terminal lpb 1 [expr {$break_x + 0.9}] $gate_y
 
 # tail row buses
 foreach {net offset} $drain_buses {
@@ -313,11 +313,11 @@ area m1 -0.175 $tail_top [expr {$pair_right + 0.175}] $pair_bottom
 well_ring $well_left $well_bottom $well_right $well_top
 
 # ports
-pin inp m2 $pair_x [expr {($pair_low + $pair_high) / 2.0 + 2.275}]
-pin inn m2 $pair_end [expr {($pair_low + $pair_high) / 2.0 - 2.275}]
-pin out m3 $out_x [expr {$tail_top + 1.0}]
-pin vdd m1 [expr {($well_left + $well_right) / 2.0}] $well_top
-pin vss m1 [expr {$row_right / 2.0}] 0
+terminal inp 2 $pair_x [expr {($pair_low + $pair_high) / 2.0 + 2.275}]
+terminal inn 2 $pair_end [expr {($pair_low + $pair_high) / 2.0 - 2.275}]
+terminal out 3 $out_x [expr {$tail_top + 1.0}]
+terminal vdd 1 [expr {($well_left + $well_right) / 2.0}] $well_top
+terminal vss 1 [expr {$row_right / 2.0}] 0
 
 # flat cell for the GDS
 select top cell

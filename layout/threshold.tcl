@@ -186,9 +186,7 @@ area m3 -58.3 [expr {$lp_bottom - 8.3}] -57.7 [expr {$fast_bottom - 7.7}]
 set index 0
 foreach {net x y} {env -60 20 thr -40 38 lp -39 40 lpb -45 42 vdd -42 16 vss -58 10} {
     incr index
-    box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
-    label $net c m3
-    port make $index
+    terminal $net 3 $x $y $index
 }
 
 select top cell

@@ -41,3 +41,8 @@ At the lowest supply
 --------------------
 
 The step shrinks with the supply at 125 C. At ff, 125 C and 1.62 V with res and cap low, a crossing of the specification's ranges, the first circuit with its 2 pF capacitor read 24.69 mV. With the 3.3 pF capacitor it reads 25.02 mV on the schematic and 25.06 mV with the drawn slicer and threshold (rectifier_op, ``signoff sim --corner fast_hot --at vdd=1.62``). A 48/0.15 follower read 24.93 mV and an 800 kohm gate bias 25.06 mV there. The row envelope_step_200mv is now held at 1.62 V and at 1.98 V at every corner (``at`` in the configuration), so CI keeps this case.
+
+Margin for the drawn rectifier
+------------------------------
+
+Once the slicer's gate line moved to a branch of its own, the step at ff, 125 C and 1.62 V read 24.78 mV on the schematic (25.07 mV with the slicer still on nbias, rectifier_op, ``signoff sim --corner fast_hot --at vdd=1.62``), under the row before any drawn parasitic. The remaining loss that the circuit can reduce is the carrier coupled onto env through the follower's gate-source and gate-body capacitance, some 30 to 40 fF against the hold node. The hold capacitor is now two 20.47 um units (1.7 pF), the sink four 2/4 units (2 uA) so that the decay slew stays at about 1.1 V/us, and the replica 16/0.15, half the follower's width at half its current, so that the rest level does not move. The step reads 25.54 mV there, and 25.44 mV with 10 fF more on the gate and 50 fF more on env as the budget for the drawn rectifier's wiring. The other rows of rectifier_op keep their margins (slicer tail 108.9 mV against 100 mV at fast_hot and 1.62 V, replica PMOS source 212.6 mV against 200 mV at slow_cold). The cost is 1 uA of supply current.
