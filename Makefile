@@ -14,8 +14,15 @@ test:
 frames:
 	tclsh benches/gen_frames.tcl build/frames
 
+# the configurations run side by side, each into its own log, printed in turn when all are done
 signoff: frames layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/runs
+	@pids=""; for config in $(CONFIGS); do \
+		signoff run $$config > build/runs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/runs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 typical: frames layout
 	@tclsh tools/typical.tcl -frames "$(FRAMES)"

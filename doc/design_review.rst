@@ -103,6 +103,41 @@ Findings
      - low-power margin under its row
      - The switched units are turned off at their gates, through the slicer's own line nsw, and their sources sit on vss (design note "Bias line kicked by the slicer's switched units").
      - lp_9pct_least_overdrive at every corner
+   * - DR18
+     - The slicer's output reached its own input. With a steady 300 mV carrier and the inverting input moved 20 mV either side of env, each sout edge kicked the tail gates on the shared nbias, the kick reached the follower's gate through prect and the replica, and env settled 2.2 to 3.3 mV lower while sout was high (feedback_step on that circuit). The step opposed each decision, and fast frames showed bursts of short dout pulses while the threshold settled (5 at typical in frame_fast_9).
+     - margin lost, chatter into the next stage
+     - The slicer's gate line nslc is a mirror branch of its own, and nbias and prect are decoupled where they enter the rectifier (design note "Slicer output reaching the envelope").
+     - feedback_step at every corner, under a tenth of the least-overdrive bound; the short-pulse rows of every frame, at most one pulse shorter than a quarter chip over the whole frame
+   * - DR19
+     - The least carrier was stated from a sweep without mismatch, where the least overdrive at 100 mV is about one offset sigma. The greatest, 500 mV, leaves the slicer pair under its 100 mV headroom at slow_cold.
+     - datasheet overstates the input range
+     - The least amplitude stated is the one at which frame_fast_9's frame has zero errors in each of 10 fixed mismatch seeds at the corner of least overdrive. The sweep's figures without mismatch stay, labelled so.
+     - make least-amplitude, tabled in Amplitude sweep; slicer_pair_headroom at 300 mV
+   * - DR20
+     - The threshold settles late, so a fast frame gives settled edges only 6 to 8 chips before its first two-chip run, and a low-power frame 6 to 10. Clock recovery that needs 8 preamble chips to lock misses its anchor, and a logic bench with no corners runs the model at its default parameters.
+     - clock recovery fails at slow_cold and hot_rc_high
+     - A rule for the clock recovery: lock after three edge spacings in their windows, bit pairing from the first two-chip run whether or not locked, and the per-corner model bench runs the logic on its 1000-chip frames with the fitted parameters.
+     - the clock-recovery rows in the frames and the model bench, listed as not built yet
+   * - DR21
+     - A phase correction of one sample an edge cannot follow a 5% rate offset in the low-power range, where 20 samples a chip drift one sample a chip against 0.5 to 0.75 edges a chip, and 15% pulse-width error biases rising and falling edges apart.
+     - chips lost at 5% offset
+     - A rule for the clock recovery: a first-order loop that moves the phase by half the measured error at each accepted edge, judged on the mean of rising and falling edges.
+     - cdr_bench at 5% either side with 15% pulse-width error in both ranges, not built yet
+   * - DR22
+     - A glitch makes two edges 1 to 3 samples apart, which shift the phase counter, break the spacing window and drop lock until the next preamble. A vote of three adjacent samples is outvoted by a 625 ns low-power glitch.
+     - lock lost on one glitch
+     - A rule for the clock recovery: a deglitcher ahead of the edge detector accepts a level held longer than an eighth of a chip, and the vote spans more than an eighth of a chip.
+     - glitch cases in cdr_bench with locked held high, not built yet
+   * - DR23
+     - Drawing the rectifier adds gate and env parasitics to the thinnest own row, the 200 mV envelope step (25.07 mV at fast_hot against 25 mV). The schematic put rfin on the input capacitor's first (top) plate where the plan puts it on the bottom plate, and the top level's estimated wire capacitors are ideal elements that LVS refuses.
+     - row missed after drawing, LVS mismatch
+     - The hold capacitor is doubled with a doubled sink, which gives 25.54 mV at fast_hot and 1.62 V, and 25.44 mV with 10 fF more on the gate and 50 fF more on env (design note "Envelope step at fast_hot"). The input capacitor is written gate first. The top level's wire loads are an include of the decks, benches/macro_wires.inc, with values from the assembled macro's extraction (tools/wire_caps.tcl), and the macro's own frame runs on its whole extraction.
+     - envelope_step_200mv at both supplies in CI, the rectifier's own configuration, LVS of the rectifier and the assembled macro, the macro's frame rows
+   * - DR24
+     - CI's make check took 1,536 s on 8 cores before this work. Block configurations, the macro's frame and the logic would take it to about 45 minutes against the 30 minute aim.
+     - CI over its aim
+     - The configurations run side by side, and the macro's own frame is short (the preamble and 16 counted chips).
+     - CI's wall time in the README
 
 Recorded cases
 --------------
