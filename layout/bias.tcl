@@ -1,0 +1,208 @@
+units internal
+snap internal
+drc off
+
+source [file join [file dirname [info script]] primitives.tcl]
+
+# mirror row of 2/4 units turned by 90 degrees, so that the gate heads face along the
+# row; neighbours on one gate line share a head, other neighbours stand a break apart.
+# units are {name gate}, and the centre of each unit is returned by name
+proc unit_row {type x0 y units} {
+    if {$type eq "nfet_01v8"} {
+        set share 2.55
+    } else {
+        set share 2.64
+    }
+    set x [expr {$x0 - 3.18}]
+    set previous ""
+    set centres {}
+    foreach unit $units {
+        lassign $unit name gate
+        set x [expr {$x + ($gate eq $previous ? $share : 3.18)}]
+        set previous $gate
+        place $type $name $x $y {w 2 l 4 guard 0} rotate
+        dict set centres $name $x
+    }
+    return $centres
+}
+
+# drain strip joined to the gate head on one side, for a diode
+proc diode {x y head side strip} {
+    area m1 [expr {$x + $side * 0.9}] [expr {$y + $strip * 1.95}] [expr {$x + $side * ($head + 0.115)}] [expr {$y + $strip * 2.26}]
+}
+
+# source and drain strips and the outer gate head of a dummy, on one first-metal block out to edge
+proc dummy_tie {x y edge} {
+    set side [expr {$edge < $x ? -1 : 1}]
+    area m1 [expr {$x + $side * 0.9}] [expr {$y - 2.26}] $edge [expr {$y + 2.26}]
+}
+
+# via from first to third metal
+proc stack {x y} {
+    via 1 $x $y
+    via 2 $x $y
+}
+
+load bias_build -silent
+
+# floorplan, in um: the nmos row at the bottom, the filter above it in the same substrate
+# ring, and the pmos row with the range inverter's pfet in one n-well ring at the top
+set width 21.86
+set nmos_y 2.65
+set filter_bottom 5.3
+set filter_top 10.93
+set well_bottom 11.42
+set pmos_y 14.07
+set well_top 16.72
+
+# nmos row: the reference diodes between the prect units they set, the nslc diode beside them
+set nmos [unit_row nfet_01v8 1.705 $nmos_y {
+    {xn_d1 vss} {xn_pr1 nbias} {xn_ref1 iref} {xn_ref2 iref} {xn_pr2 nbias} {xn_slc nslc} {xn_d2 vss}
+}]
+dict for {name x} $nmos {
+    area m1 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$nmos_y - 2.03}]
+}
+dummy_tie [dict get $nmos xn_d1] $nmos_y 0
+dummy_tie [dict get $nmos xn_d2] $nmos_y $width
+
+# reference diodes on their shared head, which takes iref up
+set ref_head [expr {[dict get $nmos xn_ref1] + 1.275}]
+diode [dict get $nmos xn_ref1] $nmos_y 1.275 1 1
+diode [dict get $nmos xn_ref2] $nmos_y 1.275 -1 1
+stack $ref_head $nmos_y
+
+# nslc diode, its outer head up to the pmos source
+set slc_head [expr {[dict get $nmos xn_slc] + 1.275}]
+diode [dict get $nmos xn_slc] $nmos_y 1.275 1 1
+stack $slc_head $nmos_y
+
+# prect drains down to their track, nbias on the outer heads of the prect units
+set prect_y [expr {$nmos_y + 1.0}]
+set nbias_y [expr {$nmos_y - 1.0}]
+foreach name {xn_pr1 xn_pr2} {
+    set x [dict get $nmos $name]
+    area m1 [expr {$x - 0.115}] [expr {$prect_y - 0.1}] [expr {$x + 0.115}] [expr {$nmos_y + 2.26}]
+    via 1 $x $prect_y
+}
+hline m2 [dict get $nmos xn_pr1] [dict get $nmos xn_pr2] $prect_y 0.14
+set nbias_heads [list [expr {[dict get $nmos xn_pr1] - 1.275}] [expr {[dict get $nmos xn_pr2] + 1.275}]]
+foreach x $nbias_heads {
+    via 1 $x $nbias_y
+}
+
+# filter: four 12.5 um segments in series and a dummy at each side, turned so that the
+# segments run along the row
+set segment 12.5
+set filter_x [expr {0.565 + ($segment + 4.16) / 2.0}]
+set filter_y [expr {($filter_bottom + $filter_top) / 2.0}]
+place res_high_po_0p35 xr_filt $filter_x $filter_y [list l $segment nx 6 guard 0] rotate
+set head_inner [expr {$segment / 2.0 - 0.055}]
+set head_outer [expr {$segment / 2.0 + 2.05}]
+set left1 [expr {$filter_x - $head_outer}]
+set left2 [expr {$filter_x - $head_inner}]
+set right1 [expr {$filter_x + $head_inner}]
+set right2 [expr {$filter_x + $head_outer}]
+set strips {}
+for {set k 0} {$k < 6} {incr k} {
+    lappend strips [expr {$filter_y + ($k - 2.5) * 0.83}]
+}
+
+# series links, right, left, right
+foreach {a b x1 x2} [list 1 2 $right1 $right2 2 3 $left1 $left2 3 4 $right1 $right2] {
+    area m1 $x1 [expr {[lindex $strips $a] - 0.125}] $x2 [expr {[lindex $strips $b] + 0.125}]
+}
+
+# dummy segments to the ring at both ends
+foreach {k ring} [list 0 $filter_bottom 5 $filter_top] {
+    set y [lindex $strips $k]
+    foreach {x1 x2} [list $left1 $left2 $right1 $right2] {
+        area m1 $x1 [expr {min($y, $ring) - 0.125}] $x2 [expr {max($y, $ring) + 0.125}]
+    }
+}
+
+# filter ends: nbias down to its track, iref across to the reference head
+set nbias_x 1.2
+set iref_x 2.0
+stack $nbias_x [lindex $strips 1]
+via 2 $nbias_x $nbias_y
+vline m3 $nbias_x $nbias_y [lindex $strips 1]
+hline m2 $nbias_x [lindex $nbias_heads 1] $nbias_y 0.14
+via 1 $iref_x [lindex $strips 4]
+hline m2 $iref_x $ref_head [lindex $strips 4] 0.14
+via 2 $ref_head [lindex $strips 4]
+vline m3 $ref_head $nmos_y [lindex $strips 4]
+
+# pmos row: prect diodes and the nslc source on one gate line, dummies on vdd
+set pmos [unit_row pfet_01v8 1.75 $pmos_y {
+    {xp_d1 vdd} {xp_pr1 prect} {xp_pr2 prect} {xp_slc prect} {xp_d2 vdd}
+}]
+dict for {name x} $pmos {
+    area m1 [expr {$x - 0.15}] [expr {$pmos_y + 2.03}] [expr {$x + 0.15}] $well_top
+}
+dummy_tie [dict get $pmos xp_d1] $pmos_y 0
+dummy_tie [dict get $pmos xp_d2] $pmos_y [expr {[dict get $pmos xp_d2] + 1.435}]
+
+# prect diodes on their shared head, which takes prect down to the nmos track
+set prect_head [expr {[dict get $pmos xp_pr1] + 1.32}]
+diode [dict get $pmos xp_pr1] $pmos_y 1.32 1 -1
+diode [dict get $pmos xp_pr2] $pmos_y 1.32 -1 -1
+set prect_top [expr {$pmos_y - 1.07}]
+stack $prect_head $prect_top
+via 2 $prect_head $prect_y
+vline m3 $prect_head $prect_y $prect_top
+
+# nslc from the pmos drain across to the strap down to the nmos diode
+set x [dict get $pmos xp_slc]
+set nslc_y [expr {$pmos_y - 1.17}]
+area m1 [expr {$x - 0.115}] [expr {$pmos_y - 2.26}] [expr {$x + 0.115}] [expr {$nslc_y + 0.1}]
+via 1 $x $nslc_y
+hline m2 $x $slc_head $nslc_y 0.14
+via 2 $slc_head $nslc_y
+vline m3 $slc_head $nmos_y $nslc_y
+
+# range inverter, apart at the right: nfet beside the filter, pfet beside the pmos dummy;
+# lp runs on second metal over the source strips, lpb over the drains
+set inverter_x 19.6
+set gate_x [expr {$inverter_x - 0.395}]
+set drain_x [expr {$inverter_x + 0.395}]
+set n_diff [expr {$filter_bottom + 0.355 + 0.21}]
+set p_diff [expr {$well_top - 0.355 - 0.42}]
+place nfet_01v8 xn_lp $inverter_x [expr {$n_diff + 0.155}] {w 0.42 l 0.5 guard 0 botc 0}
+place pfet_01v8 xp_lp $inverter_x [expr {$p_diff - 0.095}] {w 0.84 l 0.5 guard 0 topc 0}
+area m1 [expr {$gate_x - 0.115}] $filter_bottom [expr {$gate_x + 0.115}] $n_diff
+area m1 [expr {$gate_x - 0.115}] $p_diff [expr {$gate_x + 0.115}] $well_top
+set n_head [expr {$n_diff + 0.21 + 0.275}]
+set p_head [expr {$p_diff - 0.42 - 0.32}]
+area m1 [expr {$gate_x - 0.18}] [expr {$n_head - 0.115}] $inverter_x [expr {$n_head + 0.115}]
+area m1 [expr {$gate_x - 0.18}] [expr {$p_head - 0.115}] $inverter_x [expr {$p_head + 0.115}]
+via 1 $gate_x $n_head
+via 1 $gate_x $p_head
+vline m2 $gate_x $n_head $p_head
+via 1 $drain_x $n_diff
+via 1 $drain_x $p_diff
+vline m2 $drain_x $n_diff $p_diff
+
+# tap rings: one substrate ring round the nmos row and the filter, the n-well ring above
+substrate_ring 0 0 $width $filter_bottom
+substrate_ring 0 $filter_bottom $width $filter_top
+well_ring 0 $well_bottom $width $well_top
+
+# ports, in the order of the schematic
+pin iref m3 $ref_head [expr {$filter_y + 1.0}] 1
+pin lp m2 $gate_x $filter_top 2
+pin nbias m3 $nbias_x [expr {$nmos_y + 1.0}] 3
+pin nslc m3 $slc_head [expr {$filter_y + 1.0}] 4
+pin prect m3 $prect_head $filter_y 5
+pin lpb m2 $drain_x $filter_top 6
+pin vdd m1 [expr {$width / 2.0}] $well_top 7
+pin vss m1 [expr {$width / 2.0}] 0 8
+
+lassign [cell_size] cell_width cell_height
+puts "bias: $cell_width by $cell_height um"
+
+# flat cell for the gds
+select top cell
+flatten bias
+load bias
+gds write bias.gds
+quit -noprompt
