@@ -25,10 +25,4 @@ xn_slc nslc nslc vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xn_lp lpb lp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp_lp lpb lp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* wire estimates
-cw_nbias nbias vss 30f
-cw_nslc nslc vss 20f
-cw_prect prect vss 20f
-cw_lpb lpb vss 20f
-
 .ends bias

@@ -14,8 +14,4 @@ xp_2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.2
 xn_3 dout n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_3 dout n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimates
-cw_n1 n1 vss 2f
-cw_n2 n2 vss 2f
-
 .ends shaper
