@@ -179,11 +179,21 @@ signoff/haste_slicer.toml slicer_noise`` at each corner.
      - 12,670
      -
      - layout
+   * - Area of the drawn bias (um2)
+     -
+     - 385
+     -
+     - layout
+   * - Area of the drawn shaper (um2)
+     -
+     - 31.9
+     -
+     - layout
 
 The noise figure is an estimate from a .noise run at the rest operating point with the offset
 nulled, since ngspice's devices are silent in transient and a carrier has no dc operating point.
-Six times the worst figure, 0.36 mV, is small beside the least overdrive. The rectifier, bias and
-shaper are not drawn yet, so the macro's own area is not stated.
+Six times the worst figure, 0.36 mV, is small beside the least overdrive. The rectifier is not
+drawn yet, so the macro's own area is not stated.
 
 Curves
 ------
@@ -212,6 +222,14 @@ Curves
 .. figure:: threshold_layout.png
 
    The drawn threshold, 12,670 um2.
+
+.. figure:: bias_layout.png
+
+   The drawn bias, 385 um2.
+
+.. figure:: shaper_layout.png
+
+   The drawn shaper, 31.9 um2.
 
 Model
 -----

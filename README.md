@@ -36,19 +36,25 @@ A body-tied NMOS follower rectifies the carrier onto a hold capacitor. The follo
 | rectifier | `cells/rectifier.spice` | schematic | 3.3 pF input MIM in four units, 400 kohm res_high_po gate bias, body-tied 32/0.15 follower, 0.85 pF hold MIM, 1 uA sink, replica on a diode NMOS and a 145 um poly drop |
 | threshold | `cells/threshold.spice`, `layout/threshold.tcl` | extracted layout | two averagers of 52 res_high_po segments of 37.8 um (2 Mohm) under MIM plates of four 21.1 um units (3.6 pF) and eight 24.26 um units (9.5 pF), both always charged, and a transmission-gate selector |
 | slicer | `cells/slicer.spice`, `layout/slicer.tcl` | extracted layout | NMOS pair of four 4/2 units a side in two-dimensional common centroid, PMOS mirror load of four 8/1 units a side, 2/0.5 PMOS second stage; tail 5 uA and sink 2 uA in the fast range, 1 uA and 0.5 uA in the low-power range, switched at their gates |
-| shaper | `cells/shaper.spice` | schematic | three inverters, the first 1 um long |
-| bias | `cells/bias.spice` | schematic | reference diode of two 0.5 uA units, filtered nbias line, prect branch, lp inverter |
+| shaper | `cells/shaper.spice`, `layout/shaper.tcl` | extracted layout | three inverters, the first 1 um long |
+| bias | `cells/bias.spice`, `layout/bias.tcl` | extracted layout | reference diode of two 0.5 uA units, filtered nbias line, prect branch, lp inverter |
 
-The top level `cells/haste_slicer.spice` only connects the five blocks. Every device carries junction areas. The slicer and the threshold are drawn by Magic scripts on the kit's own device generators (`make layout` writes `build/layout/`), and every whole-macro bench simulates them from Magic's extraction of that layout. The other blocks carry estimated wire loads on their long nets.
+The top level `cells/haste_slicer.spice` only connects the five blocks. Every device carries junction areas. The slicer, the threshold, the bias and the shaper are drawn by Magic scripts on the kit's own device generators (`make layout` writes `build/layout/`), and every whole-macro bench simulates them from Magic's extraction of that layout. The rectifier and the top level carry estimated wire loads on their long nets.
 
 | Drawn cell | Area | DRC | LVS | Own configuration |
 |---|---|---|---|---|
 | slicer | 1,454 um2 (44.8 by 32.5 um) | clean in KLayout's deck and Magic's rules | match | `signoff/slicer.toml`: delay at 10 mV of the slicer alone, at most 100 ns; planted pair-unit fault caught by LVS |
 | threshold | 12,670 um2 (113.8 by 111.3 um) | clean in both | match | `signoff/threshold.toml`: both averager time constants of the threshold alone, also at the crossing cold_rc_low |
+| bias | 385 um2 (22.39 by 17.20 um) | clean in both | match | `signoff/bias.toml`: unit currents on nbias, nslc and prect of the bias alone, both ranges |
+| shaper | 31.9 um2 (5.17 by 6.17 um) | clean in both | match | `signoff/shaper.toml`: mean supply current of the shaper alone on a 200 ns edge each way over a 2 us chip |
 
 ![slicer layout](doc/slicer_layout.png)
 
 ![threshold layout](doc/threshold_layout.png)
+
+![bias layout](doc/bias_layout.png)
+
+![shaper layout](doc/shaper_layout.png)
 
 ## Results
 
@@ -128,7 +134,7 @@ The project needs `signoff`, the sign-off command installed on these machines, a
 | Folder | Content |
 |---|---|
 | `cells/` | the five blocks and the top level |
-| `layout/` | the Magic scripts of the drawn slicer and threshold |
+| `layout/` | the Magic scripts of the drawn slicer, threshold, bias and shaper, and their shared painting primitives |
 | `benches/` | ngspice decks, the generator of the frame envelopes (`make frames` writes them into `build/frames/`), the frame measurement |
 | `model/` | the real-number model, its frame testbench, and the model bench with its fitting decks |
 | `signoff/` | the configurations of the whole macro and of each drawn block, the locked limits and corners, and the pending list |
