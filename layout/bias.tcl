@@ -188,14 +188,14 @@ substrate_ring 0 $filter_bottom $width $filter_top
 well_ring 0 $well_bottom $width $well_top
 
 # ports, in the order of the schematic
-pin iref m3 $ref_head [expr {$filter_y + 1.0}] 1
-pin lp m2 $gate_x $filter_top 2
-pin nbias m3 $nbias_x [expr {$nmos_y + 1.0}] 3
-pin nslc m3 $slc_head [expr {$filter_y + 1.0}] 4
-pin prect m3 $prect_head $filter_y 5
-pin lpb m2 $drain_x $filter_top 6
-pin vdd m1 [expr {$width / 2.0}] $well_top 7
-pin vss m1 [expr {$width / 2.0}] 0 8
+terminal iref 3 $ref_head [expr {$filter_y + 1.0}] 1
+terminal lp 2 $gate_x $filter_top 2
+terminal nbias 3 $nbias_x [expr {$nmos_y + 1.0}] 3
+terminal nslc 3 $slc_head [expr {$filter_y + 1.0}] 4
+terminal prect 3 $prect_head $filter_y 5
+terminal lpb 2 $drain_x [expr {$filter_top + 1.5}] 6
+terminal vdd 1 [expr {$width / 2.0}] $well_top 7
+terminal vss 1 [expr {$width / 2.0}] 0 8
 
 lassign [cell_size] cell_width cell_height
 puts "bias: $cell_width by $cell_height um"

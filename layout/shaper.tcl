@@ -56,10 +56,10 @@ well_ring 0 $well_bottom $width $well_top
 
 # ports, in the order of the schematic
 set middle [expr {($n_ring + $well_bottom) / 2.0}]
-pin in m2 0.845 $middle 1
-pin dout m2 $dout $middle 2
-pin vdd m1 [expr {$width / 2.0}] $well_top 3
-pin vss m1 [expr {$width / 2.0}] 0 4
+terminal in 2 0.845 $middle 1
+terminal dout 2 $dout $middle 2
+terminal vdd 1 [expr {$width / 2.0}] $well_top 3
+terminal vss 1 [expr {$width / 2.0}] 0 4
 
 lassign [cell_size] cell_width cell_height
 puts "shaper: $cell_width by $cell_height um"
