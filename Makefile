@@ -31,6 +31,9 @@ typical: frames layout
 # the lef of each cell is written from its gds
 layout: $(LAYOUTS)
 
+# the assembled macro reads the blocks' gds
+build/layout/haste_slicer.gds: $(filter-out build/layout/haste_slicer.gds,$(LAYOUTS))
+
 build/layout/%.gds: layout/%.tcl FORCE
 	@mkdir -p build/layout
 	@rm -f $@

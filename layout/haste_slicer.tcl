@@ -1,0 +1,238 @@
+units internal
+snap internal
+drc off
+
+source [file join [file dirname [info script]] primitives.tcl]
+
+# the drawn blocks, read from the gds that their own scripts wrote beside this one
+proc fail {message} {
+    puts stderr "layout: haste_slicer: $message"
+    exit 1
+}
+
+proc schematic_ports {cell} {
+    set path [file join [file dirname [info script]] .. cells $cell.spice]
+    set in [open $path r]
+    set ports ""
+    while {[gets $in line] >= 0} {
+        if {[regexp {^\.subckt\s+(\S+)\s+(.*)$} $line -> name rest] && $name eq $cell} { set ports $rest }
+    }
+    close $in
+    if {$ports eq ""} { fail "no subcircuit $cell in $path" }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+# outline and port places of each block in its own um, from its labels
+proc read_block {cell} {
+    if {![file exists $cell.gds]} { fail "no $cell.gds; the block's own script runs first" }
+    gds read $cell.gds
+    load $cell
+    select top cell
+    lassign [lmap value [box values] {expr {$value / 200.0}}] x1 y1 x2 y2
+    set ::outline($cell) [list $x1 $y1 $x2 $y2]
+    foreach port [schematic_ports $cell] {
+        box values 0 0 0 0
+        findlabel $port
+        lassign [lmap value [box values] {expr {$value / 200.0}}] a b c d
+        set x [expr {($a + $c) / 2.0}]
+        set y [expr {($b + $d) / 2.0}]
+        if {$x < $x1 || $x > $x2 || $y < $y1 || $y > $y2 || ($a == 0 && $c == 0 && $b == 0 && $d == 0)} {
+            fail "$cell has no label $port"
+        }
+        set ::port_at($cell,$port) [list $x $y]
+    }
+    select clear
+}
+
+# block placed with its outline's lower left corner at x y, mirrored left to right and turned
+# upside down if asked
+proc place_block {cell instance x y {mirror 0} {flip 0}} {
+    load haste_slicer
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell
+    identify $instance
+    if {$mirror} { sideways }
+    if {$flip} { upsidedown }
+    select clear
+    set ::placed($instance) [list $cell $x $y $mirror $flip]
+}
+
+proc port {instance name} {
+    lassign $::placed($instance) cell x0 y0 mirror flip
+    lassign $::outline($cell) x1 y1 x2 y2
+    lassign $::port_at($cell,$name) x y
+    if {$mirror} { set x [expr {$x2 - $x + $x1}] }
+    if {$flip} { set y [expr {$y2 - $y + $y1}] }
+    return [list [expr {$x0 + $x - $x1}] [expr {$y0 + $y - $y1}]]
+}
+
+proc left {instance} { return [expr {[lindex $::placed($instance) 1]}] }
+proc bottom {instance} { return [expr {[lindex $::placed($instance) 2]}] }
+proc right {instance} {
+    lassign $::outline([lindex $::placed($instance) 0]) x1 y1 x2 y2
+    return [expr {[left $instance] + $x2 - $x1}]
+}
+proc top {instance} {
+    lassign $::outline([lindex $::placed($instance) 0]) x1 y1 x2 y2
+    return [expr {[bottom $instance] + $y2 - $y1}]
+}
+
+# fourth metal to fifth, for the supply straps
+proc via4 {x y} {
+    square m4 $x $y 0.59
+    square via4 $x $y 0.59
+    square m5 $x $y 0.8
+}
+
+foreach cell {rectifier bias threshold slicer shaper} { read_block $cell }
+cellname create haste_slicer
+
+# floorplan, in um: the rectifier turned upside down at the bottom left, with rfin at the left
+# edge and its bias and supply rails facing the bias block above it; the slicer mirrored above
+# the bias block, so that its inputs face the channel between it and the threshold, and the
+# shaper to its left, away from both inputs; the threshold on the right
+place_block rectifier xrect 2 2 0 1
+place_block bias xbias 8 67
+place_block slicer xslc 16 87 1
+place_block shaper xshp 8 96 1
+set channel 73.0
+place_block threshold xthr 81.0 2
+set macro_right [expr {[right xthr] + 1.5}]
+set macro_top 123.5
+
+# wire through corner points, every leg horizontal or vertical
+proc wire {layer points {half 0.15}} {
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} break
+        if {$y1 == $y2} {
+            hline $layer $x1 $x2 $y1 $half
+        } elseif {$x1 == $x2} {
+            vline $layer $x1 $y1 $y2 $half
+        } else {
+            fail "wire leg $x1 $y1 to $x2 $y2 is neither horizontal nor vertical"
+        }
+    }
+}
+
+load haste_slicer
+
+# bias lines from the bias block down to the rectifier
+lassign [port xrect nbias] x1 y1
+lassign [port xbias nbias] x2 y2
+wire m4 [list $x1 $y1 $x1 65.0 $x2 65.0 $x2 $y2]
+lassign [port xbias prect] x1 y1
+lassign [port xrect prect] x2 y2
+wire m4 [list $x1 $y1 $x1 65.9 $x2 65.9 $x2 $y2]
+
+# slicer gate line and range lines, from the bias block up to the slicer; lpb passes under lp
+# on third metal, because the two blocks put them in opposite orders
+lassign [port xbias nslc] x1 y1
+lassign [port xslc nbias] x2 y2
+wire m4 [list $x1 $y1 $x1 85.5 $x2 85.5 $x2 $y2]
+lassign [port xbias lp] x1 y1
+lassign [port xslc lp] x2 y2
+wire m4 [list $x1 $y1 $x1 83.5 $x2 83.5 $x2 $y2]
+lassign [port xbias lpb] x1 y1
+lassign [port xslc lpb] x2 y2
+wire m4 [list $x1 $y1 $x1 82.7]
+via 3 $x1 82.7
+wire m3 [list $x1 82.7 $x1 84.6]
+via 3 $x1 84.6
+wire m4 [list $x1 84.6 $x2 84.6 $x2 $y2]
+
+# channel between the left blocks and the threshold, third-metal columns: lp and lpb, then
+# env and thr between vss shields
+set lp_x [expr {$channel + 0.5}]
+set lpb_x [expr {$channel + 1.5}]
+set shields [list [expr {$channel + 2.5}] [expr {$channel + 4.5}] [expr {$channel + 6.5}]]
+set env_x [expr {$channel + 3.5}]
+set thr_x [expr {$channel + 5.5}]
+
+# range lines to the threshold, and lp down to its pin on the bottom edge
+lassign [port xbias lp] x1 y1
+lassign [port xthr lp] x2 y2
+wire m4 [list $x1 $y1 $lp_x $y1]
+via 3 $lp_x $y1
+via 3 $lp_x $y2
+wire m4 [list $lp_x $y2 $x2 $y2]
+area m3 [expr {$lp_x - 0.15}] 0 [expr {$lp_x + 0.15}] $y1
+lassign [port xbias lpb] x1 y1
+lassign [port xthr lpb] x2 y2
+wire m4 [list $x1 $y1 $lpb_x $y1]
+via 3 $lpb_x $y1
+wire m3 [list $lpb_x $y1 $lpb_x $y2]
+via 3 $lpb_x $y2
+wire m4 [list $lpb_x $y2 $x2 $y2]
+
+# envelope from the rectifier to the threshold and the slicer's inp
+lassign [port xrect env] x1 y1
+lassign [port xthr env] x2 y2
+lassign [port xslc inp] x3 y3
+wire m4 [list $x1 $y1 $env_x $y1]
+foreach y [list $y1 $y2 $y3] { via 3 $env_x $y }
+wire m3 [list $env_x $y2 $env_x $y3]
+wire m4 [list $env_x $y2 $x2 $y2]
+wire m4 [list $env_x $y3 $x3 $y3]
+
+# threshold to the slicer's inn
+lassign [port xthr thr] x1 y1
+lassign [port xslc inn] x2 y2
+wire m4 [list $x1 $y1 $thr_x $y1]
+via 3 $thr_x $y1
+wire m3 [list $thr_x $y1 $thr_x $y2]
+via 3 $thr_x $y2
+wire m4 [list $thr_x $y2 $x2 $y2]
+
+# slicer output to the shaper, then dout to the left edge
+lassign [port xslc out] x1 y1
+lassign [port xshp in] x2 y2
+wire m4 [list $x1 $y1 $x2 $y1]
+lassign [port xshp dout] x1 y1
+area m4 0 [expr {$y1 - 0.15}] $x1 [expr {$y1 + 0.15}]
+
+# reference current from the left edge
+lassign [port xbias iref] x1 y1
+area m4 0 [expr {$y1 - 0.15}] $x1 [expr {$y1 + 0.15}]
+
+# carrier input on the rectifier's third-metal plates, from the left edge
+lassign [port xrect rfin] x1 y1
+area m3 0 [expr {$y1 - 0.3}] $x1 [expr {$y1 + 0.3}]
+
+# supplies: a vss strap on fifth metal along the bottom edge and a vdd strap along the top, with
+# fingers from each to the blocks' pads, so that no two supply wires cross
+set strap 3.2
+set finger 0.8
+area m5 0 0 $macro_right $strap
+area m5 0 [expr {$macro_top - $strap}] $macro_right $macro_top
+proc supply_finger {net x y} {
+    via4 $x $y
+    if {$net eq "vss"} {
+        area m5 [expr {$x - $::finger}] 0 [expr {$x + $::finger}] [expr {$y + $::finger}]
+    } else {
+        area m5 [expr {$x - $::finger}] [expr {$y - $::finger}] [expr {$x + $::finger}] $::macro_top
+    }
+}
+foreach instance {xbias xslc xshp xthr} {
+    foreach net {vdd vss} { supply_finger $net {*}[port $instance $net] }
+}
+
+# shields from the bottom strap up past the slicer's inputs
+set shield_top [expr {[lindex [port xslc inp] 1] + 1.0}]
+foreach x $shields {
+    wire m3 [list $x 1.6 $x $shield_top] 0.2
+    via 3 $x 1.6
+    via4 $x 1.6
+}
+
+# pins on the boundary
+pin rfin m3 0.3 [lindex [port xrect rfin] 1]
+pin iref m4 0.3 [lindex [port xbias iref] 1]
+pin dout m4 0.3 [lindex [port xshp dout] 1]
+pin lp m3 $lp_x 0.3
+pin vss m5 [expr {$macro_right / 2.0}] 1.6
+pin vdd m5 [expr {$macro_right / 2.0}] [expr {$macro_top - 1.6}]
+
+lassign [cell_size] width height
+puts "haste_slicer: $width by $height um"
+gds write haste_slicer.gds
+quit -noprompt
