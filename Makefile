@@ -84,3 +84,10 @@ plots: frames layout
 	gnuplot tools/plot_amplitude.gp
 
 .PHONY: amplitude-sweep plots
+
+# top-level wire loads of the decks from the assembled macro's extraction, written into
+# benches/macro_wires.inc, which is committed
+.PHONY: wire-caps
+wire-caps: layout
+	signoff extract signoff/haste_slicer_macro.toml
+	tclsh tools/wire_caps.tcl -write benches/macro_wires.inc
