@@ -45,13 +45,6 @@ xn_dio rd rd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 xc_dn nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc_dp prect vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* p-well to deep n-well junctions, estimates
-cj_fol env vdd 40f
-cj_rep rs vdd 40f
-
-* wire estimates
-cw_gate gate vss 5f
-cw_env env vss 40f
-cw_vb vb vss 10f
-
+* the p-well to deep n-well junctions of the follower and the replica are not written here:
+* magic extracts them as capacitance to vdd, not as a diode, so the drawn cell carries them
 .ends rectifier
