@@ -1,0 +1,350 @@
+units internal
+snap internal
+drc off
+
+source [file join [file dirname [info script]] primitives.tcl]
+
+# contacts from a tap ring's local interconnect to first metal, on the sides named
+proc ring_sides {x1 y1 x2 y2 sides} {
+    foreach side $sides {
+        switch $side {
+            bottom { set segment [list $x1 $y1 $x2 $y1] }
+            top { set segment [list $x1 $y2 $x2 $y2] }
+            left { set segment [list $x1 $y1 $x1 $y2] }
+            right { set segment [list $x2 $y1 $x2 $y2] }
+        }
+        lassign $segment a1 b1 a2 b2
+        area m1 [expr {$a1 - 0.175}] [expr {$b1 - 0.175}] [expr {$a2 + 0.175}] [expr {$b2 + 0.175}]
+        if {$b1 == $b2} {
+            area mcon [expr {$a1 + 0.4}] [expr {$b1 - 0.085}] [expr {$a2 - 0.4}] [expr {$b1 + 0.085}]
+        } else {
+            area mcon [expr {$a1 - 0.085}] [expr {$b1 + 0.4}] [expr {$a1 + 0.085}] [expr {$b2 - 0.4}]
+        }
+    }
+}
+
+# one contact from a ring's local interconnect to first metal
+proc tap {x y} {
+    square mcon $x $y 0.085
+    square m1 $x $y 0.2
+}
+
+# row of 2/4 units turned so that the gate heads face along the row; neighbouring units
+# share a head, the dummies keep their own and are tied to the ring with every terminal.
+# drains go up to a second-metal bus, sources down to the ring on its centre line y = 0
+proc unit_row {type names dummies x0 y pitch break bus} {
+    set head [expr {$pitch / 2.0}]
+    set xs {}
+    set x [expr {$x0 + $break}]
+    foreach name $names {
+        place $type $name $x $y {w 2 l 4 guard 0} rotate
+        area m1 [expr {$x - 0.15}] [expr {$y + 2.03}] [expr {$x + 0.15}] $bus
+        via 1 $x $bus
+        area m1 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$y - 2.03}]
+        lappend xs $x
+        set x [expr {$x + $pitch}]
+    }
+    set last [lindex $xs end]
+    foreach name $dummies x [list $x0 [expr {$last + $break}]] side {-1 1} {
+        place $type $name $x $y {w 2 l 4 guard 0} rotate
+        area m1 [expr {$x + $side * 0.9}] [expr {$y - 2.26}] [expr {$x + $side * ($head + 0.16)}] [expr {$y + 2.26}]
+        area m1 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$y - 2.03}]
+    }
+    hline m2 [lindex $xs 0] $last $bus 0.14
+    return $xs
+}
+
+# transistor of 8 um fingers in an isolated p-well, with its own guard ring as the body.
+# the fingers must stay 7 um wide or more, where the kit's model bin at l = 0.15 is the one
+# that the schematic's single 32 and 16 um devices use. even strips are sources, odd strips
+# drains; second-metal tracks 0.7 um below and above the centre join them. the gate heads
+# alternate between the ends of the fingers, so both rows of heads are joined by
+# first-metal bars and a link on the left. the body ring is tied to the last source strip
+set finger 8.0
+proc isolated_device {name fingers x y} {
+    global finger
+    place nfet_01v8 $name $x $y [list w $finger l 0.15 nf $fingers]
+    set first [expr {$x - $fingers * 0.24}]
+    set last [expr {$x + $fingers * 0.24}]
+    set link [expr {$first - 0.42}]
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set sx [expr {$first + $strip * 0.48}]
+        via 1 $sx [expr {$y + ($strip % 2 ? 0.7 : -0.7)}]
+    }
+    area m2 [expr {$first - 0.18}] [expr {$y - 0.84}] [expr {$last + 0.18}] [expr {$y - 0.56}]
+    area m2 [expr {$first + 0.3}] [expr {$y + 0.56}] [expr {$last - 0.3}] [expr {$y + 0.84}]
+    set head [expr {$finger / 2.0 + 0.275}]
+    foreach side {1 -1} {
+        set head_y [expr {$y + $side * $head}]
+        area m1 [expr {$link - 0.085}] [expr {$head_y - 0.115}] [expr {$last - 0.335}] [expr {$head_y + 0.115}]
+    }
+    area m1 [expr {$link - 0.085}] [expr {$y - $head - 0.115}] [expr {$link + 0.085}] [expr {$y + $head + 0.115}]
+    area m1 [expr {$last - 0.115}] [expr {$y - 0.3}] [expr {$last + 0.72}] [expr {$y + 0.3}]
+    square mcon [expr {$last + 0.57}] $y 0.085
+    return [list $first $last]
+}
+
+# resistor row, every segment a separate device, the end segments dummies tied to the
+# guard ring; returns the segment centres
+proc resistor_row {name x y length segments} {
+    set count [expr {$segments + 2}]
+    place res_high_po_0p35 $name $x $y [list l $length nx $count]
+    set pitch 0.83
+    set ring [expr {(($count - 1) * $pitch + 0.35) / 2.0 + 0.65}]
+    set top1 [expr {$y + $length / 2.0 - 0.055}]
+    set top2 [expr {$y + $length / 2.0 + 2.05}]
+    set bottom1 [expr {$y - $length / 2.0 - 2.05}]
+    set bottom2 [expr {$y - $length / 2.0 + 0.055}]
+    set xs {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend xs [expr {$x + ($k - ($count - 1) / 2.0) * $pitch}]
+    }
+
+    # series links, alternately at the top and the bottom
+    for {set k 1} {$k < $segments} {incr k} {
+        set left [expr {[lindex $xs $k] - 0.125}]
+        set right [expr {[lindex $xs [expr {$k + 1}]] + 0.125}]
+        if {$k % 2} {
+            area m1 $left $top1 $right $top2
+        } else {
+            area m1 $left $bottom1 $right $bottom2
+        }
+    }
+
+    # dummies to the ring
+    foreach k [list 0 [expr {$count - 1}]] side {-1 1} {
+        set edge [expr {$x + $side * $ring}]
+        set pad [expr {[lindex $xs $k] - $side * 0.125}]
+        foreach {low high} [list $top1 $top2 $bottom1 $bottom2] {
+            set middle [expr {($low + $high) / 2.0}]
+            area locali $edge [expr {$middle - 0.2}] [expr {$edge + $side * 0.6}] [expr {$middle + 0.2}]
+            area mcon [expr {$edge + $side * 0.33}] [expr {$middle - 0.085}] [expr {$edge + $side * 0.5}] [expr {$middle + 0.085}]
+            area m1 [expr {$edge + $side * 0.56}] $low $pad $high
+        }
+    }
+    return $xs
+}
+
+# first metal from a segment's bottom pad down to level
+proc pad_down {x y length level} {
+    set bottom [expr {$y - $length / 2.0 - 2.05}]
+    area m1 [expr {$x - 0.125}] [expr {$level - 0.2}] [expr {$x + 0.125}] [expr {$bottom + 0.01}]
+}
+
+# via stack from first metal up to level top at x y
+proc stack {x y top} {
+    for {set level 1} {$level < $top} {incr level} {
+        via $level $x $y
+    }
+    if {$top >= 3} { square m3 $x $y 0.25 }
+}
+
+cellname create rectifier_build
+load rectifier_build
+
+# floorplan, in um: the plates along the top, the input array at the left edge and
+# the hold column beside it with both resistor rows under it; the devices in a strip
+# below, tap rings from y = 0 to 9.6 (12.9 for the deep n-well), the supply rails under
+# the strip, and a routing channel between the strip and the plates
+set plate_bottom 16.7
+set left_edge -0.175
+set device_y 5.2
+set bus_y 8.2
+set ring_top 9.6
+set rail_y -1.5
+set well_top 12.9
+set env_track 13.7
+set rs_track 14.25
+set vb_track 14.95
+set gate_run 15.65
+
+# input array: two columns of two 20 um units, the left one mirrored so that both top
+# plates face the gap, where one fourth-metal strip joins them; bottom plates on rfin
+# joined across the gap on third metal
+set input_unit 20.0
+set input_pitch [expr {$input_unit + 3.06}]
+set input_x [expr {$left_edge + $input_pitch / 2.0 + $input_unit / 2.0 + 0.93}]
+set input_height [expr {2 * ($input_unit + 0.4) + 1.2}]
+set input_y [expr {$plate_bottom + $input_height / 2.0}]
+set input_left [expr {$input_x - $input_pitch / 2.0}]
+set input_right [expr {$input_x + $input_pitch / 2.0}]
+place cap_mim_m3_1 xc_in_a $input_left $input_y [list w $input_unit l $input_unit ny 2] sideways
+place cap_mim_m3_1 xc_in_b $input_right $input_y [list w $input_unit l $input_unit ny 2]
+area m3 [expr {$input_x - 0.6}] $plate_bottom [expr {$input_x + 0.6}] [expr {$plate_bottom + $input_height}]
+area m4 [expr {$input_x - 0.995}] [expr {$plate_bottom + 0.2}] [expr {$input_x + 0.995}] [expr {$plate_bottom + $input_height - 0.2}]
+set input_edge [expr {$input_right + $input_unit / 2.0 + 0.93}]
+
+# hold column: two 20.47 um units, mirrored so that their bottom plates on vss face the
+# input array and the env top plates face the right edge
+set hold_unit 20.47
+set hold_height [expr {2 * ($hold_unit + 0.4) + 1.2}]
+set hold_left [expr {$input_edge + 1.5}]
+set hold_x [expr {$hold_left + $hold_unit / 2.0 + 0.93}]
+set hold_y [expr {$plate_bottom + $hold_height / 2.0}]
+place cap_mim_m3_1 xc_hold $hold_x $hold_y [list w $hold_unit l $hold_unit ny 2] sideways
+set right_edge [expr {$hold_x + $hold_unit / 2.0 + 0.93}]
+
+# resistor rows under the hold column, entering and leaving at their foot: the gate
+# bias as twelve segments of 33.3 um and the replica drop as four of 36.25 um
+set gate_length 33.3
+set drop_length 36.25
+set gate_row_x [expr {$hold_left + 0.235 + 6.22}]
+set drop_row_x [expr {$gate_row_x + 6.22 + 1.6 + 2.9}]
+set gate_row_y [expr {$plate_bottom + 0.2 + $gate_length / 2.0 + 2.91}]
+set drop_row_y [expr {$plate_bottom + 0.2 + $drop_length / 2.0 + 2.91}]
+set gate_xs [resistor_row xr_gate $gate_row_x $gate_row_y $gate_length 12]
+set drop_xs [resistor_row xr_drop $drop_row_x $drop_row_y $drop_length 4]
+set gate_end [lindex $gate_xs 1]
+set vb_end [lindex $gate_xs 12]
+set rs_end [lindex $drop_xs 1]
+set rd_end [lindex $drop_xs 4]
+
+# sink row: four units on nbias with a dummy at each end, in a substrate ring
+set sink_xs [unit_row nfet_01v8 {xn_snk1 xn_snk2 xn_snk3 xn_snk4} {xn_sd1 xn_sd2} 2.1 $device_y 2.55 3.18 $bus_y]
+set sink_right [expr {[lindex $sink_xs end] + 3.18 + 2.1}]
+substrate_ring 0 0 $sink_right $ring_top
+set nbias_x [expr {([lindex $sink_xs 1] + [lindex $sink_xs 2]) / 2.0}]
+
+# replica source row beside it: two units on prect with dummies, in an n-well ring
+set pmos_left [expr {$sink_right + 1.4}]
+set pmos_xs [unit_row pfet_01v8 {xp_src1 xp_src2} {xp_sd1 xp_sd2} [expr {$pmos_left + 2.1}] $device_y 2.64 3.27 $bus_y]
+set pmos_right [expr {[lindex $pmos_xs end] + 3.27 + 2.1}]
+well_ring $pmos_left 0 $pmos_right $ring_top
+set prect_x [expr {([lindex $pmos_xs 0] + [lindex $pmos_xs 1]) / 2.0}]
+
+# deep n-well with two isolated p-wells, the replica's (body rs) and the follower's
+# (body env), split by an n-well strip; the follower's gate bar lies under the gate end
+# of the resistor row. its ntap ring has first metal on three sides only, because the
+# gate and rd lines cross the top side
+set follower_x [expr {$gate_end + 0.24}]
+set well_left [expr {$follower_x - 7.545}]
+set well_right [expr {$well_left + 10.74}]
+set replica_x [expr {$well_left + 2.715}]
+box [grid [expr {$well_left + 0.03}]]um 0.03um [grid [expr {$well_right - 0.03}]]um [grid [expr {$well_top - 0.03}]]um
+sky130::deep_nwell_draw
+area nwell [expr {$well_left + 4.39}] 0.5 [expr {$well_left + 5.39}] [expr {$well_top - 0.5}]
+ring_sides $well_left 0 $well_right $well_top {bottom left right}
+set well_y [expr {$well_top / 2.0}]
+set gate_bar [expr {$well_y + $finger / 2.0 + 0.275}]
+lassign [isolated_device xn_rep 2 $replica_x $well_y] replica_first replica_last
+lassign [isolated_device xn_fol 4 $follower_x $well_y] follower_first follower_last
+
+# replica: gate and drain on vb, over the bus, source and body out to the left on rs
+set vb_x [expr {$replica_x + 0.24}]
+via 1 $vb_x $gate_bar
+area m2 [expr {$replica_last - 0.3}] [expr {$well_y + 0.56}] [expr {$vb_x + 0.07}] [expr {$well_y + 0.84}]
+vline m2 $vb_x [expr {$well_y + 0.7}] $gate_bar 0.14
+set rs_x [expr {$replica_first - 0.9}]
+hline m2 $rs_x $replica_first [expr {$well_y - 0.7}] 0.14
+via 2 $rs_x [expr {$well_y - 0.7}]
+vline m3 $rs_x [expr {$well_y - 0.7}] $rs_track 0.15
+
+# follower: drains to the ring on the right, sources to the env track on the left
+hline m2 [expr {$follower_last - 0.3}] $well_right [expr {$well_y + 0.7}] 0.14
+via 1 $well_right [expr {$well_y + 0.7}]
+set env_x [expr {$follower_first - 0.9}]
+hline m2 $env_x $follower_first [expr {$well_y - 0.7}] 0.14
+vline m2 $env_x [expr {$well_y - 0.7}] $env_track 0.14
+
+# replica drop to its diode at the right of the strip
+set diode_x [expr {$rd_end - 1.145}]
+set diode_y 4.8
+place nfet_01v8 xn_dio $diode_x $diode_y {w 4 l 2}
+area m1 [expr {$diode_x + 0.8}] [expr {$diode_y + 1.8}] [expr {$diode_x + 1.26}] [expr {$diode_y + 2.39}]
+square mcon [expr {$diode_x - 1.715}] $diode_y 0.085
+area m1 [expr {$diode_x - 1.26}] [expr {$diode_y - 0.3}] [expr {$diode_x - 1.915}] [expr {$diode_y + 0.3}]
+pad_down $rd_end $drop_row_y $drop_length [expr {$diode_y + 2.3}]
+
+# decoupling plates over the rows they feed: nbias to vss over the sink row and prect to
+# vdd over the replica sources. each top plate leaves by a fourth-metal tab to the bottom
+# edge, where the port is. the step down to the gate head sits below the ring, because
+# third metal that is not the plate's own must keep 1.34 um from it (capm.11)
+set decap_y 6.4
+foreach {name x} [list xc_dn $nbias_x xc_dp $prect_x] {
+    set centre [expr {$x + 0.73}]
+    place cap_mim_m3_1 $name $centre $decap_y {w 10 l 10}
+    area m4 [expr {$x - 0.2}] [expr {$rail_y - 0.4}] [expr {$x + 0.2}] [expr {$decap_y - 4.6}]
+    via 3 $x -0.25
+    via 2 $x -0.25
+    square m3 $x -0.25 0.25
+    vline m2 $x -0.25 [expr {$device_y - 1.5}] 0.14
+    via 1 $x [expr {$device_y - 1.5}]
+    set tie [expr {$centre + 5.67}]
+    via 2 $tie $ring_top
+    via 1 $tie $ring_top
+}
+
+# vb: bus from the replica sources to the replica, and up to the gate row's far end
+set vb_up [expr {$well_left - 1.9}]
+hline m2 [lindex $pmos_xs 0] $vb_x $bus_y 0.14
+via 2 $vb_up $bus_y
+vline m3 $vb_up $bus_y $vb_track 0.15
+hline m3 $vb_up $vb_end $vb_track 0.15
+pad_down $vb_end $gate_row_y $gate_length $vb_track
+stack $vb_end $vb_track 3
+
+# rs along the channel to the drop row's first segment
+hline m3 $rs_x $rs_end $rs_track 0.15
+pad_down $rs_end $drop_row_y $drop_length $rs_track
+stack $rs_end $rs_track 3
+
+# env: sink drains, follower sources, hold plates and the port on the right edge
+set sink_up [expr {$sink_right - 1.6}]
+hline m2 [lindex $sink_xs 0] $sink_up $bus_y 0.14
+vline m2 $sink_up $bus_y $env_track 0.14
+hline m2 $sink_up $right_edge $env_track 0.15
+set env_tab [expr {$right_edge - 1.2}]
+area m4 [expr {$env_tab - 0.3}] [expr {$env_track - 0.3}] [expr {$env_tab + 0.3}] [expr {$plate_bottom + 0.6}]
+via 3 $env_tab $env_track
+via 2 $env_tab $env_track
+square m3 $env_tab $env_track 0.25
+
+# gate: the input array's lower right plate down to the follower's upper gate bar, where
+# the gate row's first segment comes down too
+set gate_tab [expr {$input_right + 8.5}]
+area m4 [expr {$gate_tab - 0.2}] [expr {$gate_run - 0.15}] [expr {$gate_tab + 0.2}] [expr {$plate_bottom + 0.6}]
+hline m4 $gate_tab $gate_end $gate_run 0.15
+vline m4 $gate_end $gate_bar $gate_run 0.15
+stack $gate_end $gate_bar 4
+pad_down $gate_end $gate_row_y $gate_length [expr {$gate_bar + 0.2}]
+
+# vss: the hold plates to the gate row's ring, which joins the drop row's ring; that and
+# the diode's ring down to the rail. no via may stand under a plate (capm.8)
+set gate_ring_left [expr {$gate_row_x - 6.135}]
+set drop_ring_right [expr {$drop_row_x + 2.815}]
+set ring_bottom [expr {$plate_bottom + 0.465}]
+tap $gate_ring_left [expr {$ring_bottom + 0.6}]
+stack $gate_ring_left [expr {$ring_bottom + 0.6}] 3
+area locali [expr {$gate_row_x + 6.05}] [expr {$ring_bottom - 0.085}] [expr {$drop_row_x - 2.73}] [expr {$ring_bottom + 0.085}]
+tap $drop_ring_right [expr {$ring_bottom + 0.6}]
+vline m1 $drop_ring_right $rail_y [expr {$ring_bottom + 0.6}] 0.15
+area m1 [expr {$diode_x + 1.5}] [expr {$diode_y - 0.2}] $drop_ring_right [expr {$diode_y + 0.2}]
+square mcon [expr {$diode_x + 1.715}] $diode_y 0.085
+
+# supply rails under the strip, vss on first metal and vdd on second, and their ties
+area m1 $left_edge [expr {$rail_y - 0.4}] $right_edge [expr {$rail_y + 0.4}]
+area m2 $left_edge [expr {$rail_y - 0.4}] $right_edge [expr {$rail_y + 0.4}]
+foreach x [list 1.0 [expr {$sink_right - 1.0}]] {
+    area m1 [expr {$x - 0.3}] $rail_y [expr {$x + 0.3}] 0
+}
+foreach x [list [expr {$pmos_left + 1.0}] [expr {$pmos_right - 1.0}] [expr {$well_left + 1.0}] [expr {$well_right - 1.0}]] {
+    via 1 $x 0
+    vline m2 $x $rail_y 0 0.14
+}
+
+# ports, in the order of the schematic
+pin rfin m3 [expr {$left_edge + 0.6}] [expr {$plate_bottom + 5.0}] 1
+pin env m2 [expr {$right_edge - 0.2}] $env_track 2
+pin nbias m4 $nbias_x [expr {$rail_y - 0.2}] 3
+pin prect m4 $prect_x [expr {$rail_y - 0.2}] 4
+pin vdd m2 [expr {$well_right + 2.0}] $rail_y 5
+pin vss m1 [expr {$well_right + 2.0}] $rail_y 6
+
+lassign [cell_size] width height
+puts "rectifier: $width by $height um"
+
+select top cell
+flatten rectifier
+load rectifier
+gds write rectifier.gds
+quit -noprompt
