@@ -4,7 +4,7 @@ drc off
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-# contacts from a tap ring's local interconnect to first metal, on the sides named
+# first metal and contacts on some sides of a tap ring
 proc ring_sides {x1 y1 x2 y2 sides} {
     foreach side $sides {
         switch $side {
@@ -23,15 +23,15 @@ proc ring_sides {x1 y1 x2 y2 sides} {
     }
 }
 
-# one contact from a ring's local interconnect to first metal
+# single tap contact
 proc tap {x y} {
     square mcon $x $y 0.085
     square m1 $x $y 0.2
 }
 
-# row of 2/4 units turned so that the gate heads face along the row; neighbouring units
-# share a head, the dummies keep their own and are tied to the ring with every terminal.
-# drains go up to a second-metal bus, sources down to the ring on its centre line y = 0
+# matched row of turned 2/4 units
+# neighbouring units share a gate head, the dummies keep their own; drains go up to a
+# second-metal bus, sources and dummies down to the ring on y = 0
 proc unit_row {type names dummies x0 y pitch break bus} {
     set head [expr {$pitch / 2.0}]
     set xs {}
@@ -54,12 +54,11 @@ proc unit_row {type names dummies x0 y pitch break bus} {
     return $xs
 }
 
-# transistor of 8 um fingers in an isolated p-well, with its own guard ring as the body.
-# the fingers must stay 7 um wide or more, where the kit's model bin at l = 0.15 is the one
-# that the schematic's single 32 and 16 um devices use. even strips are sources, odd strips
-# drains; second-metal tracks 0.7 um below and above the centre join them. the gate heads
-# alternate between the ends of the fingers, so both rows of heads are joined by
-# first-metal bars and a link on the left. the body ring is tied to the last source strip
+# fingered device in an isolated p-well, its guard ring the body
+# fingers stay 7 um wide or more, in the model bin at l = 0.15 that the schematic's 32 and
+# 16 um devices fall in; 4 um fingers simulate in another bin and moved env by 15 mV.
+# the generator alternates the gate heads between the finger ends, so both rows are
+# joined on the left. sources are the even strips, and the body is tied to the last one
 set finger 8.0
 proc isolated_device {name fingers x y} {
     global finger
@@ -84,8 +83,7 @@ proc isolated_device {name fingers x y} {
     return [list $first $last]
 }
 
-# resistor row, every segment a separate device, the end segments dummies tied to the
-# guard ring; returns the segment centres
+# folded resistor row with dummy ends
 proc resistor_row {name x y length segments} {
     set count [expr {$segments + 2}]
     place res_high_po_0p35 $name $x $y [list l $length nx $count]
@@ -125,13 +123,13 @@ proc resistor_row {name x y length segments} {
     return $xs
 }
 
-# first metal from a segment's bottom pad down to level
+# segment's lower pad down to level
 proc pad_down {x y length level} {
     set bottom [expr {$y - $length / 2.0 - 2.05}]
     area m1 [expr {$x - 0.125}] [expr {$level - 0.2}] [expr {$x + 0.125}] [expr {$bottom + 0.01}]
 }
 
-# via stack from first metal up to level top at x y
+# via stack from first metal
 proc stack {x y top} {
     for {set level 1} {$level < $top} {incr level} {
         via $level $x $y
@@ -142,10 +140,7 @@ proc stack {x y top} {
 cellname create rectifier_build
 load rectifier_build
 
-# floorplan, in um: the plates along the top, the input array at the left edge and
-# the hold column beside it with both resistor rows under it; the devices in a strip
-# below, tap rings from y = 0 to 9.6 (12.9 for the deep n-well), the supply rails under
-# the strip, and a routing channel between the strip and the plates
+# floorplan, in um
 set plate_bottom 16.7
 set left_edge -0.175
 set device_y 5.2
@@ -158,9 +153,9 @@ set rs_track 14.25
 set vb_track 14.95
 set gate_run 15.65
 
-# input array: two columns of two 20 um units, the left one mirrored so that both top
-# plates face the gap, where one fourth-metal strip joins them; bottom plates on rfin
-# joined across the gap on third metal
+# input array
+# the left column is mirrored so that both top plates face the gap and join there on
+# fourth metal; the bottom plates, on rfin, join across the gap on third metal
 set input_unit 20.0
 set input_pitch [expr {$input_unit + 3.06}]
 set input_x [expr {$left_edge + $input_pitch / 2.0 + $input_unit / 2.0 + 0.93}]
@@ -174,8 +169,7 @@ area m3 [expr {$input_x - 0.6}] $plate_bottom [expr {$input_x + 0.6}] [expr {$pl
 area m4 [expr {$input_x - 0.995}] [expr {$plate_bottom + 0.2}] [expr {$input_x + 0.995}] [expr {$plate_bottom + $input_height - 0.2}]
 set input_edge [expr {$input_right + $input_unit / 2.0 + 0.93}]
 
-# hold column: two 20.47 um units, mirrored so that their bottom plates on vss face the
-# input array and the env top plates face the right edge
+# hold column, its vss side towards the input array
 set hold_unit 20.47
 set hold_height [expr {2 * ($hold_unit + 0.4) + 1.2}]
 set hold_left [expr {$input_edge + 1.5}]
@@ -184,8 +178,7 @@ set hold_y [expr {$plate_bottom + $hold_height / 2.0}]
 place cap_mim_m3_1 xc_hold $hold_x $hold_y [list w $hold_unit l $hold_unit ny 2] sideways
 set right_edge [expr {$hold_x + $hold_unit / 2.0 + 0.93}]
 
-# resistor rows under the hold column, entering and leaving at their foot: the gate
-# bias as twelve segments of 33.3 um and the replica drop as four of 36.25 um
+# resistor rows under the hold plates
 set gate_length 33.3
 set drop_length 36.25
 set gate_row_x [expr {$hold_left + 0.235 + 6.22}]
@@ -199,23 +192,21 @@ set vb_end [lindex $gate_xs 12]
 set rs_end [lindex $drop_xs 1]
 set rd_end [lindex $drop_xs 4]
 
-# sink row: four units on nbias with a dummy at each end, in a substrate ring
+# sink row
 set sink_xs [unit_row nfet_01v8 {xn_snk1 xn_snk2 xn_snk3 xn_snk4} {xn_sd1 xn_sd2} 2.1 $device_y 2.55 3.18 $bus_y]
 set sink_right [expr {[lindex $sink_xs end] + 3.18 + 2.1}]
 substrate_ring 0 0 $sink_right $ring_top
 set nbias_x [expr {([lindex $sink_xs 1] + [lindex $sink_xs 2]) / 2.0}]
 
-# replica source row beside it: two units on prect with dummies, in an n-well ring
+# replica source row
 set pmos_left [expr {$sink_right + 1.4}]
 set pmos_xs [unit_row pfet_01v8 {xp_src1 xp_src2} {xp_sd1 xp_sd2} [expr {$pmos_left + 2.1}] $device_y 2.64 3.27 $bus_y]
 set pmos_right [expr {[lindex $pmos_xs end] + 3.27 + 2.1}]
 well_ring $pmos_left 0 $pmos_right $ring_top
 set prect_x [expr {([lindex $pmos_xs 0] + [lindex $pmos_xs 1]) / 2.0}]
 
-# deep n-well with two isolated p-wells, the replica's (body rs) and the follower's
-# (body env), split by an n-well strip; the follower's gate bar lies under the gate end
-# of the resistor row. its ntap ring has first metal on three sides only, because the
-# gate and rd lines cross the top side
+# deep n-well with the replica's and the follower's p-wells
+# the ring has no first metal on its top side, where the gate line crosses
 set follower_x [expr {$gate_end + 0.24}]
 set well_left [expr {$follower_x - 7.545}]
 set well_right [expr {$well_left + 10.74}]
@@ -229,7 +220,7 @@ set gate_bar [expr {$well_y + $finger / 2.0 + 0.275}]
 lassign [isolated_device xn_rep 2 $replica_x $well_y] replica_first replica_last
 lassign [isolated_device xn_fol 4 $follower_x $well_y] follower_first follower_last
 
-# replica: gate and drain on vb, over the bus, source and body out to the left on rs
+# replica
 set vb_x [expr {$replica_x + 0.24}]
 via 1 $vb_x $gate_bar
 area m2 [expr {$replica_last - 0.3}] [expr {$well_y + 0.56}] [expr {$vb_x + 0.07}] [expr {$well_y + 0.84}]
@@ -239,14 +230,14 @@ hline m2 $rs_x $replica_first [expr {$well_y - 0.7}] 0.14
 via 2 $rs_x [expr {$well_y - 0.7}]
 vline m3 $rs_x [expr {$well_y - 0.7}] $rs_track 0.15
 
-# follower: drains to the ring on the right, sources to the env track on the left
+# follower
 hline m2 [expr {$follower_last - 0.3}] $well_right [expr {$well_y + 0.7}] 0.14
 via 1 $well_right [expr {$well_y + 0.7}]
 set env_x [expr {$follower_first - 0.9}]
 hline m2 $env_x $follower_first [expr {$well_y - 0.7}] 0.14
 vline m2 $env_x [expr {$well_y - 0.7}] $env_track 0.14
 
-# replica drop to its diode at the right of the strip
+# replica diode
 set diode_x [expr {$rd_end - 1.145}]
 set diode_y 4.8
 place nfet_01v8 xn_dio $diode_x $diode_y {w 4 l 2}
@@ -255,10 +246,9 @@ square mcon [expr {$diode_x - 1.715}] $diode_y 0.085
 area m1 [expr {$diode_x - 1.26}] [expr {$diode_y - 0.3}] [expr {$diode_x - 1.915}] [expr {$diode_y + 0.3}]
 pad_down $rd_end $drop_row_y $drop_length [expr {$diode_y + 2.3}]
 
-# decoupling plates over the rows they feed: nbias to vss over the sink row and prect to
-# vdd over the replica sources. each top plate leaves by a fourth-metal tab to the bottom
-# edge, where the port is. the step down to the gate head sits below the ring, because
-# third metal that is not the plate's own must keep 1.34 um from it (capm.11)
+# decoupling plates over the rows they feed
+# the step from a top plate down to its gate head sits below the ring, because third
+# metal that is not the plate's own must keep 1.34 um from it (capm.11)
 set decap_y 6.4
 foreach {name x} [list xc_dn $nbias_x xc_dp $prect_x] {
     set centre [expr {$x + 0.73}]
@@ -274,7 +264,7 @@ foreach {name x} [list xc_dn $nbias_x xc_dp $prect_x] {
     via 1 $tie $ring_top
 }
 
-# vb: bus from the replica sources to the replica, and up to the gate row's far end
+# vb
 set vb_up [expr {$well_left - 1.9}]
 hline m2 [lindex $pmos_xs 0] $vb_x $bus_y 0.14
 via 2 $vb_up $bus_y
@@ -283,12 +273,12 @@ hline m3 $vb_up $vb_end $vb_track 0.15
 pad_down $vb_end $gate_row_y $gate_length $vb_track
 stack $vb_end $vb_track 3
 
-# rs along the channel to the drop row's first segment
+# rs
 hline m3 $rs_x $rs_end $rs_track 0.15
 pad_down $rs_end $drop_row_y $drop_length $rs_track
 stack $rs_end $rs_track 3
 
-# env: sink drains, follower sources, hold plates and the port on the right edge
+# env
 set sink_up [expr {$sink_right - 1.6}]
 hline m2 [lindex $sink_xs 0] $sink_up $bus_y 0.14
 vline m2 $sink_up $bus_y $env_track 0.14
@@ -299,8 +289,7 @@ via 3 $env_tab $env_track
 via 2 $env_tab $env_track
 square m3 $env_tab $env_track 0.25
 
-# gate: the input array's lower right plate down to the follower's upper gate bar, where
-# the gate row's first segment comes down too
+# gate
 set gate_tab [expr {$input_right + 8.5}]
 area m4 [expr {$gate_tab - 0.2}] [expr {$gate_run - 0.15}] [expr {$gate_tab + 0.2}] [expr {$plate_bottom + 0.6}]
 hline m4 $gate_tab $gate_end $gate_run 0.15
@@ -308,8 +297,9 @@ vline m4 $gate_end $gate_bar $gate_run 0.15
 stack $gate_end $gate_bar 4
 pad_down $gate_end $gate_row_y $gate_length [expr {$gate_bar + 0.2}]
 
-# vss: the hold plates to the gate row's ring, which joins the drop row's ring; that and
-# the diode's ring down to the rail. no via may stand under a plate (capm.8)
+# vss
+# the hold plates reach the resistor rings through a stack at their contact strip, since
+# no via2 may stand under the mim area (capm.8)
 set gate_ring_left [expr {$gate_row_x - 6.135}]
 set drop_ring_right [expr {$drop_row_x + 2.815}]
 set ring_bottom [expr {$plate_bottom + 0.465}]
@@ -321,7 +311,7 @@ vline m1 $drop_ring_right $rail_y [expr {$ring_bottom + 0.6}] 0.15
 area m1 [expr {$diode_x + 1.5}] [expr {$diode_y - 0.2}] $drop_ring_right [expr {$diode_y + 0.2}]
 square mcon [expr {$diode_x + 1.715}] $diode_y 0.085
 
-# supply rails under the strip, vss on first metal and vdd on second, and their ties
+# supply rails
 area m1 $left_edge [expr {$rail_y - 0.4}] $right_edge [expr {$rail_y + 0.4}]
 area m2 $left_edge [expr {$rail_y - 0.4}] $right_edge [expr {$rail_y + 0.4}]
 foreach x [list 1.0 [expr {$sink_right - 1.0}]] {
