@@ -45,6 +45,6 @@ xn_dio rd rd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 xc_dn nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc_dp prect vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* the p-well to deep n-well junctions of the follower and the replica are not written here:
-* magic extracts them as capacitance to vdd, not as a diode, so the drawn cell carries them
+* no junction is written for the follower's and the replica's p-wells, because magic
+* extracts each as capacitance to vdd and not as a diode
 .ends rectifier
