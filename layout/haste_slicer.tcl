@@ -212,7 +212,7 @@ proc supply_finger {net x y} {
         area m5 [expr {$x - $::finger}] [expr {$y - $::finger}] [expr {$x + $::finger}] $::macro_top
     }
 }
-foreach instance {xbias xslc xshp xthr} {
+foreach instance {xrect xbias xslc xshp xthr} {
     foreach net {vdd vss} { supply_finger $net {*}[port $instance $net] }
 }
 
