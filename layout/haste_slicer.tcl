@@ -225,12 +225,12 @@ foreach x $shields {
 }
 
 # pins on the boundary
-pin rfin m3 0.3 [lindex [port xrect rfin] 1]
-pin iref m4 0.3 [lindex [port xbias iref] 1]
-pin dout m4 0.3 [lindex [port xshp dout] 1]
-pin lp m3 $lp_x 0.3
-pin vss m5 [expr {$macro_right / 2.0}] 1.6
-pin vdd m5 [expr {$macro_right / 2.0}] [expr {$macro_top - 1.6}]
+foreach {name layer x y} [list rfin m3 0.3 [lindex [port xrect rfin] 1] iref m4 0.3 [lindex [port xbias iref] 1] \
+        dout m4 0.3 [lindex [port xshp dout] 1] lp m3 $lp_x 0.3 vss m5 [expr {$macro_right / 2.0}] 1.6 \
+        vdd m5 [expr {$macro_right / 2.0}] [expr {$macro_top - 1.6}]] {
+    pin $name $layer $x $y
+    puts "haste_slicer: pin $name on $layer at $x $y"
+}
 
 lassign [cell_size] width height
 puts "haste_slicer: $width by $height um"

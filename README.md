@@ -33,13 +33,13 @@ A body-tied NMOS follower rectifies the carrier onto a hold capacitor. The follo
 
 | Block | File | View in the whole-macro runs | Content |
 |---|---|---|---|
-| rectifier | `cells/rectifier.spice` | schematic | 3.3 pF input MIM in four units, 400 kohm res_high_po gate bias, body-tied 32/0.15 follower, 0.85 pF hold MIM, 1 uA sink, replica on a diode NMOS and a 145 um poly drop |
+| rectifier | `cells/rectifier.spice`, `layout/rectifier.tcl` | extracted layout | 3.3 pF input MIM in four units with rfin on their bottom plates, 400 kohm res_high_po gate bias, body-tied 32/0.15 follower, 1.7 pF hold MIM in two units, 2 uA sink, 16/0.15 replica on a diode NMOS and a 145 um poly drop, 0.2 pF decoupling on nbias and prect |
 | threshold | `cells/threshold.spice`, `layout/threshold.tcl` | extracted layout | two averagers of 52 res_high_po segments of 37.8 um (2 Mohm) under MIM plates of four 21.1 um units (3.6 pF) and eight 24.26 um units (9.5 pF), both always charged, and a transmission-gate selector |
 | slicer | `cells/slicer.spice`, `layout/slicer.tcl` | extracted layout | NMOS pair of four 4/2 units a side in two-dimensional common centroid, PMOS mirror load of four 8/1 units a side, 2/0.5 PMOS second stage; tail 5 uA and sink 2 uA in the fast range, 1 uA and 0.5 uA in the low-power range, switched at their gates |
 | shaper | `cells/shaper.spice`, `layout/shaper.tcl` | extracted layout | three inverters, the first 1 um long |
-| bias | `cells/bias.spice`, `layout/bias.tcl` | extracted layout | reference diode of two 0.5 uA units, filtered nbias line, prect branch, lp inverter |
+| bias | `cells/bias.spice`, `layout/bias.tcl` | extracted layout | reference diode of two 0.5 uA units, filtered nbias line, prect branch, the slicer's own gate line nslc, lp inverter |
 
-The top level `cells/haste_slicer.spice` only connects the five blocks. Every device carries junction areas. The slicer, the threshold, the bias and the shaper are drawn by Magic scripts on the kit's own device generators (`make layout` writes `build/layout/`), and every whole-macro bench simulates them from Magic's extraction of that layout. The rectifier and the top level carry estimated wire loads on their long nets.
+The top level `cells/haste_slicer.spice` only connects the five blocks. Every device carries junction areas. All five blocks are drawn by Magic scripts on the kit's own device generators, sharing the painting primitives of `layout/primitives.tcl`, and `layout/haste_slicer.tcl` assembles them into the hard macro (`make layout` writes the GDS and the LEF of each cell into `build/layout/`). Every whole-macro bench of `signoff/haste_slicer.toml` simulates the five blocks from Magic's extraction of their layouts, with the top-level wire loads of `benches/macro_wires.inc`, which `make wire-caps` writes from the extraction of the assembled macro. `signoff/haste_slicer_macro.toml` simulates the assembled macro from its own extraction.
 
 | Drawn cell | Area | DRC | LVS | Own configuration |
 |---|---|---|---|---|
@@ -47,10 +47,16 @@ The top level `cells/haste_slicer.spice` only connects the five blocks. Every de
 | threshold | 12,670 um2 (113.8 by 111.3 um) | clean in both | match | `signoff/threshold.toml`: both averager time constants of the threshold alone, also at the crossing cold_rc_low |
 | bias | 385 um2 (22.39 by 17.20 um) | clean in both | match | `signoff/bias.toml`: unit currents on nbias, nslc and prect of the bias alone, both ranges |
 | shaper | 31.9 um2 (5.17 by 6.17 um) | clean in both | match | `signoff/shaper.toml`: mean supply current of the shaper alone on a 200 ns edge each way over a 2 us chip |
+| rectifier | 4,458 um2 (69.9 by 63.7 um) | clean in both | match | `signoff/rectifier.toml`: 9% envelope step at 200 mV of the rectifier alone from a 50 ohm source, at 1.62 and 1.98 V |
+| haste_slicer | 24,243 um2 (196.3 by 123.5 um) | clean in both | match | `signoff/haste_slicer_macro.toml`: LEF, and a short fast frame at 9% and 300 mV on the extraction of the whole macro, holding every figure that the frame prints |
 
 ![slicer layout](doc/slicer_layout.png)
 
 ![threshold layout](doc/threshold_layout.png)
+
+![rectifier layout](doc/rectifier_layout.png)
+
+![assembled macro](doc/haste_slicer_layout.png)
 
 ![bias layout](doc/bias_layout.png)
 
