@@ -11,7 +11,7 @@ Operation
 
 The carrier is coupled by 3.3 pF onto the gate of a body-tied NMOS follower, whose gate is biased
 through 400 kohm from a replica. The follower charges a hold capacitor at each carrier peak against
-a 1 uA sink, so env follows the carrier's envelope, about 0.83 V for each volt of carrier above a
+a 2 uA sink, so env follows the carrier's envelope, about 0.83 V for each volt of carrier above a
 knee near 50 mV, on a rest level of 0.70 to 0.82 V. An RC averager of poly resistors and MIM plates
 forms the threshold thr from env with a time constant of 8 us in the fast range and 20 us in the
 low-power range. Both averagers are charged at all times, so a change of range finds its threshold
@@ -36,6 +36,32 @@ iref    input      reference current, 1.0 uA sunk by the macro
 lp      input      range: 0 for 500 kchip/s, 1 for 200 kchip/s, decoded by one inverter
 dout    output     recovered chips, drives one sky130_fd_sc_hd buf_2 and 20 fF
 ======  =========  ==================================================================
+
+Physical
+--------
+
+The macro is 196.3 by 123.5 um (24,243 um2), drawn in sky130A up to the fifth metal, with its
+origin at the lower left corner. The LEF (CLASS BLOCK) is written from the GDS by ``make layout``
+into ``build/layout/haste_slicer.lef``, with each pin on its metal and every layer of the rest as
+obstruction. Figures from the layout come from ``signoff run signoff/haste_slicer_macro.toml``
+(DRC clean in KLayout's deck and Magic's rules, LVS match) and from the macro note in
+``doc/notes/macro_layout.rst``.
+
+======  ================  =====  ====================================
+Pin     Edge              Metal  Place (um from the lower left corner)
+======  ================  =====  ====================================
+rfin    left              3      y = 40.54, 0.6 um wide
+iref    left              4      y = 76.37, 0.3 um wide
+dout    left              4      y = 98.58, 0.3 um wide
+lp      bottom            3      x = 73.5, 0.3 um wide
+vss     bottom, whole     5      strap 3.2 um high along the edge
+vdd     top, whole        5      strap 3.2 um high along the edge
+======  ================  =====  ====================================
+
+.. figure:: haste_slicer_layout.png
+
+   The assembled macro, 196.3 by 123.5 um: rectifier at the lower left, bias block, slicer and
+   shaper above it, threshold on the right.
 
 Operating conditions
 --------------------
@@ -189,11 +215,20 @@ signoff/haste_slicer.toml slicer_noise`` at each corner.
      - 31.9
      -
      - layout
+   * - Area of the drawn rectifier (um2)
+     -
+     - 4,458
+     -
+     - layout
+   * - Area of the assembled macro (um2)
+     -
+     - 24,243
+     -
+     - layout
 
 The noise figure is an estimate from a .noise run at the rest operating point with the offset
 nulled, since ngspice's devices are silent in transient and a carrier has no dc operating point.
-Six times the worst figure, 0.36 mV, is small beside the least overdrive. The rectifier is not
-drawn yet, so the macro's own area is not stated.
+Six times the worst figure, 0.36 mV, is small beside the least overdrive.
 
 Curves
 ------
@@ -230,6 +265,10 @@ Curves
 .. figure:: shaper_layout.png
 
    The drawn shaper, 31.9 um2.
+
+.. figure:: rectifier_layout.png
+
+   The drawn rectifier, 4,458 um2.
 
 Model
 -----
