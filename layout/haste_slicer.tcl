@@ -174,14 +174,16 @@ wire m3 [list $env_x $y2 $env_x $y3]
 wire m4 [list $env_x $y2 $x2 $y2]
 wire m4 [list $env_x $y3 $x3 $y3]
 
-# threshold to the slicer's inn
+# threshold to the slicer's inn; the wire crosses the slicer midway between its d1 and o1
+# links, because along the d1 link it would couple the first stage's swing onto thr
 lassign [port xthr thr] x1 y1
 lassign [port xslc inn] x2 y2
+set thr_y [expr {$y2 + 1.7}]
 wire m4 [list $x1 $y1 $thr_x $y1]
 via 3 $thr_x $y1
-wire m3 [list $thr_x $y1 $thr_x $y2]
-via 3 $thr_x $y2
-wire m4 [list $thr_x $y2 $x2 $y2]
+wire m3 [list $thr_x $y1 $thr_x $thr_y]
+via 3 $thr_x $thr_y
+wire m4 [list $thr_x $thr_y $x2 $thr_y $x2 $y2]
 
 # slicer output to the shaper, then dout to the left edge
 lassign [port xslc out] x1 y1

@@ -17,7 +17,36 @@ With a steady 300 mV carrier and the slicer's inverting input moved 20 mV either
      - 3.30
      - 2.93
 
-The figures come from feedback_step on the circuit before the fix, one ``signoff sim signoff/haste_slicer.toml feedback_step --corner C`` for each corner, slicer and threshold extracted, bias, rectifier and shaper from their schematics. The same frames read 5 short pulses (frame_fast_9 and frame_fast_9_200mv at typical) and 2 (frame_fast_9_200mv at slow_cold), from ``signoff sim`` of each frame on that circuit.
+The figures come from feedback_step on the circuit before the fix, one ``signoff sim signoff/haste_slicer.toml feedback_step --corner C`` for each corner, slicer and threshold extracted, bias, rectifier and shaper from their schematics. The frames on that circuit, each run the same way and measured by today's frame script, counted these dout pulses shorter than a quarter chip:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frame
+     - typical
+     - slow_cold
+     - fast_hot
+     - hot_rc_high
+   * - frame_fast_30
+     - 0
+     -
+     -
+     -
+   * - frame_fast_9
+     - 5
+     - 5
+     - 3
+     - 3
+   * - frame_lp_9
+     - 0
+     - 0
+     - 0
+     - 0
+   * - frame_fast_9_200mv
+     - 5
+     - 2
+     - 6
+     - 4
 
 Cause
 -----
