@@ -67,10 +67,16 @@ amplitude-sweep: CORNERS = typical slow_cold fast_hot hot_rc_high
 amplitude-sweep: frames layout
 	tclsh runs/amplitude_sweep.tcl -amplitudes "$(AMPLITUDES)" -corners "$(CORNERS)" -jobs $(JOBS)
 
+# the least amplitude of frame_fast_9's frame under mismatch, at the corner of least overdrive
+least-amplitude: AMPLITUDES = 100 150 200
+least-amplitude: CORNERS = typical slow_cold fast_hot hot_rc_high
+least-amplitude: frames layout
+	tclsh runs/least_amplitude.tcl -amplitudes "$(AMPLITUDES)" -corners "$(CORNERS)" -seeds $(SEEDS) -jobs $(JOBS)
+
 # datasheet plots; gnuplot draws them, and the frame and delay plots rerun their benches
 plots: frames layout
 	tclsh tools/plot_frame.tcl
 	tclsh tools/plot_delay.tcl
 	gnuplot tools/plot_amplitude.gp
 
-.PHONY: amplitude-sweep plots
+.PHONY: amplitude-sweep least-amplitude plots

@@ -240,3 +240,19 @@ proc record::finish {name path text misses all_met tables} {
     }
     puts "$name: every row met"
 }
+
+# the commit of the circuit, its benches and the configurations, for the tables' readers; a run
+# on uncommitted changes cannot be named, so it fails
+proc record::circuit {} {
+    set paths {cells layout benches signoff runs/*.toml}
+    if {[catch {exec git log -1 --format=%h -- {*}$paths} commit] || $commit eq ""} {
+        record::fail "the circuit's commit could not be read from git"
+        return "The commit of the circuit could not be read."
+    }
+    set changed [exec git status --porcelain -- {*}$paths]
+    if {$changed ne ""} {
+        record::fail "uncommitted changes in the circuit, benches or configurations: [join [split $changed \n] {; }]"
+        return "The circuit is that of commit $commit with uncommitted changes."
+    }
+    return "The circuit, its benches and the configurations are those of commit $commit."
+}

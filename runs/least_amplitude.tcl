@@ -1,0 +1,266 @@
+#!/usr/bin/env tclsh
+
+source [file join [file dirname [info script]] record.tcl]
+
+set full_amplitudes {100 150 200}
+set full_corners {typical slow_cold fast_hot hot_rc_high}
+set full_seeds 10
+
+array set opt [list -config runs/least_amplitude.toml -out build/least_amplitude -doc doc/least_amplitude.rst \
+    -jobs 3 -seeds $full_seeds -amplitudes $full_amplitudes -corners $full_corners]
+foreach {key value} $argv {
+    if {![info exists opt($key)]} { puts stderr "least_amplitude: unknown option $key"; exit 2 }
+    set opt($key) $value
+}
+foreach amplitude $opt(-amplitudes) {
+    if {![string is integer -strict $amplitude] || $amplitude <= 0} {
+        puts stderr "least_amplitude: amplitudes are whole millivolts, got '$amplitude'"; exit 2
+    }
+}
+set opt(-amplitudes) [lsort -integer -unique $opt(-amplitudes)]
+if {![string is integer -strict $opt(-seeds)] || $opt(-seeds) < 2} { puts stderr "least_amplitude: -seeds needs at least 2"; exit 2 }
+if {![llength $opt(-amplitudes)] || ![llength $opt(-corners)]} { puts stderr "least_amplitude: no amplitudes or corners"; exit 2 }
+
+proc bench_of {amplitude} {
+    return [expr {$amplitude == 300 ? "frame_fast_9" : "frame_fast_9_${amplitude}mv"}]
+}
+
+set known_benches [lmap table [record::tables $opt(-config) bench] { dict get $table name }]
+set known_corners [lmap table [record::tables $opt(-config) corner] { dict get $table name }]
+foreach amplitude $opt(-amplitudes) {
+    if {[bench_of $amplitude] ni $known_benches} {
+        puts stderr "least_amplitude: $opt(-config) has no bench [bench_of $amplitude] for $amplitude mV"; exit 2
+    }
+}
+foreach corner $opt(-corners) {
+    if {$corner ni $known_corners} { puts stderr "least_amplitude: $opt(-config) has no corner $corner"; exit 2 }
+}
+
+# sampled rows of each amplitude's bench, and their corners
+set rows [record::tables $opt(-config) spec 0]
+set row_corners [dict create]
+foreach amplitude $opt(-amplitudes) {
+    set corners {}
+    foreach row $rows {
+        if {![string match [bench_of $amplitude].* [dict get $row figure]] || ![dict exists $row samples]} continue
+        foreach corner [regexp -all -inline {\w+} [dict get $row corners]] {
+            if {$corner ni $corners} { lappend corners $corner }
+        }
+    }
+    if {![llength $corners]} { puts stderr "least_amplitude: [bench_of $amplitude] has no sampled row in $opt(-config)"; exit 2 }
+    dict set row_corners $amplitude $corners
+}
+
+set names {errors chips pwe_pct least_overdrive_mv least_overdrive_chip short_pulses}
+
+proc frame_figures {folder} {
+    return [record::log_figures [file join $folder post.log] $::names]
+}
+
+proc frame_met {values} {
+    foreach name $::names { if {![dict exists $values $name]} { return 0 } }
+    return [expr {[dict get $values errors] == 0 && [dict get $values chips] == 32}]
+}
+
+set circuit [record::circuit]
+set runs {}
+
+# nominal frames at the lowest amplitude, to find the corner of least overdrive
+set lowest [lindex $opt(-amplitudes) 0]
+set out [file join $opt(-out) nominal]
+set nominal [record::sim [list signoff sim $opt(-config) [bench_of $lowest] --corner [join $opt(-corners) ,] \
+    --samples 0 -j $opt(-jobs) --out $out]]
+dict set nominal netlists [record::netlists $out]
+dict set nominal label "nominal at every corner"
+lappend runs [bench_of $lowest] $nominal
+set nominal_figures [dict create]
+set sampled ""
+set least_nominal ""
+foreach corner $opt(-corners) {
+    set values [frame_figures [file join $out spec [bench_of $lowest] $corner]]
+    dict set nominal_figures $corner $values
+    if {![dict exists $values least_overdrive_mv]} continue
+    set value [dict get $values least_overdrive_mv]
+    if {$least_nominal eq "" || $value < $least_nominal} { set least_nominal $value; set sampled $corner }
+}
+if {$sampled eq ""} { record::fail "no nominal frame at $lowest mV printed its least overdrive" }
+
+# seeds at that corner, from the lowest amplitude up, until every seed holds
+set seed_figures [dict create]
+set held [dict create]
+set least ""
+if {$sampled ne ""} {
+    foreach amplitude $opt(-amplitudes) {
+        if {$sampled ni [dict get $row_corners $amplitude]} {
+            record::fail "[bench_of $amplitude] has no sampled row at $sampled, the corner of least overdrive"
+            break
+        }
+        set bench [bench_of $amplitude]
+        set out [file join $opt(-out) $bench $sampled]
+        set result [record::sim [list signoff sim $opt(-config) $bench --corner $sampled --samples $opt(-seeds) \
+            -j $opt(-jobs) --out $out]]
+        dict set result netlists [record::netlists $out]
+        dict set result label "$opt(-seeds) seeds"
+        lappend runs $bench $result
+
+        # the nominal run is there only when the bench has rows without mismatch
+        set seeds [dict create]
+        set folder [file join $out spec $bench]
+        if {$amplitude == $lowest} {
+            dict set seeds nominal [dict get $nominal_figures $sampled]
+        } elseif {[file exists [file join $folder $sampled post.log]]} {
+            dict set seeds nominal [frame_figures [file join $folder $sampled]]
+        }
+        set every 1
+        for {set seed 1} {$seed <= $opt(-seeds)} {incr seed} {
+            set values [frame_figures [file join $folder ${sampled}_sample_$seed]]
+            dict set seeds $seed $values
+            if {![frame_met $values]} { set every 0 }
+        }
+        dict set seed_figures $amplitude $seeds
+        dict set held $amplitude $every
+        if {$every} { set least $amplitude; break }
+    }
+}
+
+# views and runs
+set views {}
+set total 0.0
+set run_table [list {Bench Corner Runs Netlists Command CPU}]
+foreach {bench result} $runs {
+    foreach view [dict get $result netlists] { if {$view ni $views} { lappend views $view } }
+    set total [expr {$total + [dict get $result cpu]}]
+    regexp -- {--corner (\S+)} [dict get $result command] -> corners
+    lappend run_table [list $bench [join [split $corners ,] ", "] [dict get $result label] \
+        [join [dict get $result netlists] ", "] "``[dict get $result command]``" [record::minutes [dict get $result cpu]]]
+}
+
+proc cell {values name} {
+    return [expr {[dict exists $values $name] ? [dict get $values $name] : "**no figure**"}]
+}
+
+set corner_table [list {Corner Errors Chips "Least overdrive (mV)" "At chip" "Pulse-width error (%)" "Short pulses"}]
+foreach corner $opt(-corners) {
+    set values [dict get $nominal_figures $corner]
+    set line [list $corner]
+    foreach name {errors chips least_overdrive_mv least_overdrive_chip pwe_pct short_pulses} { lappend line [cell $values $name] }
+    lappend corner_table $line
+}
+
+set seed_table [list {"Amplitude (mV)" Seed Errors Chips "Least overdrive (mV)" "At chip" "Pulse-width error (%)" "Short pulses" Verdict}]
+dict for {amplitude seeds} $seed_figures {
+    dict for {seed values} $seeds {
+        set line [list $amplitude $seed]
+        foreach name {errors chips least_overdrive_mv least_overdrive_chip pwe_pct short_pulses} { lappend line [cell $values $name] }
+        lappend line [expr {[frame_met $values] ? "met" : "**missed**"}]
+        lappend seed_table $line
+    }
+}
+
+# sampled rows as signoff judged them, worst over the seeds
+set misses {}
+set failed_rows {}
+set row_table [list {Row Bench Corner Bound Worst Status}]
+foreach {bench result} $runs {
+    if {[dict get $result label] eq "nominal at every corner"} continue
+    foreach row $rows {
+        set name [dict get $row name]
+        if {![dict exists $row samples] || ![string match $bench.* [dict get $row figure]]} continue
+        if {![dict exists $result rows $name]} {
+            record::fail "row $name printed no figure at $sampled"
+            lappend row_table [list $name $bench $sampled "" "" "**no figure**"]
+            continue
+        }
+        set entry [dict get $result rows $name]
+        set bound ""
+        regexp {\(([^)]*)\)} [dict get $entry text] -> bound
+        set status [dict get $entry status]
+        set value [dict get $entry value]
+        set value [expr {$value eq "" ? "no figure" : "[format %.4g $value] [dict get $entry unit]"}]
+        if {[dict get $entry verdict] ne "met"} {
+            lappend failed_rows "$name at $sampled ($value, $status)"
+            if {[dict get $entry verdict] eq "failed"} { record::fail "row $name at $sampled: $status" }
+            set status "**$status**"
+        }
+        lappend row_table [list $name $bench $sampled $bound $value $status]
+    }
+}
+
+# rows of the included configurations, judged on the nominal runs, are listed only when missed
+set shown [lmap row $rows { expr {[dict exists $row samples] ? [dict get $row name] : [continue]} }]
+foreach {bench result} $runs {
+    dict for {name entry} [dict get $result rows] {
+        if {$name in $shown || [dict get $entry verdict] eq "met"} continue
+        lappend misses "$name, nominal run of $bench ([dict get $entry status]: [dict get $entry text])"
+        if {[dict get $entry verdict] eq "failed"} { record::fail "row $name: [dict get $entry status]" }
+    }
+}
+
+set tried [dict keys $seed_figures]
+set untried [lmap amplitude $opt(-amplitudes) { expr {$amplitude in $tried ? [continue] : $amplitude} }]
+if {$least eq ""} {
+    lappend misses "no amplitude of [record::series $opt(-amplitudes)] mV held every seed at $sampled"
+}
+
+set text "Least amplitude under mismatch
+==============================
+
+The amplitude sweep runs frame_fast_9's frame without mismatch, so its lowest clean amplitude says nothing of a part whose slicer offset opposes the least overdrive. Here the same frame (fast range, 9% index, 32 counted chips) is run at the low amplitudes under fixed-seed mismatch, at the corner where the nominal frame's least overdrive is smallest. An amplitude holds when every one of $opt(-seeds) seeds gives zero errors and counts all 32 chips. Seed N is ngspice's seed N, so every run can be repeated exactly. The amplitude is the carrier's high level at the pin, as in the sweep.
+
+[record::views_sentence $views] $circuit
+"
+if {$opt(-seeds) != $full_seeds} {
+    append text "
+This is a trial on $opt(-seeds) seeds. It proves the commands and the tables only, and ``make least-amplitude`` replaces this page with the run on $full_seeds seeds.
+"
+}
+append text "
+Least amplitude
+---------------
+
+"
+if {$least ne ""} {
+    append text "At $sampled, $least mV is the least amplitude that held at every seed."
+    set below [lmap amplitude $tried { expr {$amplitude < $least ? $amplitude : [continue]} }]
+    if {[llength $below]} { append text " At [record::series $below] mV at least one seed lost chips." }
+} elseif {$sampled ne ""} {
+    append text "No amplitude of [record::series $opt(-amplitudes)] mV held at every seed at $sampled."
+} else {
+    append text "The corner of least overdrive could not be found, so no seeds were run."
+}
+if {[llength $untried]} {
+    append text " [record::series $untried] mV [expr {[llength $untried] > 1 ? "were" : "was"}] not run, because a lower amplitude already held."
+}
+append text "
+
+Corner of least overdrive
+-------------------------
+
+The nominal frame (no mismatch) at $lowest mV was run at every corner. The least overdrive is the least 20 ns mean of env less thr on each chip's side over the middle half of the counted chips, and its chip is counted from the first chip after the preamble. Short pulses are dout pulses shorter than a quarter chip over the whole frame. The seeds are run at the corner with the smallest least overdrive[expr {$sampled eq "" ? "" : ", $sampled"}].
+
+[record::table $corner_table]
+Figures of each seed
+--------------------
+
+The nominal line at $lowest mV is the run of the table above. A seed is met when it has zero errors and counts all 32 chips.
+
+[record::table $seed_table]
+Rows
+----
+
+The sampled rows hold every seed. Their worst over the seeds is given as signoff judged it. A row missed below the least amplitude is the finding itself, not a failure of the run.
+
+[record::table $row_table]
+Runs
+----
+
+Each line is one ``signoff sim`` command, run by ``make least-amplitude`` into its own folder under ``$opt(-out)/``. CPU is user and system time of every ngspice run of the command and of the frame measurement, [record::minutes $total] in all.
+
+[record::table $run_table]
+"
+if {[llength $failed_rows]} {
+    append text "The sampled rows missed were:\n\n"
+    foreach miss $failed_rows { append text "- $miss\n" }
+    append text \n
+}
+record::finish least_amplitude $opt(-doc) $text $misses "Every seed held at $least mV." "tables are"
