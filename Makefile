@@ -54,7 +54,8 @@ crossings: layout
 mismatch-frames: CORNERS = slow_cold fast_hot hot_rc_high
 mismatch-frames: FRAMES = frame_fast_9 frame_lp_9 frame_fast_9_200mv
 mismatch-frames: frames layout
-	tclsh runs/mismatch_frames.tcl -seeds $(SEEDS) -offset_samples $(OFFSET_SAMPLES) -corners "$(CORNERS)" -frames "$(FRAMES)" -jobs $(JOBS)
+	tclsh runs/mismatch_frames.tcl -seeds $(SEEDS) -offset_samples $(OFFSET_SAMPLES) -corners "$(CORNERS)" -frames "$(FRAMES)" \
+		-runs "$(RUNS)" -reason "$(REASON)" -jobs $(JOBS)
 
 range-toggle: CORNERS = slow_cold hot_rc_high
 range-toggle: TOGGLES = frame_toggle_to_lp frame_toggle_to_fast

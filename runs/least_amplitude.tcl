@@ -89,10 +89,12 @@ if {$sampled eq ""} { record::fail "no nominal frame at $lowest mV printed its l
 set seed_figures [dict create]
 set held [dict create]
 set least ""
+set stopped ""
 if {$sampled ne ""} {
     foreach amplitude $opt(-amplitudes) {
         if {$sampled ni [dict get $row_corners $amplitude]} {
-            record::fail "[bench_of $amplitude] has no sampled row at $sampled, the corner of least overdrive"
+            set stopped "[bench_of $amplitude] has no sampled row at $sampled, the corner of least overdrive"
+            record::fail $stopped
             break
         }
         set bench [bench_of $amplitude]
@@ -198,7 +200,7 @@ foreach {bench result} $runs {
 
 set tried [dict keys $seed_figures]
 set untried [lmap amplitude $opt(-amplitudes) { expr {$amplitude in $tried ? [continue] : $amplitude} }]
-if {$least eq ""} {
+if {$least eq "" && $stopped eq ""} {
     lappend misses "no amplitude of [record::series $opt(-amplitudes)] mV held every seed at $sampled"
 }
 
@@ -223,12 +225,14 @@ if {$least ne ""} {
     append text "At $sampled, $least mV is the least amplitude that held at every seed."
     set below [lmap amplitude $tried { expr {$amplitude < $least ? $amplitude : [continue]} }]
     if {[llength $below]} { append text " At [record::series $below] mV at least one seed lost chips." }
+} elseif {$stopped ne ""} {
+    append text "The seeds were not run from [lindex $untried 0] mV up, because [bench_of [lindex $untried 0]] has no sampled row at $sampled, the corner of least overdrive."
 } elseif {$sampled ne ""} {
     append text "No amplitude of [record::series $opt(-amplitudes)] mV held at every seed at $sampled."
 } else {
     append text "The corner of least overdrive could not be found, so no seeds were run."
 }
-if {[llength $untried]} {
+if {$least ne "" && [llength $untried]} {
     append text " [record::series $untried] mV [expr {[llength $untried] > 1 ? "were" : "was"}] not run, because a lower amplitude already held."
 }
 append text "

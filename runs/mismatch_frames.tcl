@@ -9,7 +9,7 @@ set full_corners {slow_cold fast_hot hot_rc_high}
 set full_frames {frame_fast_9 frame_lp_9 frame_fast_9_200mv}
 
 array set opt [list -config runs/mismatch.toml -out build/mismatch -doc doc/mismatch_frames.rst -jobs 3 \
-    -seeds $full_seeds -offset_samples $full_offset_samples -corners $full_corners -frames $full_frames]
+    -seeds $full_seeds -offset_samples $full_offset_samples -corners $full_corners -frames $full_frames -runs "" -reason ""]
 foreach {key value} $argv {
     if {![info exists opt($key)]} { puts stderr "mismatch_frames: unknown option $key"; exit 2 }
     set opt($key) $value
@@ -18,10 +18,10 @@ foreach key {-seeds -offset_samples} {
     if {![string is integer -strict $opt($key)] || $opt($key) < 2} { puts stderr "mismatch_frames: $key needs at least 2"; exit 2 }
 }
 
-# each frame runs at the corners of its own sampled rows
+# corners of each frame's own sampled rows
 set rows [record::tables $opt(-config) spec 0]
-set runs {}
-foreach frame $opt(-frames) {
+set frame_corners [dict create]
+foreach frame [lsort -unique [concat $full_frames $opt(-frames) [lmap pair $opt(-runs) { lindex [split $pair :] 0 }]]] {
     set corners {}
     foreach row $rows {
         if {![string match $frame.* [dict get $row figure]] || ![dict exists $row samples] || ![dict exists $row corners]} continue
@@ -30,17 +30,62 @@ foreach frame $opt(-frames) {
         }
     }
     if {![llength $corners]} { puts stderr "mismatch_frames: $frame has no sampled row in $opt(-config)"; exit 2 }
-    foreach corner $opt(-corners) {
-        if {$corner in $corners} { lappend runs $frame $corner }
+    dict set frame_corners $frame $corners
+}
+
+# the full set, and the runs asked for: the frames at the corners named, or pairs named as frame:corner
+set full_runs {}
+foreach frame $full_frames {
+    foreach corner $full_corners {
+        if {$corner in [dict get $frame_corners $frame]} { lappend full_runs $frame $corner }
+    }
+}
+set runs {}
+if {[llength $opt(-runs)]} {
+    foreach pair $opt(-runs) {
+        if {![regexp {^(\w+):(\w+)$} $pair -> frame corner]} { puts stderr "mismatch_frames: -runs takes frame:corner, got '$pair'"; exit 2 }
+        if {$corner ni [dict get $frame_corners $frame]} { puts stderr "mismatch_frames: $frame has no sampled row at $corner"; exit 2 }
+        lappend runs $frame $corner
+    }
+} else {
+    foreach frame $opt(-frames) {
+        foreach corner $opt(-corners) {
+            if {$corner in [dict get $frame_corners $frame]} { lappend runs $frame $corner }
+        }
     }
 }
 if {![llength $runs]} { puts stderr "mismatch_frames: no frame runs at $opt(-corners)"; exit 2 }
 
-set figures {errors chips pwe_pct power_uw least_overdrive_mv least_overdrive_chip}
+# the offset is sampled at every corner of the frames run
+set offset_corners {}
+foreach {frame corner} $runs {
+    if {$corner ni $offset_corners} { lappend offset_corners $corner }
+}
+
+# a run of the full set that is left out must be named in the table with its reason
+set omitted {}
+foreach {frame corner} $full_runs {
+    set asked 0
+    foreach {run_frame run_corner} $runs { if {$run_frame eq $frame && $run_corner eq $corner} { set asked 1 } }
+    if {!$asked} { lappend omitted $frame $corner }
+}
+set trial [expr {$opt(-seeds) != $full_seeds || $opt(-offset_samples) != $full_offset_samples}]
+if {[llength $omitted] && [string trim $opt(-reason)] eq ""} {
+    if {!$trial} { puts stderr "mismatch_frames: a smaller set than the full one needs -reason, for the table"; exit 2 }
+    set opt(-reason) "left out of this trial"
+}
+set run_frames {}
+foreach {frame corner} $runs {
+    if {$frame ni $run_frames} { lappend run_frames $frame }
+}
+
+set figures {errors chips pwe_pct power_uw least_overdrive_mv least_overdrive_chip short_pulses}
 
 proc frame_figures {folder} {
     return [record::log_figures [file join $folder post.log] $::figures]
 }
+
+set circuit [record::circuit]
 
 # frames: the nominal run and every sample, one command for each frame and corner
 set results [dict create]
@@ -61,7 +106,7 @@ foreach {frame corner} $runs {
 
 # offset at each corner of the frames
 set offsets [dict create]
-foreach corner $opt(-corners) {
+foreach corner $offset_corners {
     set out [file join $opt(-out) slicer_offset $corner]
     set result [record::sim [list signoff sim $opt(-config) slicer_offset --corner $corner \
         --samples $opt(-offset_samples) -j $opt(-jobs) --out $out]]
@@ -82,7 +127,7 @@ foreach {frame corner} $runs {
     lappend run_table [list $frame $corner "nominal and $opt(-seeds) seeds" [join [dict get $result netlists] ", "] \
         "``[dict get $result command]``" [record::minutes [dict get $result cpu]]]
 }
-foreach corner $opt(-corners) {
+foreach corner $offset_corners {
     set result [dict get $offsets slicer_offset,$corner]
     lappend run_table [list slicer_offset $corner "$opt(-offset_samples) seeds" [join [dict get $result netlists] ", "] \
         "``[dict get $result command]``" [record::minutes [dict get $result cpu]]]
@@ -90,13 +135,13 @@ foreach corner $opt(-corners) {
 
 # figures of every seed
 set seed_tables ""
-foreach frame $opt(-frames) {
-    set table [list {Corner Seed Errors Chips "Pulse-width error (%)" "Least overdrive (mV)" "At chip" "Power (uW)"}]
+foreach frame $run_frames {
+    set table [list {Corner Seed Errors Chips "Pulse-width error (%)" "Least overdrive (mV)" "At chip" "Short pulses" "Power (uW)"}]
     foreach {run_frame corner} $runs {
         if {$run_frame ne $frame} continue
         dict for {seed values} [dict get $results $frame,$corner seeds] {
             set line [list $corner $seed]
-            foreach name {errors chips pwe_pct least_overdrive_mv least_overdrive_chip power_uw} {
+            foreach name {errors chips pwe_pct least_overdrive_mv least_overdrive_chip short_pulses power_uw} {
                 lappend line [expr {[dict exists $values $name] ? [dict get $values $name] : "**no figure**"}]
             }
             lappend table $line
@@ -149,7 +194,7 @@ foreach {key result} [concat $results $offsets] {
 
 # margin against offset at each corner
 set margin_table [list {Corner "Offset sigma (mV)" "3 sigma (mV)" "Least overdrive over every seed (mV)" Frame "Least overdrive less 3 sigma (mV)"}]
-foreach corner $opt(-corners) {
+foreach corner $offset_corners {
     set sigma ""
     if {[dict exists $offsets slicer_offset,$corner rows slicer_offset_sigma_corners value]} {
         set sigma [dict get $offsets slicer_offset,$corner rows slicer_offset_sigma_corners value]
@@ -170,19 +215,29 @@ foreach corner $opt(-corners) {
         [expr {$least eq "" ? "no frame" : $least}] $where $left]
 }
 
-set trial [expr {$opt(-seeds) != $full_seeds || $opt(-offset_samples) != $full_offset_samples
-    || [lsort $opt(-corners)] ne [lsort $full_corners] || [lsort $opt(-frames)] ne [lsort $full_frames]}]
+# runs of the full set left out, and the full set in words
+proc pairs_sentence {pairs} {
+    set by_frame [dict create]
+    foreach {frame corner} $pairs { dict lappend by_frame $frame $corner }
+    set parts {}
+    dict for {frame corners} $by_frame { lappend parts "$frame at [record::series $corners]" }
+    return [record::series $parts]
+}
+set omitted_table [list {Bench Corner Reason}]
+foreach {frame corner} $omitted {
+    lappend omitted_table [list $frame $corner $opt(-reason)]
+}
 
 set text "Mismatch frames
 ===============
 
 The frames in CI run without mismatch, so the margin that the slicer's offset takes from the least overdrive is not seen there. These runs repeat the 9% frames under fixed-seed mismatch at the extreme corners, and sample the slicer's offset at the same corners, so that the least overdrive and three offset sigmas can be compared at one corner. Every run also holds the nominal frame (no mismatch) beside its seeds. Seed N is ngspice's seed N, so every run can be repeated exactly.
 
-[record::views_sentence $views]
+[record::views_sentence $views] $circuit
 "
 if {$trial} {
     append text "
-This is a trial of the target on a reduced set ($opt(-seeds) seeds, [join $opt(-frames) {, }] at [join $opt(-corners) {, }], and $opt(-offset_samples) offset samples). It proves the commands and the table only. The full set (10 seeds of frame_fast_9 and frame_lp_9 at slow_cold, fast_hot and hot_rc_high, frame_fast_9_200mv at fast_hot, and 30 offset samples at each corner) has not been run, and ``make mismatch-frames`` replaces this page with it.
+This is a trial of the target on a reduced set ($opt(-seeds) seeds and $opt(-offset_samples) offset samples). It proves the commands and the table only. The full set ($full_seeds seeds of [pairs_sentence $full_runs], and $full_offset_samples offset samples at each corner) has not been run, and ``make mismatch-frames`` replaces this page with it.
 "
 }
 append text "
@@ -191,17 +246,27 @@ Runs
 
 Each line is one ``signoff sim`` command, run by ``make mismatch-frames`` into its own folder under ``$opt(-out)/``. CPU is user and system time of every ngspice run of the command and of the frame measurement, [record::minutes $total] in all.
 
-[record::table $run_table]
+[record::table $run_table]"
+if {[llength $omitted]} {
+    append text "
+Not run
+-------
+
+These frames of the full set were not run for this page, so no figure of theirs stands here.
+
+[record::table $omitted_table]"
+}
+append text "
 Figures of each seed
 --------------------
 
-The least overdrive is the least 20 ns mean of env less thr on each chip's side over the middle half of the counted chips, and its chip is counted from the first chip after the preamble.
+The least overdrive is the least 20 ns mean of env less thr on each chip's side over the middle half of the counted chips, and its chip is counted from the first chip after the preamble. Short pulses are dout pulses shorter than a quarter chip over the whole frame, carrier-off time and preamble included.
 
 $seed_tables
 Rows
 ----
 
-The rows hold every sample, with the bounds of the whole-macro configuration. Their worst over the seeds is given as signoff judged it. The frame_fast_9_200mv rows are stretch rows.
+The rows hold every sample, with the bounds of the whole-macro configuration. Their worst over the seeds is given as signoff judged it.[expr {"frame_fast_9_200mv" in $run_frames ? " The frame_fast_9_200mv rows are stretch rows." : ""}]
 
 [record::table $row_table]
 Margin and offset
@@ -210,4 +275,3 @@ Margin and offset
 [record::table $margin_table]
 "
 record::finish mismatch_frames $opt(-doc) $text $misses "Every row was met at every corner." "tables are"
-
