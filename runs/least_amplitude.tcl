@@ -85,44 +85,55 @@ foreach corner $opt(-corners) {
 }
 if {$sampled eq ""} { record::fail "no nominal frame at $lowest mV printed its least overdrive" }
 
-# seeds at that corner, from the lowest amplitude up, until every seed holds
-set seed_figures [dict create]
-set held [dict create]
-set least ""
-set stopped ""
+# seeds at every corner of the rows, the one of least overdrive first, each from the lowest
+# amplitude up until every seed holds there
+set sample_corners {}
 if {$sampled ne ""} {
+    set row_corners_lowest [dict get $row_corners $lowest]
+    set sample_corners [concat [list $sampled] [lmap corner $row_corners_lowest { expr {$corner eq $sampled ? [continue] : $corner} }]]
+}
+set seed_figures [dict create]
+set least_at [dict create]
+set stopped [dict create]
+foreach corner $sample_corners {
     foreach amplitude $opt(-amplitudes) {
-        if {$sampled ni [dict get $row_corners $amplitude]} {
-            set stopped "[bench_of $amplitude] has no sampled row at $sampled, the corner of least overdrive"
-            record::fail $stopped
+        set bench [bench_of $amplitude]
+        if {$corner ni [dict get $row_corners $amplitude]} {
+            dict set stopped $corner $amplitude
+            record::fail "$bench has no sampled row at $corner"
             break
         }
-        set bench [bench_of $amplitude]
-        set out [file join $opt(-out) $bench $sampled]
-        set result [record::sim [list signoff sim $opt(-config) $bench --corner $sampled --samples $opt(-seeds) \
+        set out [file join $opt(-out) $bench $corner]
+        set result [record::sim [list signoff sim $opt(-config) $bench --corner $corner --samples $opt(-seeds) \
             -j $opt(-jobs) --out $out]]
         dict set result netlists [record::netlists $out]
         dict set result label "$opt(-seeds) seeds"
+        dict set result corner $corner
         lappend runs $bench $result
 
         # the nominal run is there only when the bench has rows without mismatch
         set seeds [dict create]
         set folder [file join $out spec $bench]
         if {$amplitude == $lowest} {
-            dict set seeds nominal [dict get $nominal_figures $sampled]
-        } elseif {[file exists [file join $folder $sampled post.log]]} {
-            dict set seeds nominal [frame_figures [file join $folder $sampled]]
+            dict set seeds nominal [dict get $nominal_figures $corner]
+        } elseif {[file exists [file join $folder $corner post.log]]} {
+            dict set seeds nominal [frame_figures [file join $folder $corner]]
         }
         set every 1
         for {set seed 1} {$seed <= $opt(-seeds)} {incr seed} {
-            set values [frame_figures [file join $folder ${sampled}_sample_$seed]]
+            set values [frame_figures [file join $folder ${corner}_sample_$seed]]
             dict set seeds $seed $values
             if {![frame_met $values]} { set every 0 }
         }
-        dict set seed_figures $amplitude $seeds
-        dict set held $amplitude $every
-        if {$every} { set least $amplitude; break }
+        dict set seed_figures $corner $amplitude $seeds
+        if {$every} { dict set least_at $corner $amplitude; break }
     }
+}
+
+# the least amplitude holds at every sampled corner
+set least ""
+if {[llength $sample_corners] && [llength [dict keys $least_at]] == [llength $sample_corners]} {
+    set least [tcl::mathfunc::max {*}[dict values $least_at]]
 }
 
 # views and runs
@@ -149,13 +160,15 @@ foreach corner $opt(-corners) {
     lappend corner_table $line
 }
 
-set seed_table [list {"Amplitude (mV)" Seed Errors Chips "Least overdrive (mV)" "At chip" "Pulse-width error (%)" "Short pulses" Verdict}]
-dict for {amplitude seeds} $seed_figures {
+set seed_table [list {Corner "Amplitude (mV)" Seed Errors Chips "Least overdrive (mV)" "At chip" "Pulse-width error (%)" "Short pulses" Verdict}]
+dict for {corner amplitudes} $seed_figures {
+    dict for {amplitude seeds} $amplitudes {
     dict for {seed values} $seeds {
-        set line [list $amplitude $seed]
+        set line [list $corner $amplitude $seed]
         foreach name {errors chips least_overdrive_mv least_overdrive_chip pwe_pct short_pulses} { lappend line [cell $values $name] }
         lappend line [expr {[frame_met $values] ? "met" : "**missed**"}]
         lappend seed_table $line
+    }
     }
 }
 
@@ -164,13 +177,14 @@ set misses {}
 set failed_rows {}
 set row_table [list {Row Bench Corner Bound Worst Status}]
 foreach {bench result} $runs {
-    if {[dict get $result label] eq "nominal at every corner"} continue
+    if {![dict exists $result corner]} continue
+    set corner [dict get $result corner]
     foreach row $rows {
         set name [dict get $row name]
         if {![dict exists $row samples] || ![string match $bench.* [dict get $row figure]]} continue
         if {![dict exists $result rows $name]} {
-            record::fail "row $name printed no figure at $sampled"
-            lappend row_table [list $name $bench $sampled "" "" "**no figure**"]
+            record::fail "row $name printed no figure at $corner"
+            lappend row_table [list $name $bench $corner "" "" "**no figure**"]
             continue
         }
         set entry [dict get $result rows $name]
@@ -180,11 +194,11 @@ foreach {bench result} $runs {
         set value [dict get $entry value]
         set value [expr {$value eq "" ? "no figure" : "[format %.4g $value] [dict get $entry unit]"}]
         if {[dict get $entry verdict] ne "met"} {
-            lappend failed_rows "$name at $sampled ($value, $status)"
-            if {[dict get $entry verdict] eq "failed"} { record::fail "row $name at $sampled: $status" }
+            lappend failed_rows "$name at $corner ($value, $status)"
+            if {[dict get $entry verdict] eq "failed"} { record::fail "row $name at $corner: $status" }
             set status "**$status**"
         }
-        lappend row_table [list $name $bench $sampled $bound $value $status]
+        lappend row_table [list $name $bench $corner $bound $value $status]
     }
 }
 
@@ -198,10 +212,8 @@ foreach {bench result} $runs {
     }
 }
 
-set tried [dict keys $seed_figures]
-set untried [lmap amplitude $opt(-amplitudes) { expr {$amplitude in $tried ? [continue] : $amplitude} }]
-if {$least eq "" && $stopped eq ""} {
-    lappend misses "no amplitude of [record::series $opt(-amplitudes)] mV held every seed at $sampled"
+if {[llength $sample_corners] && $least eq ""} {
+    lappend misses "no amplitude of [record::series $opt(-amplitudes)] mV held every seed at every sampled corner"
 }
 
 set text ".. generated by runs/least_amplitude.tcl (make least-amplitude)
@@ -209,7 +221,7 @@ set text ".. generated by runs/least_amplitude.tcl (make least-amplitude)
 Least amplitude under mismatch
 ==============================
 
-The amplitude sweep runs frame_fast_9's frame without mismatch, so its lowest clean amplitude says nothing of a part whose slicer offset opposes the least overdrive. Here the same frame (fast range, 9% index, 32 counted chips) is run at the low amplitudes under fixed-seed mismatch, at the corner where the nominal frame's least overdrive is smallest. An amplitude holds when every one of $opt(-seeds) seeds gives zero errors and counts all 32 chips. Seed N is ngspice's seed N, so every run can be repeated exactly. The amplitude is the carrier's high level at the pin, as in the sweep.
+The amplitude sweep runs frame_fast_9's frame without mismatch, so its lowest clean amplitude says nothing of a part whose slicer offset opposes the least overdrive. Here the same frame (fast range, 9% index, 32 counted chips) is run at the low amplitudes under fixed-seed mismatch, at the corner where the nominal frame's least overdrive is smallest and at the other corners of its sampled rows. An amplitude holds at a corner when every one of $opt(-seeds) seeds gives zero errors and counts all 32 chips. Seed N is ngspice's seed N, so every run can be repeated exactly. The amplitude is the carrier's high level at the pin, as in the sweep.
 
 [record::views_sentence $views] $circuit
 "
@@ -223,32 +235,40 @@ Least amplitude
 ---------------
 
 "
-if {$least ne ""} {
-    append text "At $sampled, $least mV is the least amplitude that held at every seed."
-    set below [lmap amplitude $tried { expr {$amplitude < $least ? $amplitude : [continue]} }]
-    if {[llength $below]} { append text " At [record::series $below] mV at least one seed lost chips." }
-} elseif {$stopped ne ""} {
-    append text "The seeds were not run from [lindex $untried 0] mV up, because [bench_of [lindex $untried 0]] has no sampled row at $sampled, the corner of least overdrive."
-} elseif {$sampled ne ""} {
-    append text "No amplitude of [record::series $opt(-amplitudes)] mV held at every seed at $sampled."
-} else {
-    append text "The corner of least overdrive could not be found, so no seeds were run."
+foreach corner $sample_corners {
+    set tried [dict keys [expr {[dict exists $seed_figures $corner] ? [dict get $seed_figures $corner] : {}}]]
+    set failed [lmap amplitude $tried { expr {[dict exists $least_at $corner] && $amplitude == [dict get $least_at $corner] ? [continue] : $amplitude} }]
+    if {[dict exists $least_at $corner]} {
+        append text "At $corner, [dict get $least_at $corner] mV is the least amplitude that held at every seed."
+    } elseif {[dict exists $stopped $corner]} {
+        append text "At $corner, the seeds were not run from [dict get $stopped $corner] mV up, because its bench has no sampled row there."
+    } else {
+        append text "At $corner, no amplitude of [record::series $opt(-amplitudes)] mV held at every seed."
+    }
+    if {[llength $failed]} { append text " At [record::series $failed] mV at least one seed there lost chips." }
+    append text " "
 }
-if {$least ne "" && [llength $untried]} {
-    append text " [record::series $untried] mV [expr {[llength $untried] > 1 ? "were" : "was"}] not run, because a lower amplitude already held."
+if {$least ne ""} {
+    append text "The least amplitude over mismatch is therefore $least mV."
+    set untried [lmap amplitude $opt(-amplitudes) { expr {$amplitude > $least ? $amplitude : [continue]} }]
+    if {[llength $untried]} {
+        append text " [record::series $untried] mV [expr {[llength $untried] > 1 ? "were" : "was"}] not run, because a lower amplitude already held."
+    }
+} elseif {![llength $sample_corners]} {
+    append text "The corner of least overdrive could not be found, so no seeds were run."
 }
 append text "
 
 Corner of least overdrive
 -------------------------
 
-The nominal frame (no mismatch) at $lowest mV was run at every corner. The least overdrive is the least 20 ns mean of env less thr on each chip's side over the middle half of the counted chips, and its chip is counted from the first chip after the preamble. Short pulses are dout pulses shorter than a quarter chip over the whole frame. The seeds are run at the corner with the smallest least overdrive[expr {$sampled eq "" ? "" : ", $sampled"}].
+The nominal frame (no mismatch) at $lowest mV was run at every corner. The least overdrive is the least 20 ns mean of env less thr on each chip's side over the middle half of the counted chips, and its chip is counted from the first chip after the preamble. Short pulses are dout pulses shorter than a quarter chip over the whole frame. The seeds are run first at the corner with the smallest least overdrive[expr {$sampled eq "" ? "" : " ($sampled)"}][expr {[llength $sample_corners] > 1 ? ", then at the other corners of the sampled rows ([record::series [lrange $sample_corners 1 end]])" : ""}].
 
 [record::table $corner_table]
 Figures of each seed
 --------------------
 
-The nominal line at $lowest mV is the run of the table above. A seed is met when it has zero errors and counts all 32 chips.
+The nominal lines at $lowest mV are the runs of the table above. A seed is met when it has zero errors and counts all 32 chips.
 
 [record::table $seed_table]
 Rows
@@ -269,4 +289,4 @@ if {[llength $failed_rows]} {
     foreach miss $failed_rows { append text "- $miss\n" }
     append text \n
 }
-record::finish least_amplitude $opt(-doc) $text $misses "Every seed held at $least mV." "tables are"
+record::finish least_amplitude $opt(-doc) $text $misses "Every seed held at $least mV at every sampled corner." "tables are"
