@@ -212,6 +212,31 @@ foreach {bench result} $runs {
     }
 }
 
+# pulse-width error is no part of the criterion, so it is set beside the bound of the 300 mV frame
+set pwe_bound ""
+foreach row [record::tables $opt(-config) spec] {
+    if {[dict get $row figure] eq "frame_fast_9.pwe_pct" && [dict exists $row max] && ![dict exists $row samples]} {
+        set pwe_bound [dict get $row max]
+    }
+}
+set pwe_worst [dict create]
+dict for {corner amplitudes} $seed_figures {
+    dict for {amplitude seeds} $amplitudes {
+        dict for {seed values} $seeds {
+            if {$seed eq "nominal" || ![dict exists $values pwe_pct]} continue
+            set value [dict get $values pwe_pct]
+            if {![dict exists $pwe_worst $amplitude] || $value > [lindex [dict get $pwe_worst $amplitude] 0]} {
+                dict set pwe_worst $amplitude [list $value $corner $seed]
+            }
+        }
+    }
+}
+set pwe_parts {}
+foreach amplitude [lsort -integer [dict keys $pwe_worst]] {
+    lassign [dict get $pwe_worst $amplitude] value corner seed
+    lappend pwe_parts "$value% at $amplitude mV ($corner, seed $seed)"
+}
+
 if {[llength $sample_corners] && $least eq ""} {
     lappend misses "no amplitude of [record::series $opt(-amplitudes)] mV held every seed at every sampled corner"
 }
@@ -256,6 +281,10 @@ if {$least ne ""} {
     }
 } elseif {![llength $sample_corners]} {
     append text "The corner of least overdrive could not be found, so no seeds were run."
+}
+if {[llength $pwe_parts]} {
+    append text "\n\nPulse-width error is no part of the criterion. Its worst over the seeds was [record::series $pwe_parts]"
+    append text [expr {$pwe_bound eq "" ? "." : ", against the $pwe_bound% that frame_fast_9's row holds at 300 mV."}]
 }
 append text "
 

@@ -93,7 +93,7 @@ Figures come from `make check` (the test command of CI, run through `.ci/run` on
 
 The offset sigma is over 30 fixed-seed mismatch samples at typical, and the least overdrive is the smallest 20 ns mean of env less thr on each chip's side over the middle half of the counted chips, so the two can be compared directly: the least overdrive must hold three sigma of any offset that the specification allows. The rows from the least overdrive down are the design's own budgets, held as rows of the project's configuration. The averager rows of the first three corners and of hot_rc_high have their own bounds (design note "Averager time constant at hot_rc_high"). The model rows come from the model bench, which fits the real-number model at each corner from its own block decks and compares it with the whole circuit (doc/model.rst). The noise rows are estimates from .noise at the rest operating point (design note "Slicer input noise estimate"). The model and noise figures in this table come from `signoff sim` runs of those benches at the four corners on the final circuit, and the others from the clean-clone CI run before the model was added; the clean-clone CI run with the model gave the same figures for every row. The datasheet, `doc/datasheet.rst`, gathers the figures as min, typical and max with the input range and the curves.
 
-The runs that are too long for CI are recorded in `doc/`: the crossings of the specification's ranges (`make crossings`), the mismatch frames (`make mismatch-frames`) and the range toggle before a frame (`make range-toggle`). `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it.
+The runs that are too long for CI are recorded in `doc/`: the crossings of the specification's ranges (`make crossings`), the mismatch frames (`make mismatch-frames`), the least carrier amplitude under mismatch (`make least-amplitude`) and the range toggle before a frame (`make range-toggle`). `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it.
 
 ## Use
 
@@ -117,6 +117,7 @@ The longer runs are make targets outside CI, each writing its table into `doc/`.
 | `make mismatch-frames` | frame_fast_9 and frame_lp_9 at slow_cold, fast_hot and hot_rc_high, frame_fast_9_200mv at fast_hot, 10 mismatch seeds each, and the offset at those corners | `doc/mismatch_frames.rst` |
 | `make range-toggle` | frames with lp toggled 1 us before the carrier turns on, in both directions, at slow_cold and hot_rc_high | `doc/range_toggle.rst` |
 | `make amplitude-sweep` | frame_fast_9's frame from 100 to 1000 mV at the pin at every locked corner | `doc/amplitude_sweep.rst` |
+| `make least-amplitude` | frame_fast_9's frame from 100 mV up with 10 mismatch seeds, at the corner of least overdrive and at fast_hot, until every seed holds | `doc/least_amplitude.rst` |
 
 ## Tools
 
