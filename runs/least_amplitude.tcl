@@ -212,29 +212,39 @@ foreach {bench result} $runs {
     }
 }
 
-# pulse-width error is no part of the criterion, so it is set beside the bound of the 300 mV frame
-set pwe_bound ""
-foreach row [record::tables $opt(-config) spec] {
-    if {[dict get $row figure] eq "frame_fast_9.pwe_pct" && [dict exists $row max] && ![dict exists $row samples]} {
-        set pwe_bound [dict get $row max]
+# pulse-width error and short pulses are no part of the criterion, so their worst is set beside
+# the bounds of the 300 mV frame
+proc worst_sentence {name what unit} {
+    set bound ""
+    foreach row [record::tables $::opt(-config) spec] {
+        if {[dict get $row figure] eq "frame_fast_9.$name" && [dict exists $row max] && ![dict exists $row samples]} {
+            set bound [dict get $row max]
+        }
     }
-}
-set pwe_worst [dict create]
-dict for {corner amplitudes} $seed_figures {
-    dict for {amplitude seeds} $amplitudes {
-        dict for {seed values} $seeds {
-            if {$seed eq "nominal" || ![dict exists $values pwe_pct]} continue
-            set value [dict get $values pwe_pct]
-            if {![dict exists $pwe_worst $amplitude] || $value > [lindex [dict get $pwe_worst $amplitude] 0]} {
-                dict set pwe_worst $amplitude [list $value $corner $seed]
+    set worst [dict create]
+    dict for {corner amplitudes} $::seed_figures {
+        dict for {amplitude seeds} $amplitudes {
+            dict for {seed values} $seeds {
+                if {$seed eq "nominal" || ![dict exists $values $name]} continue
+                set value [dict get $values $name]
+                if {![dict exists $worst $amplitude] || $value > [lindex [dict get $worst $amplitude] 0]} {
+                    dict set worst $amplitude [list $value $corner $seed]
+                }
             }
         }
     }
+    set parts {}
+    foreach amplitude [lsort -integer [dict keys $worst]] {
+        lassign [dict get $worst $amplitude] value corner seed
+        lappend parts "$value$unit at $amplitude mV ($corner, seed $seed)"
+    }
+    if {![llength $parts]} return
+    return "$what [record::series $parts][expr {$bound eq "" ? "" : ", against the $bound$unit that frame_fast_9's row holds at 300 mV"}]"
 }
-set pwe_parts {}
-foreach amplitude [lsort -integer [dict keys $pwe_worst]] {
-    lassign [dict get $pwe_worst $amplitude] value corner seed
-    lappend pwe_parts "$value% at $amplitude mV ($corner, seed $seed)"
+set worst_parts {}
+foreach {name what unit} {pwe_pct "the worst pulse-width error was" % short_pulses "the most short pulses in one frame were" ""} {
+    set part [worst_sentence $name $what $unit]
+    if {$part ne ""} { lappend worst_parts $part }
 }
 
 if {[llength $sample_corners] && $least eq ""} {
@@ -282,9 +292,8 @@ if {$least ne ""} {
 } elseif {![llength $sample_corners]} {
     append text "The corner of least overdrive could not be found, so no seeds were run."
 }
-if {[llength $pwe_parts]} {
-    append text "\n\nPulse-width error is no part of the criterion. Its worst over the seeds was [record::series $pwe_parts]"
-    append text [expr {$pwe_bound eq "" ? "." : ", against the $pwe_bound% that frame_fast_9's row holds at 300 mV."}]
+if {[llength $worst_parts]} {
+    append text "\n\nPulse-width error and short pulses are no part of the criterion. Over the seeds, [join $worst_parts {, and }]."
 }
 append text "
 
