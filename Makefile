@@ -64,7 +64,8 @@ crossings: layout
 mismatch-frames: CORNERS = slow_cold fast_hot hot_rc_high
 mismatch-frames: FRAMES = frame_fast_9 frame_lp_9 frame_fast_9_200mv
 mismatch-frames: frames layout
-	tclsh runs/mismatch_frames.tcl -seeds $(SEEDS) -offset_samples $(OFFSET_SAMPLES) -corners "$(CORNERS)" -frames "$(FRAMES)" -jobs $(JOBS)
+	tclsh runs/mismatch_frames.tcl -seeds $(SEEDS) -offset_samples $(OFFSET_SAMPLES) -corners "$(CORNERS)" -frames "$(FRAMES)" \
+		-runs "$(RUNS)" -reason "$(REASON)" -jobs $(JOBS)
 
 range-toggle: CORNERS = slow_cold hot_rc_high
 range-toggle: TOGGLES = frame_toggle_to_lp frame_toggle_to_fast
@@ -77,13 +78,19 @@ amplitude-sweep: CORNERS = typical slow_cold fast_hot hot_rc_high
 amplitude-sweep: frames layout
 	tclsh runs/amplitude_sweep.tcl -amplitudes "$(AMPLITUDES)" -corners "$(CORNERS)" -jobs $(JOBS)
 
+# the least amplitude of frame_fast_9's frame under mismatch, at the corner of least overdrive
+least-amplitude: AMPLITUDES = 100 150 200
+least-amplitude: CORNERS = typical slow_cold fast_hot hot_rc_high
+least-amplitude: frames layout
+	tclsh runs/least_amplitude.tcl -amplitudes "$(AMPLITUDES)" -corners "$(CORNERS)" -seeds $(SEEDS) -jobs $(JOBS)
+
 # datasheet plots; gnuplot draws them, and the frame and delay plots rerun their benches
 plots: frames layout
 	tclsh tools/plot_frame.tcl
 	tclsh tools/plot_delay.tcl
 	gnuplot tools/plot_amplitude.gp
 
-.PHONY: amplitude-sweep plots
+.PHONY: amplitude-sweep least-amplitude plots
 
 # top-level wire loads of the decks from the assembled macro's extraction, written into
 # benches/macro_wires.inc, which is committed
