@@ -1,6 +1,4 @@
-# timing and power of the routed clock recovery at one corner, in openroad:
-# CDR_RESULTS holds 6_final.odb, CDR_LIBERTY and CDR_RC_RULES give the corner,
-# CDR_SDC the constraints and CDR_REPORT the report to write
+# timing and power of the routed clock recovery at one corner, in openroad
 
 foreach name {CDR_RESULTS CDR_LIBERTY CDR_RC_RULES CDR_SDC CDR_REPORT} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -34,3 +32,8 @@ report_check_types -max_slew -max_capacitance -max_fanout -violators >> $report
 report_power -digits 4 >> $report
 report_checks -path_delay max -format full_clock_expanded -digits 4 >> $report
 report_checks -path_delay min -format full_clock_expanded -digits 4 >> $report
+
+# the clock's own share, with every data net held still
+set_power_activity -input -activity 0
+set_power_activity -global -activity 0
+report_power -digits 4 > [file rootname $report]_clock_only.rpt
