@@ -1,0 +1,114 @@
+Clock recovery through the stock flow
+=====================================
+
+The clock recovery (``rtl/haste_cdr.sv``) is hardened by the kit's stock OpenROAD flow on sky130hd. Its configuration is ``flow/config.mk`` with the constraints in ``flow/haste_cdr.sdc``, and ``flow/cdr_flow.tcl`` runs it from a clean ``build/cdr_flow`` as the command bench cdr_flow. The script runs the flow to a routed and filled layout, then the flow's KLayout DRC, then times the routed block at each corner in a separate openroad session (``flow/cdr_sta.tcl``). It prints the figures below and exits non-zero when a step fails or a report cannot be read.
+
+Settings
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - CORNERS
+     - slow fast
+     - The flow repairs setup and hold at both library extremes.
+   * - SLOW_LIB_FILES
+     - ss_n40C_1v60
+     - At 1.60 V the cold library is the slower one. The synthesised netlist's longest register path is 17.2 ns with it and 15.3 ns with ss_100C_1v60 (OpenSTA, no wires).
+   * - FAST_LIB_FILES
+     - ff_n40C_1v95
+     - The fast extreme of the kit's libraries.
+   * - ABC_AREA
+     - 1
+     - Register paths have over 200 ns of slack, so synthesis maps for area.
+   * - SYNTH_ARGS
+     - not set
+     - With -noabc the synthesised cell area was 23% larger than with the default mapping, and no path needs faster adders.
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 75, 0.82
+     - A small die. At 82% the detailed router did not converge.
+   * - HOLD_SLACK_MARGIN
+     - 0.1 ns
+     - Hold repair leaves a margin for the bench's own timing, which extracts parasitics again.
+   * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
+     - 1, ``flow/post_cts.tcl``
+     - Timing is repaired once the output budgets see the built tree.
+   * - USE_FILL, OR_SEED
+     - 1, 1
+     - Metal fill, and a fixed router seed.
+
+The clock is 250 ns on clk, with 0.25 ns of setup and 0.1 ns of hold uncertainty and a derate of 0.95 early and 1.05 late on cells and nets. The derate is in the SDC, so the flow applies it at every step, and the flow's own copies of the SDC keep it. Outputs have a budget of 50 ns (max) and 0 ns (min), counted from the mean clock arrival at the registers through ``at_mean_arrival`` of signoff's ``sdc.tcl``. Inputs are driven by a buf_2 and outputs carry 10 fF.
+
+The inputs din, lp and rst_n are asynchronous to clk. din and lp each enter a two-flop synchroniser, and rst_n only clears its own two-flop pair, whose output releases the other registers on the clock. These three inputs therefore keep a 10 ns bound (set_max_delay with -ignore_clock_latency) in place of a clocked setup check, and their hold and removal checks are false paths. The reset released inside the block is timed as usual, by recovery and removal checks.
+
+The script times each corner alone, from ``6_final.odb`` with the corner's Liberty, parasitics extracted again with the kit's OpenRCX rules (``*.max.calibre`` at slow, ``*.min.calibre`` at fast and ``*.nom.calibre`` at typical) and the committed SDC. The power is OpenSTA's vectorless estimate at the typical library (tt_025C_1v80), with the same default activities as the flow's own report.
+
+Results
+-------
+
+The figures come from ``signoff sim signoff/haste_slicer.toml cdr_flow --corner typical --out build/sim_flow`` at commit be8d048, with NUM_CORES = 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - route_violations
+     - 0 (detailed router 0, flow DRC 0)
+     - cdr_route_violations, at most 0, met
+   * - slack_slow_ns
+     - 0.3188 ns
+     - cdr_slack_slow, at least 0, met
+   * - slack_fast_ns
+     - 0.1012 ns
+     - cdr_slack_fast, at least 0, met
+   * - area_um2
+     - 6585 um2 of cells
+     -
+   * - power_uw
+     - 166.0 uW at typical
+     -
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst setup (ns)
+     - Worst hold (ns)
+     - Hold path
+   * - slow
+     - 9.2605
+     - 0.3188
+     - removal of votes[0] after reset_sync[1]
+   * - fast
+     - 9.8052
+     - 0.1012
+     - din_sync[0] to din_sync[1]
+   * - typical
+     - 9.7010
+     - 0.2004
+     -
+
+The worst setup slack at every corner is the 10 ns bound from din to its synchroniser. Register-to-register and output paths keep at least 198 ns at slow. The flow added 2 hold buffers after the tree and found no violation after global routing.
+
+The block has 876 cells (59 registers, tap cells included, fill aside) on a die of 91.7 by 91.7 um, 8417 um2, with 85% of the core under cells before fill. The registers take 1481 um2 and the combinational logic about 4500 um2. Both area and power are far above the architecture's budgets of 3,000 um2 and 5 uW. The power budget cannot be met at 4 MHz by any data activity: with every data net held still the clock alone costs 21.4 uW at typical (11.8 uW in the tree and 9.6 uW in the registers' clock pins, ``build/cdr_flow/sta/timing_typical_clock_only.rpt``). The flow's own report gives 123 uW at slow and 183 uW at fast.
+
+A clean run took 2 min 54 s on the shared machine with NUM_CORES = 2 (the flow itself 126 s, of which 79 s is detailed routing). The script alone with NUM_CORES = 8 took 3 min 16 s, no faster, because other jobs loaded the machine. Both gave the same figures.
+
+Traps
+-----
+
+The flow's first copy of the SDC (``1_synth.sdc``) is written before the clock tree exists, so output budgets from ``at_mean_arrival`` are plain clock-relative delays until the SDC is read again. The flow therefore skips its own repair after clock tree synthesis, and ``flow/post_cts.tcl`` sets ``::clock_tree_built``, reads the SDC again (its path is passed as CDR_SDC, because SDC_FILE is unset by then), repairs timing and legalises. From ``4_cts.sdc`` on, the output delays carry a -reference_pin.
+
+At a core utilisation of 82% and a placement density of 0.90, the detailed router still had 373 violations after three iterations, when the run was stopped. The block was too dense for the router, and 75% and 0.82 route clean in four iterations.
+
+Two guards are kept although their faults were not seen in these runs. A conb_1 tie cell beside some cells breaks npc.2 (``signoff help closing``, section sky130hd), so ``flow/tie_padding.tcl`` gives it one site of padding on each side before each legalisation. The flow's KLayout deck runs back-end and off-grid rules only, so this front-end rule is not checked by the bench. Yosys's abc can hang where TMPDIR is long, so the script sets TMPDIR to ``/tmp``.
+
+Not run
+-------
+
+LVS, a full-rule DRC of the GDS and power from simulated activity were not run. The flow's ``make lvs`` fails as installed.
