@@ -96,6 +96,10 @@ if {[dict get $options -read] ne ""} {
     exit 0
 }
 
+foreach name {FLOW_HOME PDK_ROOT} {
+    if {![info exists ::env($name)]} { fail "$name is not set" }
+}
+
 # the stock flow, from a clean folder
 set ::env(TMPDIR) /tmp
 set make [list make -f [file join $::env(FLOW_HOME) Makefile] DESIGN_CONFIG=[file join $flow config.mk] \
