@@ -11,8 +11,11 @@ check: test signoff
 test:
 	tclsh tests/run.tcl
 
+# the frame envelopes, and the clock recovery compiled for the frames' co-simulation
 frames:
 	tclsh benches/gen_frames.tcl build/frames
+	@mkdir -p build/cdr
+	iverilog -g2012 -o build/cdr/haste_cdr.vvp rtl/haste_cdr.sv
 
 # the configurations run side by side, each into its own log, printed in turn when all are done
 signoff: frames layout

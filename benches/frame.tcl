@@ -114,3 +114,25 @@ proc frame::chip_errors {edges initial chips start chip counted latency end_time
     }
     return [list $errors $seen]
 }
+
+# recovered chips of the clock recovery: each strobe {time chip} goes to the chip of its time,
+# which is the chip's start, dout's latency and the logic's own delay (two synchroniser samples,
+# the deglitcher's hold less one and the last vote, 6 of 8 or 14 of 20, half a sample on average
+# after the edge); every counted chip must have exactly one, equal to the sent chip. returns
+# {errors compared}
+proc frame::cdr_errors {strobes chips start chip counted latency clock} {
+    variable preamble
+    set samples [expr {$chip >= 4e-6 ? 2 + 3 + 14 + 0.5 : 2 + 1 + 6 + 0.5}]
+    set decision [expr {$latency + $samples * $clock}]
+    set seen [dict create]
+    set errors 0
+    foreach strobe $strobes {
+        lassign $strobe t value
+        set k [expr {int(floor(($t - $start - $decision) / $chip + 0.5))}]
+        if {$k < $preamble || $k >= $preamble + $counted} continue
+        dict incr seen $k
+        if {[dict get $seen $k] > 1 || $value != [lindex $chips $k]} { incr errors }
+    }
+    set compared [dict size $seen]
+    return [list [expr {$errors + $counted - $compared}] $compared]
+}

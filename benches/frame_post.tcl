@@ -8,7 +8,7 @@ proc fail {message} {
 }
 
 proc options {arguments} {
-    array set opt {-chip_us "" -counted "" -start_us "" -vdd "" -file ""}
+    array set opt {-chip_us "" -counted "" -start_us "" -vdd "" -file "" -cdr_clock_ns ""}
     foreach {key value} $arguments {
         if {![info exists opt($key)]} { fail "unknown option $key" }
         set opt($key) $value
@@ -24,18 +24,21 @@ proc options {arguments} {
         }
     }
     if {$opt(-file) eq ""} { fail "no waveform file named" }
+    if {$opt(-cdr_clock_ns) ne "" && (![string is double -strict $opt(-cdr_clock_ns)] || $opt(-cdr_clock_ns) <= 0)} {
+        fail "-cdr_clock_ns needs a positive number, got '$opt(-cdr_clock_ns)'"
+    }
     return [array get opt]
 }
 
 # columns time, v(dout), qvdd, env and thr from an ngspice wrdata file with vector names
-proc read_wave {path} {
+proc read_wave {path {extra {}}} {
     if {![file readable $path]} { fail "cannot read $path" }
     set in [open $path r]
     set line_number 1
     while {[set count [gets $in header]] >= 0 && [string match "#*" $header]} { incr line_number }
     if {$count < 0} { close $in; fail "$path is empty" }
     set names [regexp -all -inline {\S+} $header]
-    set wanted {time v(dout) qvdd v(xdut.env) v(xdut.thr)}
+    set wanted [concat {time v(dout) qvdd v(xdut.env) v(xdut.thr)} $extra]
     set at {}
     foreach want $wanted {
         set column [lsearch -exact $names $want]
@@ -43,6 +46,7 @@ proc read_wave {path} {
         lappend at $column
     }
     set times {}; set douts {}; set charges {}; set envs {}; set thrs {}
+    set extras [lrepeat [llength $extra] {}]
     while {[gets $in line] >= 0} {
         incr line_number
         if {[string trim $line] eq ""} continue
@@ -58,10 +62,13 @@ proc read_wave {path} {
         lappend charges [lindex $fields [lindex $at 2]]
         lappend envs [lindex $fields [lindex $at 3]]
         lappend thrs [lindex $fields [lindex $at 4]]
+        for {set i 0} {$i < [llength $extra]} {incr i} {
+            lset extras $i [concat [lindex $extras $i] [lindex $fields [lindex $at [expr {5 + $i}]]]]
+        }
     }
     close $in
     if {[llength $times] < 2} { fail "$path holds fewer than two samples" }
-    return [list $times $douts $charges $envs $thrs]
+    return [list $times $douts $charges $envs $thrs {*}$extras]
 }
 
 # value of a sampled waveform at time t, linear between samples
@@ -118,7 +125,8 @@ proc crossings {times values level} {
 
 proc measure {opt_list} {
     array set opt $opt_list
-    lassign [read_wave $opt(-file)] times douts charges envs thrs
+    set cdr [expr {$opt(-cdr_clock_ns) ne ""}]
+    lassign [read_wave $opt(-file) [expr {$cdr ? {v(cdr_chip) v(cdr_valid)} : {}}]] times douts charges envs thrs cdr_chips cdr_valids
 
     set chip [expr {$opt(-chip_us) * 1e-6}]
     set start [expr {$opt(-start_us) * 1e-6}]
@@ -209,6 +217,18 @@ proc measure {opt_list} {
         set previous $t
     }
 
+    # recovered chips of the clock recovery, placed by their time
+    if {$cdr} {
+        if {$latency eq ""} { fail "no latency on the preamble, so the recovered chips can't be placed" }
+        set strobes {}
+        foreach strobe [crossings $times $cdr_valids 0.5] {
+            lassign $strobe t rising
+            if {$rising} { lappend strobes [list $t [expr {[sample $times $cdr_chips [expr {$t + 1e-9}]] > 0.5}]] }
+        }
+        lassign [frame::cdr_errors $strobes $chips $start $chip $counted $latency [expr {$opt(-cdr_clock_ns) * 1e-9}]] \
+            cdr_errors cdr_compared
+    }
+
     # power over the counted chips, reference current included
     set from [expr {$start + $preamble * $chip}]
     set to [expr {$start + ($preamble + $counted) * $chip}]
@@ -224,6 +244,10 @@ proc measure {opt_list} {
     puts [format "least_overdrive_mv = %.3f" [expr {1e3 * $least}]]
     puts "least_overdrive_chip = $least_chip"
     puts "short_pulses = $short"
+    if {$cdr} {
+        puts "cdr_errors = $cdr_errors"
+        puts "cdr_chips = $cdr_compared"
+    }
 }
 
 measure [options $argv]

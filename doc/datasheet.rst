@@ -79,9 +79,15 @@ Chip rate, fast range (kchip/s)                        500
 Chip rate, low-power range (kchip/s)                   200
 ===========================================  ========  ========  ========
 
-The carrier range is the one that the amplitude sweep met with zero errors at every corner. Its
-lower edge was not reached at 100 mV, where the least overdrive is only 1.7 to 2.9 mV and mismatch
-has not been run. Above 500 mV the macro fails at 1.62 V (design note "Large carriers at 1.62 V").
+The least carrier, 100 mV, is the lowest amplitude at which frame_fast_9's frame had zero errors
+and all 32 chips in each of 10 fixed mismatch seeds at slow_cold, the corner of least overdrive at
+that amplitude, and at fast_hot (``make least-amplitude``, doc/least_amplitude.rst, slicer and
+threshold extracted, the other blocks from their schematics before they were drawn). At 100 mV the
+chips are right but their edges are not clean: the seeds' pulse-width error reached 33.7% and one
+frame had 9 pulses shorter than a quarter chip, so the pulse-width figures of this datasheet hold
+at 300 mV only. The amplitude sweep without mismatch (doc/amplitude_sweep.rst) met zero errors
+from 100 to 500 mV at every corner. Above 500 mV the macro fails at 1.62 V (design note "Large
+carriers at 1.62 V").
 
 Electrical characteristics
 --------------------------
@@ -278,9 +284,48 @@ Icarus, with the same pins and a real input for the carrier's envelope at rfin. 
 fitted at each corner by the model bench, and their values are tabled in doc/model.rst with its
 agreement and its PRBS frames.
 
-Logic
------
+Clock recovery
+--------------
 
-No logic acts while data is received (lp is decoded by one inverter in the bias block), so there is
-no logic testbench, reset test or place-and-route flow to judge. Clock recovery by majority vote
-over each chip is future work.
+``rtl/haste_cdr.sv`` recovers the chips and the Manchester bits from dout with a 4 MHz system
+clock. It is a separate digital block for the kit's standard cells, hardened by the stock
+OpenROAD flow in ``flow/``, and is not part of the analog macro's layout.
+
+==========  =========  ================================================================
+Port        Direction  Function
+==========  =========  ================================================================
+clk         input      system clock, 4 MHz: 8 samples a fast chip, 20 a low-power chip
+rst_n       input      asynchronous reset, released on the clock
+lp          input      range, as the macro's pin; taken at the next accepted edge
+din         input      the macro's dout, asynchronous
+chip        output     the recovered chip
+chip_valid  output     one-clock strobe at each chip's decision
+data        output     the Manchester-decoded bit, 1 for a 10 pair and 0 for 01
+data_valid  output     one-clock strobe with each bit
+locked      output     high from three edge spacings inside their windows until a code
+                       error or the loss of edges
+code_error  output     one-clock strobe on three equal chips or an edge spacing outside
+                       its window
+==========  =========  ================================================================
+
+din passes a two-flop synchroniser and a deglitcher that accepts a new level once it holds in
+2 of the last 3 samples (fast range) or 4 of the last 7 (low-power range), so that a glitch of
+an eighth of a chip never passes. The chip phase counts in sixteenths of a sample. Its period is
+trained on the accepted edge spacings, and once locked each accepted edge moves the phase by half
+its measured error. The chip is the majority of five samples over the middle half of the chip
+(samples 2 to 6 of 8, and every second sample from 6 to 14 of 20). Bits pair from the first
+two-chip run, whether or not lock is up.
+
+The self-checking bench (``tclsh rtl/cdr_bench.tcl``, the RTL in Icarus around the real-number
+model at its default parameters) runs 26 frames of 1000 PRBS chips after the carrier-off chip and
+the 20-chip preamble: 9 and 30% index in both ranges at the nominal chip rate and 5% either side,
+with and without 15% pulse-width error (rising dout edges late by 15% of a chip), and glitches of
+an eighth of a chip in every seventh counted chip. It compared 26,000 chips and bits with no
+failure, and lock held through every glitch frame. Lock came 12.3 to 12.8 preamble chips after
+the carrier turned on at 9% index, and 6.3 to 8.8 chips at 30%. Two stress frames that add the
+glitches to the 5% rate offset and the 15% pulse-width error are counted apart: the fast one loses
+7 chips, because a glitch a few samples after a rising edge delays the accepted edge by a sample,
+which the spacing window at 8 samples a chip can't absorb on top of the other two errors. The
+reset test (``tclsh rtl/cdr_reset.tcl``) found no output unknown after reset from an unknown
+state. Both figures come from the RTL around the model, not from transistors.
+

@@ -145,7 +145,8 @@ close $out
 dict for {name value} $params { puts "fit_[string tolower $name] = [format %.6g $value]" }
 
 # the model, once for each offset
-set sources [list [file join $root model haste_slicer.sv] [file join $root model haste_slicer_tb.sv]]
+set sources [list [file join $root model haste_slicer.sv] [file join $root rtl haste_cdr.sv] \
+    [file join $root model haste_slicer_tb.sv]]
 foreach {shift sigmas} {minus3 -3.0 fit 0.0 plus3 3.0} {
     if {[catch {exec iverilog -g2012 -I . -P haste_slicer_tb.OFFSET_SIGMAS=$sigmas -o model_$shift.vvp {*}$sources 2>@1} message]} {
         fail "iverilog: $message"
@@ -182,6 +183,7 @@ set chips [frame::chips $counted]
 lappend chips [expr {![lindex $chips end]}]
 write_chips prbs_chips.txt $chips
 set total 0
+set cdr_total 0
 foreach {range chip lp} {fast 2e-6 0 lp 5e-6 1} {
     foreach index {9 15 20 30} {
         foreach shift {minus3 fit plus3} {
@@ -195,10 +197,13 @@ foreach {range chip lp} {fast 2e-6 0 lp 5e-6 1} {
             puts "${name}_errors = [dict get $result errors]"
             puts [format "${name}_least_overdrive_mv = %.3f" [expr {1e3 * [dict get $result least]}]]
             incr total [dict get $result errors]
+            puts "${name}_cdr_errors = [dict get $result cdr_errors]"
+            incr cdr_total [dict get $result cdr_errors]
         }
     }
 }
 puts "prbs_errors = $total"
+puts "cdr_prbs_errors = $cdr_total"
 
 # the same step on the transistors; a circuit that never slices the step has no delay to
 # compare, so the row gets no figure and fails

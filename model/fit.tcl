@@ -196,6 +196,7 @@ proc model::read_frame {path} {
     set initial ""
     set edges {}
     set least {}
+    set strobes {}
     set end_time ""
     set line_number 0
     while {[gets $in line] >= 0} {
@@ -210,13 +211,14 @@ proc model::read_frame {path} {
             initial/1 { set initial [lindex $values 0] }
             edge/2 { lappend edges [list [expr {[lindex $values 0] * 1e-9}] [expr {int([lindex $values 1])}]] }
             chip/2 { lappend least [lindex $values 0] [lindex $values 1] }
+            cdr/2 { lappend strobes [list [expr {[lindex $values 0] * 1e-9}] [expr {int([lindex $values 1])}]] }
             end/1 { set end_time [expr {[lindex $values 0] * 1e-9}] }
             default { close $in; error "$path:$line_number: cannot read '$line'" }
         }
     }
     close $in
     if {$initial eq "" || $end_time eq ""} { error "$path is cut short" }
-    return [dict create initial $initial edges $edges least $least end $end_time]
+    return [dict create initial $initial edges $edges least $least strobes $strobes end $end_time]
 }
 
 # errors, chips and least overdrive (V) of a model frame, counted as the transistor frames are
@@ -230,5 +232,14 @@ proc model::count {frame chips chip counted} {
         if {$least eq "" || $value < $least} { set least $value; set least_chip [expr {int($k) + 1}] }
     }
     if {$least eq ""} { error "the frame holds no counted chip" }
-    return [dict create errors $errors chips $seen latency $latency least $least least_chip $least_chip]
+
+    # the clock recovery's chips, on its clock of 250.75 ns; without a latency none can be placed
+    if {$latency eq ""} {
+        lassign [list $counted 0] cdr_errors cdr_chips
+    } else {
+        lassign [frame::cdr_errors [dict get $frame strobes] $chips $chip $chip $counted $latency 250.75e-9] \
+            cdr_errors cdr_chips
+    }
+    return [dict create errors $errors chips $seen latency $latency least $least least_chip $least_chip \
+        cdr_errors $cdr_errors cdr_chips $cdr_chips]
 }

@@ -19,6 +19,22 @@ module haste_slicer_tb;
     logic lp = 1'b0;
     wire dout;
 
+    // the clock recovery on dout, on a clock 0.3% off 4 MHz, reset released in the chip with
+    // the carrier off
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    wire chip, chip_valid, data, data_valid, locked, code_error;
+
+    always #(250.75 / 2.0) clk = !clk;
+    initial #(500.0) rst_n = 1'b1;
+
+    haste_cdr cdr (
+        .clk(clk), .rst_n(rst_n), .lp(lp), .din(dout),
+        .chip(chip), .chip_valid(chip_valid), .data(data), .data_valid(data_valid),
+        .locked(locked), .code_error(code_error)
+    );
+
+
     haste_slicer #(
         .ENV_REST_V(`ENV_REST_V), .ENV_GAIN(`ENV_GAIN), .ENV_KNEE_V(`ENV_KNEE_V),
         .ATTACK_NS(`ATTACK_NS), .DECAY_V_PER_US(`DECAY_V_PER_US), .DECAY_TAIL_V(`DECAY_TAIL_V),
@@ -129,5 +145,6 @@ module haste_slicer_tb;
     end
 
     always @(dout) if ($realtime > 0) $fdisplay(out, "edge %.3f %0d", $realtime, dout);
+    always @(posedge clk) if (chip_valid && out != 0) $fdisplay(out, "cdr %.3f %0d", $realtime, chip);
 
 endmodule

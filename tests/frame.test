@@ -1,9 +1,9 @@
 # frame measurement on known-answer waveforms, and the frame definition
 
 # runs the measurement, returns {exit_code figures_dict output}
-proc measure {file chip_us counted} {
+proc measure {file chip_us counted args} {
     set command [list [info nameofexecutable] $::post -chip_us $chip_us -counted $counted -vdd 1.8 \
-        -file [file join $::cases $file]]
+        -file [file join $::cases $file] {*}$args]
     set code [catch {exec {*}$command 2>@1} output options]
     set exit_code 0
     if {$code} {
@@ -18,8 +18,8 @@ proc measure {file chip_us counted} {
 }
 
 # expects a clean exit and each named figure within a tolerance
-proc expect {name file chip_us counted wanted} {
-    lassign [measure $file $chip_us $counted] exit_code figures output
+proc expect {name file chip_us counted wanted args} {
+    lassign [measure $file $chip_us $counted {*}$args] exit_code figures output
     if {$exit_code != 0} { report $name 0 "exit $exit_code: $output"; return }
     foreach {figure value tolerance} $wanted {
         if {![dict exists $figures $figure]} { report $name 0 "no $figure in: $output"; return }
@@ -29,8 +29,8 @@ proc expect {name file chip_us counted wanted} {
     report $name 1 ""
 }
 
-proc expect_failure {name file chip_us counted} {
-    lassign [measure $file $chip_us $counted] exit_code figures output
+proc expect_failure {name file chip_us counted args} {
+    lassign [measure $file $chip_us $counted {*}$args] exit_code figures output
     report $name [expr {$exit_code != 0 && ![dict exists $figures errors]}] "exit $exit_code: $output"
 }
 
@@ -49,6 +49,14 @@ expect short_pulses_clean_lp clean_lp.dat 5.0 16 {short_pulses 0 0}
 expect short_pulses_burst burst.dat 2.0 32 {short_pulses 5 0 errors 0 0}
 expect short_pulses_one_fifth_of_chip one_short_pulse.dat 2.0 32 {short_pulses 1 0}
 expect short_pulses_two_fifths_not_short one_long_glitch.dat 2.0 32 {short_pulses 0 0}
+
+# recovered chips of the clock recovery, placed by their time
+expect cdr_clean cdr_clean.dat 2.0 32 {cdr_errors 0 0 cdr_chips 32 0 errors 0 0} -cdr_clock_ns 250.75
+expect cdr_one_flipped_chip cdr_flipped.dat 2.0 32 {cdr_errors 1 0 cdr_chips 32 0} -cdr_clock_ns 250.75
+expect cdr_dropped_strobe cdr_dropped.dat 2.0 32 {cdr_errors 1 0 cdr_chips 31 0} -cdr_clock_ns 250.75
+lassign [measure cdr_one_late.dat 2.0 32 -cdr_clock_ns 250.75] exit_code figures output
+report cdr_stream_one_chip_late_is_errors [expr {$exit_code == 0 && [dict get $figures cdr_errors] >= 10}] $output
+expect_failure cdr_columns_missing clean_fast.dat 2.0 32 -cdr_clock_ns 250.75
 
 # least overdrive: env minus thr on the chip's side, 20 ns mean, middle half of each counted chip
 expect overdrive_known clean_fast.dat 2.0 32 {least_overdrive_mv 12.0 0.05 least_overdrive_chip 1 0}

@@ -118,6 +118,9 @@ proc frame_text {chips chip flipped} {
             set level $c
         }
         if {$k >= 20} { append text [format "chip %d %.6e\n" [expr {$k - 20}] [expr {0.012 + 0.001 * (($k * 7) % 5)}]] }
+        if {$k >= 10 && $k < [llength $chips] - 1} {
+            append text [format "cdr %.3f %d\n" [expr {(($k + 1) * $chip + 150e-9 + 9.5 * 250.75e-9) * 1e9}] $c]
+        }
         incr k
     }
     append text [format "end %.3f\n" [expr {([llength $chips] + 1) * $chip * 1e9}]]
@@ -128,10 +131,11 @@ lappend chips [expr {![lindex $chips end]}]
 set frame [model::read_frame [write_file clean.txt [frame_text $chips 2e-6 -1]]]
 set result [model::count $frame $chips 2e-6 100]
 report model_frame_clean [expr {[dict get $result errors] == 0 && [dict get $result chips] == 100
-    && [close_to [dict get $result latency] 150e-9 1e-6] && [close_to [dict get $result least] 0.012 1e-9]}] $result
+    && [close_to [dict get $result latency] 150e-9 1e-6] && [close_to [dict get $result least] 0.012 1e-9]
+    && [dict get $result cdr_errors] == 0 && [dict get $result cdr_chips] == 100}] $result
 set frame [model::read_frame [write_file flipped.txt [frame_text $chips 2e-6 57]]]
 set result [model::count $frame $chips 2e-6 100]
-report model_frame_one_flipped [expr {[dict get $result errors] == 1}] $result
+report model_frame_one_flipped [expr {[dict get $result errors] == 1 && [dict get $result cdr_errors] == 1}] $result
 set frame [model::read_frame [write_file lp.txt [frame_text $chips 5e-6 -1]]]
 set result [model::count $frame $chips 2e-6 100]
 report model_frame_wrong_chip_period_errs [expr {[dict get $result errors] > 0}] $result
@@ -162,13 +166,14 @@ foreach {case tau_fast} {typical 8.33 slow_averager 83.3} {
     set out [file join $scratch $case frame.txt]
     if {[catch {
         exec iverilog -g2012 -I [file join $scratch $case] -o $vvp \
-            [file join $root model haste_slicer.sv] [file join $root model haste_slicer_tb.sv] 2>@1
+            [file join $root model haste_slicer.sv] [file join $root rtl haste_cdr.sv] [file join $root model haste_slicer_tb.sv] 2>@1
         exec vvp -n $vvp +chips=$chips_path +out=$out +chip_ns=2000 +high_v=0.3 +index=0.09 +counted=100 2>@1
         set result [model::count [model::read_frame $out] $chips 2e-6 100]
     } message]} {
         report model_icarus_$case 0 $message
         continue
     }
-    set expected [expr {$case eq "typical" ? [dict get $result errors] == 0 : [dict get $result errors] > 0}]
+    set expected [expr {$case eq "typical" ? [dict get $result errors] == 0 && [dict get $result cdr_errors] == 0
+        && [dict get $result cdr_chips] == 100 : [dict get $result errors] > 0}]
     report model_icarus_$case $expected $result
 }

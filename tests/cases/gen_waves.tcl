@@ -120,7 +120,7 @@ proc envelope {chips chip overdrive overrides dip} {
 # (env and thr exchanged)
 proc write_case {name edges stop current chips chip args} {
     set opt [dict merge {-columns {time v(dout) qvdd v(xdut.env) v(xdut.thr)} -overdrive 0.012
-        -overrides {} -dip {} -swap 0} $args]
+        -overrides {} -dip {} -swap 0 -strobes {}} $args]
     set columns [dict get $opt -columns]
     set level 0
     set outs [list [list 0.0 0]]
@@ -131,7 +131,22 @@ proc write_case {name edges stop current chips chip args} {
     }
     lappend outs [list $stop $level]
     set envs [envelope $chips $chip [dict get $opt -overdrive] [dict get $opt -overrides] [dict get $opt -dip]]
-    set times [lsort -real -unique [concat [lmap p $outs {lindex $p 0}] [lmap p $envs {lindex $p 0}]]]
+
+    # clock-recovery strobes {time chip}: the chip output changes 5 ns ahead of a one-clock strobe
+    set valids [list [list 0.0 0]]
+    set recovered [list [list 0.0 0]]
+    set last 0
+    foreach strobe [dict get $opt -strobes] {
+        lassign $strobe t value
+        lappend valids [list $t 0] [list [expr {$t + $::ramp}] 1] [list [expr {$t + 250e-9}] 1] \
+            [list [expr {$t + 250e-9 + $::ramp}] 0]
+        lappend recovered [list [expr {$t - 5e-9 - $::ramp}] $last] [list [expr {$t - 5e-9}] $value]
+        set last $value
+    }
+    lappend valids [list $stop 0]
+    lappend recovered [list $stop $last]
+    set times [lsort -real -unique [concat [lmap p $outs {lindex $p 0}] [lmap p $envs {lindex $p 0}] \
+        [lmap p $valids {lindex $p 0}] [lmap p $recovered {lindex $p 0}]]]
     set times [lmap t $times {if {$t > $stop} continue; set t}]
 
     set out [open [file join $::folder $name] w]
@@ -142,7 +157,7 @@ proc write_case {name edges stop current chips chip args} {
         set thr 1.0
         if {[dict get $opt -swap]} { lassign [list $env $thr] thr env }
         set value [dict create time $t v(dout) [expr {[level_at $outs $t] * $::vdd}] qvdd [expr {$current * $t}] \
-            v(xdut.env) $env v(xdut.thr) $thr]
+            v(xdut.env) $env v(xdut.thr) $thr v(cdr_chip) [level_at $recovered $t] v(cdr_valid) [level_at $valids $t]]
         puts $out " [join [lmap c $columns {format %.10e [dict get $value $c]}] {  }]"
     }
     close $out
@@ -168,6 +183,27 @@ write_case one_short_pulse.dat [add_pulse $edges [expr {$chip * (1 + $frame::pre
     $stop 10e-6 $chips $chip
 write_case one_long_glitch.dat [add_pulse $edges [expr {$chip * (1 + $frame::preamble) + 0.5e-6}] 0.8e-6] \
     $stop 10e-6 $chips $chip
+
+# clock-recovery strobes at the times the frame measurement expects: the chip's start, the
+# 150 ns latency and 9.5 clocks of 250.75 ns; a flipped chip, a stream one chip late, a strobe
+# left out
+proc strobes {chips chip {flip -1} {late 0} {drop -1}} {
+    set result {}
+    for {set k 10} {$k < [llength $chips] - 1} {incr k} {
+        if {$k == $drop} continue
+        set value [lindex $chips [expr {$k - $late}]]
+        if {$k == $flip} { set value [expr {!$value}] }
+        lappend result [list [expr {$chip * (1 + $k) + $::latency + 9.5 * 250.75e-9}] $value]
+    }
+    return $result
+}
+set cdr_columns {time v(dout) qvdd v(xdut.env) v(xdut.thr) v(cdr_chip) v(cdr_valid)}
+write_case cdr_clean.dat $edges $stop 10e-6 $chips $chip -columns $cdr_columns -strobes [strobes $chips $chip]
+write_case cdr_flipped.dat $edges $stop 10e-6 $chips $chip -columns $cdr_columns \
+    -strobes [strobes $chips $chip [expr {$frame::preamble + 9}]]
+write_case cdr_one_late.dat $edges $stop 10e-6 $chips $chip -columns $cdr_columns -strobes [strobes $chips $chip -1 1]
+write_case cdr_dropped.dat $edges $stop 10e-6 $chips $chip -columns $cdr_columns \
+    -strobes [strobes $chips $chip -1 0 [expr {$frame::preamble + 5}]]
 
 # least overdrive cases on the clean fast frame
 write_case overdrive_doubled.dat $edges $stop 10e-6 $chips $chip -overdrive 0.024

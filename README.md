@@ -5,18 +5,20 @@ haste-slicer is an ASK data-slicer hard macro for SKY130 receivers, such as tire
 A body-tied NMOS follower rectifies the carrier onto a hold capacitor. The follower and its replica sit in isolated p-wells with the body tied to the source, and the replica, stacked on a diode NMOS and a poly drop, sets the follower's gate. The envelope therefore rests one gate-source voltage plus that drop above ground at every corner. The hold node drives both slicer inputs, once directly and once through an RC averager that forms the threshold, so the follower's threshold, drift and conversion gain are common to both.
 
 ```
-             +-----------+  env   +-----------------------+   sout   +--------+
- rfin ------>| rectifier |---+--->| inp                   |--------->| shaper |---> dout
- (50 ohm)    +-----------+   |    |        slicer         |          +--------+
-                   ^         |    |                       |
-                   |   +-----------+  thr                 |
+             +-----------+  env   +-----------------------+   sout   +--------+  dout   +-----------+
+ rfin ------>| rectifier |---+--->| inp                   |--------->| shaper |--------->| haste_cdr |--> chip, data,
+ (50 ohm)    +-----------+   |    |        slicer         |          +--------+          |   (RTL)   |    strobes, locked,
+                   ^         |    |                       |                     clk ---->|           |    code_error
+                   |   +-----------+  thr                 |                              +-----------+
                    |   | threshold |-------------------->| inn
                    |   +-----------+                      |
                    |         ^ lp, lpb                    |
              +----------------------------------------------+
- iref ------>|          bias  (nbias, prect, lpb)           |<--- lp
+ iref ------>|     bias  (nbias, prect, nslc, lpb)          |<--- lp
              +----------------------------------------------+
 ```
+
+The analog macro ends at dout. The clock recovery, `rtl/haste_cdr.sv`, is a separate digital block for the kit's standard cells that takes dout and a 4 MHz clock and delivers the chips, the Manchester bits with their strobes, a lock flag and a code-error strobe (datasheet, section Clock recovery).
 
 ## Pins
 
@@ -133,13 +135,15 @@ The longer runs are make targets outside CI, each writing its table into `doc/`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on these machines, and its verdict decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`. It also needs ngspice 45, Magic and KLayout, Icarus Verilog (iverilog and vvp) for the model, tclsh 8.6, GNU make, patch, and the sky130A kit under `$PDK_ROOT`. `make layout-png` draws the layout pictures with KLayout's Python module under `$PYTHON_EXE`.
+The project needs `signoff`, the sign-off command installed on these machines, and its verdict decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`. It also needs ngspice 45 with its Icarus co-simulation (d_cosim), Magic and KLayout, Icarus Verilog (iverilog and vvp) for the model and the clock recovery, Verilator for the RTL's lint, OpenROAD with its flow scripts under `$FLOW_HOME` for the clock recovery's layout, tclsh 8.6, GNU make, patch, and the sky130A kit under `$PDK_ROOT`. `make layout-png` draws the layout pictures with KLayout's Python module under `$PYTHON_EXE`.
 `make plots` draws the amplitude sweep, the slicer delay against overdrive and the slow_cold frame into `doc/` with gnuplot (Debian's `gnuplot-nox`), which CI neither needs nor installs.
 
 ## Folders
 
 | Folder | Content |
 |---|---|
+| `rtl/` | the clock recovery, its self-checking bench around the model and its reset test |
+| `flow/` | the clock recovery's script and configuration for the stock OpenROAD flow |
 | `cells/` | the five blocks and the top level |
 | `layout/` | the Magic scripts of the drawn slicer, threshold, bias and shaper, and their shared painting primitives |
 | `benches/` | ngspice decks, the generator of the frame envelopes (`make frames` writes them into `build/frames/`), the frame measurement |
