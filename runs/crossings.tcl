@@ -56,7 +56,7 @@ foreach row $rows {
             met { lappend line "[format %.4g $value], met" }
             missed {
                 lappend line "**[format %.4g $value], missed**"
-                lappend misses "$name at $where ([format %.4g $value] [dict get $entry unit])"
+                lappend misses "$name at $where ([string trim "[format %.4g $value] [dict get $entry unit]"])"
             }
             default {
                 record::fail "row $name at $where: [dict get $entry status]"

@@ -192,7 +192,7 @@ foreach {bench result} $runs {
         regexp {\(([^)]*)\)} [dict get $entry text] -> bound
         set status [dict get $entry status]
         set value [dict get $entry value]
-        set value [expr {$value eq "" ? "no figure" : "[format %.4g $value] [dict get $entry unit]"}]
+        set value [expr {$value eq "" ? "no figure" : [string trim "[format %.4g $value] [dict get $entry unit]"]}]
         if {[dict get $entry verdict] ne "met"} {
             lappend failed_rows "$name at $corner ($value, $status)"
             if {[dict get $entry verdict] eq "failed"} { record::fail "row $name at $corner: $status" }

@@ -73,7 +73,8 @@ proc record::sim {command} {
         if {[string trim $line] eq ""} continue
         if {[regexp {^row (\w+), ([^:]+): (.*)$} $line -> name status rest]} {
             set value ""; set unit ""
-            regexp {^(\S+) (\S+) \(} $rest -> value unit
+            # a figure without a unit (a count) is printed as "2 (at most 1)"
+            regexp {^(\S+)(?: (\S+))? \(} $rest -> value unit
             if {![string is double -strict $value]} { set value "" }
             set verdict [expr {[string match "met*" $status] ? "met" : ([string match "missed*" $status] ? "missed" : "failed")}]
             dict set rows $name [dict create status $status verdict $verdict value $value unit $unit text $rest]
