@@ -94,9 +94,9 @@ Electrical characteristics
 
 Min and max are taken over the four locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss,
 1.62 V, -40 C, R and C high), fast_hot (ff, 1.98 V, 125 C, R and C low) and hot_rc_high (ff,
-1.62 V, 125 C, R and C high). Transistor figures come from the whole macro with the slicer and the
-threshold simulated from their extracted layouts and the rectifier, bias and shaper from their
-schematics.
+1.62 V, 125 C, R and C high). Transistor figures come from the whole macro with all five blocks
+simulated from their extracted layouts and the top-level wire loads of benches/macro_wires.inc,
+which come from the extraction of the assembled macro, unless a line names another view.
 
 The runs that made them are: CI, ``signoff run signoff/haste_slicer.toml`` through ``.ci/run`` on a
 clean clone; model, ``signoff sim signoff/haste_slicer.toml model`` at the four corners; sweep,

@@ -116,18 +116,18 @@ Findings
    * - DR20
      - The threshold settles late, so a fast frame gives settled edges only 6 to 8 chips before its first two-chip run, and a low-power frame 6 to 10. Clock recovery that needs 8 preamble chips to lock misses its anchor, and a logic bench with no corners runs the model at its default parameters.
      - clock recovery fails at slow_cold and hot_rc_high
-     - A rule for the clock recovery: lock after three edge spacings in their windows, bit pairing from the first two-chip run whether or not locked, and the per-corner model bench runs the logic on its 1000-chip frames with the fitted parameters.
-     - the clock-recovery rows in the frames and the model bench, listed as not built yet
+     - The clock recovery locks after three edge spacings in their windows and pairs bits from the first two-chip run whether or not locked. The per-corner model bench runs the RTL on each of its 1000-chip frames with the fitted parameters.
+     - cdr_fast_errors and cdr_lp_errors on frame_fast_9 and frame_lp_9 with the RTL co-simulated at every corner, and model_cdr_prbs_errors on the model bench
    * - DR21
      - A phase correction of one sample an edge cannot follow a 5% rate offset in the low-power range, where 20 samples a chip drift one sample a chip against 0.5 to 0.75 edges a chip, and 15% pulse-width error biases rising and falling edges apart.
      - chips lost at 5% offset
-     - A rule for the clock recovery: a first-order loop that moves the phase by half the measured error at each accepted edge, judged on the mean of rising and falling edges.
-     - cdr_bench at 5% either side with 15% pulse-width error in both ranges, not built yet
+     - Each accepted edge moves the phase by half its measured error, and the chip period is trained on the edge spacings, so that a rate offset leaves no standing error (design note "Clock recovery phase loop").
+     - cdr_bench at 5% either side with 15% pulse-width error in both ranges
    * - DR22
      - A glitch makes two edges 1 to 3 samples apart, which shift the phase counter, break the spacing window and drop lock until the next preamble. A vote of three adjacent samples is outvoted by a 625 ns low-power glitch.
      - lock lost on one glitch
-     - A rule for the clock recovery: a deglitcher ahead of the edge detector accepts a level held longer than an eighth of a chip, and the vote spans more than an eighth of a chip.
-     - glitch cases in cdr_bench with locked held high, not built yet
+     - A deglitcher ahead of the edge detector accepts a level held in 2 of the last 3 samples (fast) or 4 of the last 7 (low-power), which no glitch of an eighth of a chip reaches, and the vote spans half a chip.
+     - glitch cases in cdr_bench with locked held high; the same glitches on top of 5% rate offset and 15% pulse-width error are a stress case counted apart, which the fast range misses by 7 chips in 1000
    * - DR23
      - Drawing the rectifier adds gate and env parasitics to the thinnest own row, the 200 mV envelope step (25.07 mV at fast_hot against 25 mV). The schematic put rfin on the input capacitor's first (top) plate where the plan puts it on the bottom plate, and the top level's estimated wire capacitors are ideal elements that LVS refuses.
      - row missed after drawing, LVS mismatch
