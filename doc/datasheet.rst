@@ -98,6 +98,12 @@ Min and max are taken over the four locked corners: typical (tt, 1.8 V, 27 C), s
 simulated from their extracted layouts and the top-level wire loads of benches/macro_wires.inc,
 which come from the extraction of the assembled macro, unless a line names another view.
 
+The values in this table have not been refreshed since the rectifier, bias and shaper were drawn,
+the slicer got its own gate line and the hold capacitor was doubled. They come from the CI run on
+the circuit before that work, with the rectifier, bias and shaper from their schematics. The
+README's tables hold every row at every corner from the last CI run on today's circuit, with all
+five blocks extracted.
+
 The runs that made them are: CI, ``signoff run signoff/haste_slicer.toml`` through ``.ci/run`` on a
 clean clone; model, ``signoff sim signoff/haste_slicer.toml model`` at the four corners; sweep,
 ``make amplitude-sweep``; mismatch, ``make mismatch-frames``; noise, ``signoff sim
@@ -328,4 +334,14 @@ glitches to the 5% rate offset and the 15% pulse-width error are counted apart: 
 which the spacing window at 8 samples a chip can't absorb on top of the other two errors. The
 reset test (``tclsh rtl/cdr_reset.tcl``) found no output unknown after reset from an unknown
 state. Both figures come from the RTL around the model, not from transistors.
+
+In the whole circuit, frame_fast_9 and frame_lp_9 run the RTL through ngspice's d_cosim with
+Icarus on the transistor dout, on a clock 0.3% off 4 MHz. The recovered chips matched the 32 and
+16 sent counted chips with no error at every corner (CI, five blocks extracted, RTL co-simulated).
+The stock OpenROAD flow (``flow/``) routed the block with no violation. Its worst slack was 0.32 ns
+at the slow corner (reset removal) and 0.10 ns at the fast corner (hold), with a 5% derate. The
+cells took 6,585 um2 on a 91.7 by 91.7 um die, and OpenSTA estimated 166 uW at typical with its
+default activities (design note "Clock recovery through the stock flow", run on an earlier RTL
+of the same structure). Both area and power are far over the plan's 3,000 um2 and 5 uW. The clock
+tree and the registers' clock pins alone take 21.4 uW at 4 MHz.
 

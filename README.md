@@ -66,46 +66,11 @@ The top level `cells/haste_slicer.spice` only connects the five blocks. Every de
 
 ## Results
 
-Figures come from `make check` (the test command of CI, run through `.ci/run` on a clean clone), that is `signoff run` on `signoff/haste_slicer.toml`, at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high), fast_hot (ff, 1.98 V, 125 C, res and cap low) and hot_rc_high (ff, 1.62 V, 125 C, res and cap high), with the slicer and threshold extracted and the other blocks from their schematics. The run's notes name the blocks that came from a schematic, while its row lines and `values.csv` say "schematic" for every figure of this kind of configuration, the extracted ones included. The bench named in each row made its figure.
+Figures come from `make check` (the test command of CI, run through `.ci/run` on a clean clone), that is `signoff run` on every configuration, at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high), fast_hot (ff, 1.98 V, 125 C, res and cap low) and hot_rc_high (ff, 1.62 V, 125 C, res and cap high). In `signoff/haste_slicer.toml` all five blocks are simulated from their extracted layouts with the top-level loads of `benches/macro_wires.inc`; its row lines and `values.csv` say "schematic" for every figure of this kind of configuration, the extracted ones included. `signoff/haste_slicer_macro.toml` simulates the extraction of the assembled macro ("layout"). The tables are written by `tclsh tools/results_table.tcl build/signoff/NAME` from that run; a row held at two supplies shows both values. The clock-recovery benches (cdr_bench, cdr_reset, cdr_flow) have no corners and stand at typical.
 
-| Figure | Bench | typical | slow_cold | fast_hot | hot_rc_high | Limit |
-|---|---|---|---|---|---|---|
-| chip errors, fast range, 30% index, 300 mV | frame_fast_30 | 0 |  |  |  | 0 at typical |
-| chips counted | frame_fast_30 | 32 |  |  |  | 32 at typical |
-| chip errors, fast range, 9% index, 300 mV | frame_fast_9 | 0 | 0 | 0 | 0 | 0 |
-| chips counted | frame_fast_9 | 32 | 32 | 32 | 32 | 32 |
-| pulse-width error (% of T) | frame_fast_9 | 2.40 | 3.66 | 1.34 | 3.86 | 15 |
-| supply power, fast range (uW) | frame_fast_9 | 18.0 | 16.0 | 20.4 | 16.4 | 30 at typical |
-| chip errors, low-power range, 9% index, 300 mV | frame_lp_9 | 0 | 0 | 0 | 0 | 0 |
-| chips counted | frame_lp_9 | 16 | 16 | 16 | 16 | 16 |
-| pulse-width error, low-power range (% of T) | frame_lp_9 | 1.86 | 2.96 | 1.40 | 2.90 | no row |
-| supply power, low-power range (uW) | frame_lp_9 | 9.5 | 8.4 | 10.9 | 8.7 | 15 at typical |
-| chip errors, fast range, 9% index, 200 mV (stretch) | frame_fast_9_200mv | 0 | 0 | 0 | 0 | 0 |
-| chips counted (stretch) | frame_fast_9_200mv | 32 | 32 | 32 | 32 | 32 |
-| slicer offset sigma (mV) | slicer_offset | 1.63 |  |  |  | 3 |
-| least overdrive, fast range, 9%, 300 mV (mV) | frame_fast_9 | 12.33 | 11.78 | 11.99 | 9.99 | at least 9 |
-| least overdrive, low-power range, 9%, 300 mV (mV) | frame_lp_9 | 13.64 | 12.96 | 13.51 | 11.25 | at least 9 |
-| least overdrive, fast range, 9%, 200 mV (mV) | frame_fast_9_200mv | 7.60 | 7.30 | 7.16 | 6.34 | no row |
-| replica PMOS source Vsd (mV) | rectifier_op | 582 | 234 | 967 | 567 | at least 200 |
-| slicer tail above saturation, 200 mV carrier (mV) | rectifier_op | 136 | 144 | 127 | 146 | at least 100 |
-| slicer pair Vds, 300 mV carrier (mV) | rectifier_op | 489 | 183 | 842 | 463 | at least 100 |
-| envelope step at 9%, 300 mV (mV) | rectifier_op | 41.1 | 41.8 | 40.0 | 40.3 | at least 38 |
-| envelope step at 9%, 200 mV, lower of 1.62 and 1.98 V (mV) | rectifier_op | 26.16 | 26.98 | 25.07 | 25.70 | at least 25 |
-| hold-node decay slew (V/us) | rectifier_op | 0.94 | 0.86 | 1.01 | 0.84 | at least 0.8 |
-| fast averager time constant (us) | threshold_tc | 8.42 | 10.05 | 7.02 | 11.56 | 5.84 to 10.8; 7.4 to 11.8 at hot_rc_high |
-| low-power averager time constant (us) | threshold_tc | 21.0 | 25.1 | 17.5 | 29.0 | 14.6 to 27; 18.1 to 29.6 at hot_rc_high |
-| selector on-resistance, worst (kohm) | threshold_tc | 2.9 | 23.7 | 0.7 | 1.7 | 1000 |
-| slicer delay at 10 mV, fast range, slower edge (ns) | slicer_delay | 87 | 86 | 92 | 89 | 100 |
-| shaper mean current, fast range (uA) | shaper_crowbar | 0.018 | 0.015 | 0.230 | 0.111 | 0.5 |
-| shaper mean current, low-power range (uA) | shaper_crowbar | 0.009 | 0.006 | 0.091 | 0.045 | 0.2 |
-| bias unit current, fast range (uA) | bias_currents | 0.496 | 0.494 | 0.498 | 0.500 | 0.4 to 0.6 |
-| bias unit current, low-power range (uA) | bias_currents | 0.496 | 0.493 | 0.498 | 0.498 | 0.4 to 0.6 |
-| model against transistors, envelope-step-to-data delay, worse edge (%) | model | 6.85 | 3.03 | 7.11 | 11.55 | 20 |
-| model chip errors, 24 PRBS frames of 1000 chips (9 to 30%, both ranges, offset at 0 and plus and minus 3 sigma) | model | 0 | 0 | 0 | 0 | 0 |
-| slicer input-referred noise, an estimate from .noise (uV rms) | slicer_noise | 50.2 | 53.5 | 54.1 | 59.3 | 1500 |
-| poly resistor noise against 4kTR | slicer_noise | 0.999 | 0.999 | 1.000 | 0.999 | 0.8 to 1.25 |
+RESULTS_TABLES
 
-The offset sigma is over 30 fixed-seed mismatch samples at typical, and the least overdrive is the smallest 20 ns mean of env less thr on each chip's side over the middle half of the counted chips, so the two can be compared directly: the least overdrive must hold three sigma of any offset that the specification allows. The rows from the least overdrive down are the design's own budgets, held as rows of the project's configuration. The averager rows of the first three corners and of hot_rc_high have their own bounds (design note "Averager time constant at hot_rc_high"). The model rows come from the model bench, which fits the real-number model at each corner from its own block decks and compares it with the whole circuit (doc/model.rst). The noise rows are estimates from .noise at the rest operating point (design note "Slicer input noise estimate"). The model and noise figures in this table come from `signoff sim` runs of those benches at the four corners on the final circuit, and the others from the clean-clone CI run before the model was added; the clean-clone CI run with the model gave the same figures for every row. The datasheet, `doc/datasheet.rst`, gathers the figures as min, typical and max with the input range and the curves.
+The rows fast_9pct_short_pulses and macro_short_pulses miss at fast_hot and stand in `signoff/pending` (design note "Short pulses at the first threshold crossing, fast_hot"). The datasheet, `doc/datasheet.rst`, gathers the figures as min, typical and max with the input range and the curves.
 
 The runs that are too long for CI are recorded in `doc/`: the crossings of the specification's ranges (`make crossings`), the mismatch frames (`make mismatch-frames`), the least carrier amplitude under mismatch (`make least-amplitude`) and the range toggle before a frame (`make range-toggle`). `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it.
 
