@@ -25,7 +25,7 @@ while {[gets $in line] >= 0} {
     set fields [csv::split $line]
     if {[llength $fields] != 5} { close $in; fail "$path:$line_number: [llength $fields] fields" }
     lassign $fields row where value unit netlist
-    set corner [lindex $where 0]
+    set corner [string trimright [lindex $where 0] ,]
     if {$corner ni $corners} { close $in; fail "$path:$line_number: unknown corner '$corner'" }
     if {![string is double -strict $value]} { close $in; fail "$path:$line_number: '$value' is no number" }
     if {$row ni $rows} { lappend rows $row }

@@ -68,7 +68,74 @@ The top level `cells/haste_slicer.spice` only connects the five blocks. Every de
 
 Figures come from `make check` (the test command of CI, run through `.ci/run` on a clean clone), that is `signoff run` on every configuration, at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high), fast_hot (ff, 1.98 V, 125 C, res and cap low) and hot_rc_high (ff, 1.62 V, 125 C, res and cap high). In `signoff/haste_slicer.toml` all five blocks are simulated from their extracted layouts with the top-level loads of `benches/macro_wires.inc`; its row lines and `values.csv` say "schematic" for every figure of this kind of configuration, the extracted ones included. `signoff/haste_slicer_macro.toml` simulates the extraction of the assembled macro ("layout"). The tables are written by `tclsh tools/results_table.tcl build/signoff/NAME` from that run; a row held at two supplies shows both values. The clock-recovery benches (cdr_bench, cdr_reset, cdr_flow) have no corners and stand at typical.
 
-RESULTS_TABLES
+`signoff/haste_slicer.toml`:
+
+| Row | Unit | View | typical | slow_cold | fast_hot | hot_rc_high |
+|---|---|---|---|---|---|---|
+| fast_30pct_errors | chips | schematic | 0 |  |  |  |
+| fast_30pct_chips | chips | schematic | 32 |  |  |  |
+| fast_9pct_errors | chips | schematic | 0 | 0 | 0 | 0 |
+| fast_9pct_chips | chips | schematic | 32 | 32 | 32 | 32 |
+| lp_9pct_errors | chips | schematic | 0 | 0 | 0 | 0 |
+| lp_9pct_chips | chips | schematic | 16 | 16 | 16 | 16 |
+| fast_9pct_pulse_width_error | % | schematic | 2.4 | 3.654 | 1.35 | 3.75 |
+| slicer_offset_sigma | mV | schematic | 1.309 |  |  |  |
+| fast_power | uW | schematic | 20.75 |  |  |  |
+| lp_power | uW | schematic | 12.24 |  |  |  |
+| fast_9pct_200mv_errors | chips | schematic | 0 | 0 | 0 | 0 |
+| fast_9pct_200mv_chips | chips | schematic | 32 | 32 | 32 | 32 |
+| model_delay_agreement | % | schematic | 8.28 | 0.74 | 8.8 | 10.3 |
+| model_prbs_errors | chips | schematic | 0 | 0 | 0 | 0 |
+| cdr_fast_errors | chips | schematic | 0 | 0 | 0 | 0 |
+| cdr_fast_chips | chips | schematic | 32 | 32 | 32 | 32 |
+| cdr_lp_errors | chips | schematic | 0 | 0 | 0 | 0 |
+| cdr_lp_chips | chips | schematic | 16 | 16 | 16 | 16 |
+| cdr_bench_failures | failures | configured | 0 |  |  |  |
+| cdr_bench_chips | chips | configured | 26000.0 |  |  |  |
+| cdr_reset_unknowns | outputs | configured | 0 |  |  |  |
+| cdr_route_violations | violations | configured | 0 |  |  |  |
+| cdr_slack_slow | ns | configured | 0.3188 |  |  |  |
+| cdr_slack_fast | ns | configured | 0.1012 |  |  |  |
+| fast_9pct_least_overdrive | mV | schematic | 12.66 | 12.27 | 12.22 | 10.73 |
+| lp_9pct_least_overdrive | mV | schematic | 13.69 | 13.03 | 13.56 | 11.5 |
+| follower_gate_headroom | mV | configured | 553.8 | 208.4 | 937.5 | 536.7 |
+| slicer_tail_headroom | mV | configured | 137.4 | 146.4 | 126.2 | 147.1 |
+| slicer_pair_headroom | mV | configured | 487.5 | 183 | 839.4 | 461.5 |
+| envelope_step_300mv | mV | configured | 42.21 | 42.72 | 41.56 | 41.34 |
+| envelope_step_200mv | mV | configured | 26.46 / 26.81 | 27.19 / 27.5 | 25.48 / 25.87 | 25.91 / 26.34 |
+| hold_decay_slew | V/us | configured | 1.031 | 0.9415 | 1.123 | 0.911 |
+| threshold_tau_fast | us | configured | 8.42 | 10.05 | 7.022 |  |
+| threshold_tau_lp | us | configured | 21.02 | 25.1 | 17.48 |  |
+| threshold_tau_fast_hot_rc_high | us | configured |  |  |  | 11.56 |
+| threshold_tau_lp_hot_rc_high | us | configured |  |  |  | 29.02 |
+| selector_on_resistance | kohm | configured | 2.875 | 23.71 | 0.7455 | 1.675 |
+| slicer_delay_10mv | ns | schematic | 87.04 | 88.14 | 91.07 | 89.03 |
+| shaper_mean_current_fast | uA | schematic | 0.02005 | 0.01634 | 0.2161 | 0.1136 |
+| shaper_mean_current_lp | uA | schematic | 0.009253 | 0.006581 | 0.09254 | 0.04824 |
+| bias_unit_current_fast | uA | schematic | 0.4958 | 0.493 | 0.4984 | 0.4984 |
+| bias_unit_current_lp | uA | schematic | 0.4958 | 0.493 | 0.4984 | 0.4984 |
+| poly_resistor_noise |  | schematic | 0.9994 | 0.9993 | 0.9995 | 0.9991 |
+| slicer_input_noise | uV | schematic | 117.1 | 105.7 | 126.4 | 131.1 |
+| bias_slicer_unit_current | uA | schematic | 0.4963 | 0.4791 | 0.5101 | 0.4998 |
+| feedback_step | mV | schematic | 0.005475 | 0.00575 | 0.005725 | 0.0055 |
+| fast_30pct_short_pulses |  | schematic | 0 |  |  |  |
+| fast_9pct_short_pulses |  | schematic | 0 | 0 | 2 | 0 |
+| lp_9pct_short_pulses |  | schematic | 0 | 0 | 0 | 0 |
+| fast_9pct_200mv_short_pulses |  | schematic | 0 | 0 | 0 | 0 |
+| model_cdr_prbs_errors | chips | schematic | 0 | 0 | 0 | 0 |
+| pin_correction_error | % | schematic | 0.003758 | 0.004999 | 0.002067 | 0.001728 |
+
+`signoff/haste_slicer_macro.toml`:
+
+| Row | Unit | View | typical | slow_cold | fast_hot | hot_rc_high |
+|---|---|---|---|---|---|---|
+| macro_errors | chips | layout | 0 | 0 | 0 | 0 |
+| macro_chips | chips | layout | 16 | 16 | 16 | 16 |
+| macro_pulse_width_error | % | layout | 2.401 | 3.666 | 1.349 | 3.752 |
+| macro_least_overdrive | mV | layout | 12.67 | 12.2 | 12.34 | 10.71 |
+| macro_short_pulses |  | layout | 0 | 0 | 11 | 0 |
+| macro_power | uW | layout | 20.76 | 18.19 | 23.69 | 18.91 |
+| macro_latency | ns | layout | 92.25 | 104.2 | 96.82 | 135 |
 
 The rows fast_9pct_short_pulses and macro_short_pulses miss at fast_hot and stand in `signoff/pending` (design note "Short pulses at the first threshold crossing, fast_hot"). The datasheet, `doc/datasheet.rst`, gathers the figures as min, typical and max with the input range and the curves.
 
