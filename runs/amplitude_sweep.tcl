@@ -5,18 +5,9 @@ source [file join [file dirname [info script]] record.tcl]
 set full_amplitudes {100 150 200 300 500 700 1000}
 set full_corners {typical slow_cold fast_hot hot_rc_high}
 
-array set opt [list -config runs/amplitude.toml -out build/amplitude -doc doc/amplitude_sweep.rst \
-    -data doc/amplitude_sweep.dat -jobs 3 -amplitudes $full_amplitudes -corners $full_corners]
-foreach {key value} $argv {
-    if {![info exists opt($key)]} { puts stderr "amplitude_sweep: unknown option $key"; exit 2 }
-    set opt($key) $value
-}
-foreach amplitude $opt(-amplitudes) {
-    if {![string is integer -strict $amplitude] || $amplitude <= 0} {
-        puts stderr "amplitude_sweep: amplitudes are whole millivolts, got '$amplitude'"; exit 2
-    }
-}
-set opt(-amplitudes) [lsort -integer -unique $opt(-amplitudes)]
+array set opt [record::options amplitude_sweep [list -config runs/amplitude.toml -out build/amplitude \
+    -doc doc/amplitude_sweep.rst -data doc/amplitude_sweep.dat -jobs 3 -amplitudes $full_amplitudes \
+    -corners $full_corners] $argv]
 if {![llength $opt(-amplitudes)] || ![llength $opt(-corners)]} { puts stderr "amplitude_sweep: no amplitudes or corners"; exit 2 }
 
 # 300 mV is the sign-off frame itself, the others its copies at other amplitudes

@@ -6,19 +6,9 @@ set full_amplitudes {100 150 200}
 set full_corners {typical slow_cold fast_hot hot_rc_high}
 set full_seeds 10
 
-array set opt [list -config runs/least_amplitude.toml -out build/least_amplitude -doc doc/least_amplitude.rst \
-    -jobs 3 -seeds $full_seeds -amplitudes $full_amplitudes -corners $full_corners]
-foreach {key value} $argv {
-    if {![info exists opt($key)]} { puts stderr "least_amplitude: unknown option $key"; exit 2 }
-    set opt($key) $value
-}
-foreach amplitude $opt(-amplitudes) {
-    if {![string is integer -strict $amplitude] || $amplitude <= 0} {
-        puts stderr "least_amplitude: amplitudes are whole millivolts, got '$amplitude'"; exit 2
-    }
-}
-set opt(-amplitudes) [lsort -integer -unique $opt(-amplitudes)]
-if {![string is integer -strict $opt(-seeds)] || $opt(-seeds) < 2} { puts stderr "least_amplitude: -seeds needs at least 2"; exit 2 }
+array set opt [record::options least_amplitude [list -config runs/least_amplitude.toml -out build/least_amplitude \
+    -doc doc/least_amplitude.rst -jobs 3 -seeds $full_seeds -amplitudes $full_amplitudes -corners $full_corners] \
+    $argv {-seeds 2}]
 if {![llength $opt(-amplitudes)] || ![llength $opt(-corners)]} { puts stderr "least_amplitude: no amplitudes or corners"; exit 2 }
 
 proc bench_of {amplitude} {
@@ -137,16 +127,15 @@ if {[llength $sample_corners] && [llength [dict keys $least_at]] == [llength $sa
 }
 
 # views and runs
-set views {}
-set total 0.0
-set run_table [list {Bench Corner Runs Netlists Command CPU}]
+set listed {}
 foreach {bench result} $runs {
-    foreach view [dict get $result netlists] { if {$view ni $views} { lappend views $view } }
-    set total [expr {$total + [dict get $result cpu]}]
     regexp -- {--corner (\S+)} [dict get $result command] -> corners
-    lappend run_table [list $bench [join [split $corners ,] ", "] [dict get $result label] \
-        [join [dict get $result netlists] ", "] "``[dict get $result command]``" [record::minutes [dict get $result cpu]]]
+    lappend listed [list $bench [join [split $corners ,] ", "] [dict get $result label]] $result
 }
+set summary [record::run_table {Bench Corner Runs} $listed]
+set run_table [dict get $summary table]
+set views [dict get $summary views]
+set total [dict get $summary cpu]
 
 proc cell {values name} {
     return [expr {[dict exists $values $name] ? [dict get $values $name] : "**no figure**"}]
@@ -174,33 +163,14 @@ dict for {corner amplitudes} $seed_figures {
 
 # sampled rows as signoff judged them, worst over the seeds
 set misses {}
-set failed_rows {}
-set row_table [list {Row Bench Corner Bound Worst Status}]
+set seeded {}
 foreach {bench result} $runs {
-    if {![dict exists $result corner]} continue
-    set corner [dict get $result corner]
-    foreach row $rows {
-        set name [dict get $row name]
-        if {![dict exists $row samples] || ![string match $bench.* [dict get $row figure]]} continue
-        if {![dict exists $result rows $name]} {
-            record::fail "row $name printed no figure at $corner"
-            lappend row_table [list $name $bench $corner "" "" "**no figure**"]
-            continue
-        }
-        set entry [dict get $result rows $name]
-        set bound ""
-        regexp {\(([^)]*)\)} [dict get $entry text] -> bound
-        set status [dict get $entry status]
-        set value [dict get $entry value]
-        set value [expr {$value eq "" ? "no figure" : [string trim "[format %.4g $value] [dict get $entry unit]"]}]
-        if {[dict get $entry verdict] ne "met"} {
-            lappend failed_rows "$name at $corner ($value, $status)"
-            if {[dict get $entry verdict] eq "failed"} { record::fail "row $name at $corner: $status" }
-            set status "**$status**"
-        }
-        lappend row_table [list $name $bench $corner $bound $value $status]
-    }
+    if {[dict exists $result corner]} { lappend seeded $bench [dict get $result corner] $result }
 }
+set judged [record::row_table {Row Bench Corner Bound Worst Status} $seeded \
+    [lmap row $rows { expr {[dict exists $row samples] ? $row : [continue]} }]]
+set row_table [dict get $judged table]
+set failed_rows [dict get $judged missed]
 
 # rows of the included configurations, judged on the nominal runs, are listed only when missed
 set shown [lmap row $rows { expr {[dict exists $row samples] ? [dict get $row name] : [continue]} }]

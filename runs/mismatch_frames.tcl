@@ -8,15 +8,9 @@ set full_offset_samples 30
 set full_corners {slow_cold fast_hot hot_rc_high}
 set full_frames {frame_fast_9 frame_lp_9 frame_fast_9_200mv}
 
-array set opt [list -config runs/mismatch.toml -out build/mismatch -doc doc/mismatch_frames.rst -jobs 3 \
-    -seeds $full_seeds -offset_samples $full_offset_samples -corners $full_corners -frames $full_frames -runs "" -reason ""]
-foreach {key value} $argv {
-    if {![info exists opt($key)]} { puts stderr "mismatch_frames: unknown option $key"; exit 2 }
-    set opt($key) $value
-}
-foreach key {-seeds -offset_samples} {
-    if {![string is integer -strict $opt($key)] || $opt($key) < 2} { puts stderr "mismatch_frames: $key needs at least 2"; exit 2 }
-}
+array set opt [record::options mismatch_frames [list -config runs/mismatch.toml -out build/mismatch \
+    -doc doc/mismatch_frames.rst -jobs 3 -seeds $full_seeds -offset_samples $full_offset_samples -corners $full_corners \
+    -frames $full_frames -runs "" -reason ""] $argv {-seeds 2 -offset_samples 2}]
 
 # corners of each frame's own sampled rows
 set rows [record::tables $opt(-config) spec 0]
@@ -115,23 +109,17 @@ foreach corner $offset_corners {
 }
 
 # views and the runs table
-set views {}
-set total 0.0
-set run_table [list {Bench Corner "Runs" "Netlists" Command CPU}]
-foreach {key result} [concat $results $offsets] {
-    foreach view [dict get $result netlists] { if {$view ni $views} { lappend views $view } }
-    set total [expr {$total + [dict get $result cpu]}]
-}
+set listed {}
 foreach {frame corner} $runs {
-    set result [dict get $results $frame,$corner]
-    lappend run_table [list $frame $corner "nominal and $opt(-seeds) seeds" [join [dict get $result netlists] ", "] \
-        "``[dict get $result command]``" [record::minutes [dict get $result cpu]]]
+    lappend listed [list $frame $corner "nominal and $opt(-seeds) seeds"] [dict get $results $frame,$corner]
 }
 foreach corner $offset_corners {
-    set result [dict get $offsets slicer_offset,$corner]
-    lappend run_table [list slicer_offset $corner "$opt(-offset_samples) seeds" [join [dict get $result netlists] ", "] \
-        "``[dict get $result command]``" [record::minutes [dict get $result cpu]]]
+    lappend listed [list slicer_offset $corner "$opt(-offset_samples) seeds"] [dict get $offsets slicer_offset,$corner]
 }
+set summary [record::run_table {Bench Corner Runs} $listed]
+set run_table [dict get $summary table]
+set views [dict get $summary views]
+set total [dict get $summary cpu]
 
 # figures of every seed
 set seed_tables ""
@@ -153,33 +141,15 @@ foreach frame $run_frames {
 }
 
 # rows as signoff judged them, worst over the seeds
-set misses {}
-set row_table [list {Row Bench Corner Bound Worst Status}]
+set judged_runs {}
 foreach {key result} [concat $results $offsets] {
     lassign [split $key ,] bench corner
-    foreach row $rows {
-        set name [dict get $row name]
-        if {![dict exists $row samples] || ![string match $bench.* [dict get $row figure]]} continue
-        if {![dict exists $result rows $name]} {
-            record::fail "row $name printed no figure at $corner"
-            lappend row_table [list $name $bench $corner "" "" "**no figure**"]
-            lappend misses "$name at $corner (no figure)"
-            continue
-        }
-        set entry [dict get $result rows $name]
-        set bound ""
-        regexp {\(([^)]*)\)} [dict get $entry text] -> bound
-        set status [dict get $entry status]
-        set value [dict get $entry value]
-        set value [expr {$value eq "" ? "no figure" : [string trim "[format %.4g $value] [dict get $entry unit]"]}]
-        if {[dict get $entry verdict] ne "met"} {
-            lappend misses "$name at $corner ($value, $status)"
-            if {[dict get $entry verdict] eq "failed"} { record::fail "row $name at $corner: $status" }
-            set status "**$status**"
-        }
-        lappend row_table [list $name $bench $corner $bound $value $status]
-    }
+    lappend judged_runs $bench $corner $result
 }
+set judged [record::row_table {Row Bench Corner Bound Worst Status} $judged_runs \
+    [lmap row $rows { expr {[dict exists $row samples] ? $row : [continue]} }]]
+set row_table [dict get $judged table]
+set misses [dict get $judged unmet]
 
 # rows of the included configuration, judged on the nominal runs, are listed only when missed
 set shown [lmap row $rows { expr {[dict exists $row samples] ? [dict get $row name] : [continue]} }]

@@ -5,12 +5,8 @@ source [file join [file dirname [info script]] record.tcl]
 set full_corners {slow_cold hot_rc_high}
 set full_benches {frame_toggle_to_lp frame_toggle_to_fast}
 
-array set opt [list -config runs/range_toggle.toml -out build/range_toggle -doc doc/range_toggle.rst -jobs 3 \
-    -corners $full_corners -benches $full_benches]
-foreach {key value} $argv {
-    if {![info exists opt($key)]} { puts stderr "range_toggle: unknown option $key"; exit 2 }
-    set opt($key) $value
-}
+array set opt [record::options range_toggle [list -config runs/range_toggle.toml -out build/range_toggle \
+    -doc doc/range_toggle.rst -jobs 3 -corners $full_corners -benches $full_benches] $argv]
 if {![llength $opt(-corners)] || ![llength $opt(-benches)]} { puts stderr "range_toggle: no corners or benches"; exit 2 }
 
 set rows [record::tables $opt(-config) spec 0]
@@ -33,19 +29,14 @@ foreach bench $opt(-benches) {
     }
 }
 
-set views {}
-set total 0.0
-set misses {}
-set run_table [list {Direction Corner Netlists Command CPU}]
+set listed {}
+set judged_runs {}
 set figure_table [list {Direction Corner "lp at mid-rail (us)" Errors Chips "Pulse-width error (%)" "Least overdrive (mV)" "At chip" "Power (uW)"}]
-set row_table [list {Row Corner Bound Figure Status}]
 dict for {key result} $results {
     lassign [split $key ,] bench corner
-    foreach view [dict get $result netlists] { if {$view ni $views} { lappend views $view } }
-    set total [expr {$total + [dict get $result cpu]}]
     set direction [expr {[dict exists $about $bench] ? "$bench ([dict get $about $bench])" : $bench}]
-    lappend run_table [list $direction $corner [join [dict get $result netlists] ", "] \
-        "``[dict get $result command]``" [record::minutes [dict get $result cpu]]]
+    lappend listed [list $direction $corner] $result
+    lappend judged_runs $bench $corner $result
 
     set line [list $bench $corner]
     foreach name {lp_switch_us errors chips pwe_pct least_overdrive_mv least_overdrive_chip power_uw} {
@@ -53,30 +44,14 @@ dict for {key result} $results {
         lappend line [expr {$value eq "" ? "**no figure**" : $value}]
     }
     lappend figure_table $line
-
-    foreach row $rows {
-        set name [dict get $row name]
-        if {![string match $bench.* [dict get $row figure]]} continue
-        if {![dict exists $result rows $name]} {
-            record::fail "row $name printed no figure at $corner"
-            lappend row_table [list $name $corner "" "" "**no figure**"]
-            lappend misses "$name at $corner (no figure)"
-            continue
-        }
-        set entry [dict get $result rows $name]
-        set bound ""
-        regexp {\(([^)]*)\)} [dict get $entry text] -> bound
-        set status [dict get $entry status]
-        set value [dict get $entry value]
-        set value [expr {$value eq "" ? "no figure" : [string trim "[format %.4g $value] [dict get $entry unit]"]}]
-        if {[dict get $entry verdict] ne "met"} {
-            lappend misses "$name at $corner ($value, $status)"
-            if {[dict get $entry verdict] eq "failed"} { record::fail "row $name at $corner: $status" }
-            set status "**$status**"
-        }
-        lappend row_table [list $name $corner $bound $value $status]
-    }
 }
+set summary [record::run_table {Direction Corner} $listed]
+set run_table [dict get $summary table]
+set views [dict get $summary views]
+set total [dict get $summary cpu]
+set judged [record::row_table {Row Corner Bound Figure Status} $judged_runs $rows]
+set row_table [dict get $judged table]
+set misses [dict get $judged unmet]
 
 # rows of the included configuration are listed only when missed
 set shown [lmap row $rows { dict get $row name }]

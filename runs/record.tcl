@@ -257,3 +257,81 @@ proc record::circuit {} {
     }
     return "The circuit, its benches and the configurations are those of commit $commit."
 }
+
+# options over their defaults; an unknown key, a lone key or a bad count ends the script. counts
+# gives the least value of each whole-number option, and -amplitudes are whole millivolts, sorted
+proc record::options {name defaults arguments {counts {}}} {
+    if {[llength $arguments] % 2} { puts stderr "$name: option [lindex $arguments end] has no value"; exit 2 }
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} { puts stderr "$name: unknown option $key"; exit 2 }
+        dict set defaults $key $value
+    }
+    dict for {key least} $counts {
+        set value [dict get $defaults $key]
+        if {![string is integer -strict $value] || $value < $least} { puts stderr "$name: $key needs at least $least"; exit 2 }
+    }
+    if {[dict exists $defaults -amplitudes]} {
+        foreach amplitude [dict get $defaults -amplitudes] {
+            if {![string is integer -strict $amplitude] || $amplitude <= 0} {
+                puts stderr "$name: amplitudes are whole millivolts, got '$amplitude'"; exit 2
+            }
+        }
+        dict set defaults -amplitudes [lsort -integer -unique [dict get $defaults -amplitudes]]
+    }
+    return $defaults
+}
+
+# the runs table: each run's leading cells, then its netlists, command and cpu; returns the
+# table, the views of every run and their cpu seconds in all
+proc record::run_table {header runs} {
+    set table [list [concat $header {Netlists Command CPU}]]
+    set views {}
+    set total 0.0
+    foreach {cells result} $runs {
+        foreach view [dict get $result netlists] { if {$view ni $views} { lappend views $view } }
+        set total [expr {$total + [dict get $result cpu]}]
+        lappend table [concat $cells [list [join [dict get $result netlists] ", "] \
+            "``[dict get $result command]``" [record::minutes [dict get $result cpu]]]]
+    }
+    return [dict create table $table views $views cpu $total]
+}
+
+# the rows on each run {bench corner result} as signoff judged them, one line a row and run,
+# with a Bench column when the header has one; returns the table, the rows missed ("name at
+# corner (figure, status)"), those that printed no figure, and both in order as unmet. A row
+# without a figure, or one that signoff could not judge, is a failure of the run
+proc record::row_table {header runs rows} {
+    set with_bench [expr {"Bench" in $header}]
+    set table [list $header]
+    set missed {}
+    set absent {}
+    set unmet {}
+    foreach {bench corner result} $runs {
+        foreach row $rows {
+            set name [dict get $row name]
+            if {![string match $bench.* [dict get $row figure]]} continue
+            set lead [expr {$with_bench ? [list $name $bench $corner] : [list $name $corner]}]
+            if {![dict exists $result rows $name]} {
+                record::fail "row $name printed no figure at $corner"
+                lappend table [concat $lead [list "" "" "**no figure**"]]
+                lappend absent "$name at $corner (no figure)"
+                lappend unmet "$name at $corner (no figure)"
+                continue
+            }
+            set entry [dict get $result rows $name]
+            set bound ""
+            regexp {\(([^)]*)\)} [dict get $entry text] -> bound
+            set status [dict get $entry status]
+            set value [dict get $entry value]
+            set value [expr {$value eq "" ? "no figure" : [string trim "[format %.4g $value] [dict get $entry unit]"]}]
+            if {[dict get $entry verdict] ne "met"} {
+                lappend missed "$name at $corner ($value, $status)"
+                lappend unmet "$name at $corner ($value, $status)"
+                if {[dict get $entry verdict] eq "failed"} { record::fail "row $name at $corner: $status" }
+                set status "**$status**"
+            }
+            lappend table [concat $lead [list $bound $value $status]]
+        }
+    }
+    return [dict create table $table missed $missed absent $absent unmet $unmet]
+}
