@@ -78,14 +78,18 @@ range-toggle: frames layout
 # the input-range sweep, outside CI like the recorded runs above
 amplitude-sweep: AMPLITUDES = 100 150 200 300 500 700 1000
 amplitude-sweep: CORNERS = typical slow_cold fast_hot hot_rc_high
+amplitude-sweep: RANGES = fast lp
 amplitude-sweep: frames layout
-	tclsh runs/amplitude_sweep.tcl -amplitudes "$(AMPLITUDES)" -corners "$(CORNERS)" -jobs $(JOBS)
+	tclsh runs/amplitude_sweep.tcl -amplitudes "$(AMPLITUDES)" -corners "$(CORNERS)" -ranges "$(RANGES)" -jobs $(JOBS)
 
-# the least amplitude of frame_fast_9's frame under mismatch, at the corner of least overdrive
-least-amplitude: AMPLITUDES = 100 150 200
-least-amplitude: CORNERS = typical slow_cold fast_hot hot_rc_high
-least-amplitude: frames layout
-	tclsh runs/least_amplitude.tcl -amplitudes "$(AMPLITUDES)" -corners "$(CORNERS)" -seeds $(SEEDS) -jobs $(JOBS)
+# the least and the greatest usable amplitude under mismatch, at the corner of least overdrive that
+# the sweep's data gives, unless CORNER names one with its REASON
+least-amplitude: AMPLITUDES = 100 150 200 300
+greatest-amplitude: AMPLITUDES = 1000 700 500 300
+least-amplitude greatest-amplitude: RANGES = fast lp
+least-amplitude greatest-amplitude: frames layout
+	tclsh runs/usable_amplitude.tcl -end $(@:-amplitude=) -amplitudes "$(AMPLITUDES)" -ranges "$(RANGES)" -seeds $(SEEDS) \
+		-corner "$(CORNER)" -reason "$(REASON)" -jobs $(JOBS)
 
 # datasheet plots; gnuplot draws them, and the frame and delay plots rerun their benches
 plots: frames layout
@@ -93,7 +97,7 @@ plots: frames layout
 	tclsh tools/plot_delay.tcl
 	gnuplot tools/plot_amplitude.gp
 
-.PHONY: amplitude-sweep least-amplitude plots
+.PHONY: amplitude-sweep least-amplitude greatest-amplitude plots
 
 # top-level wire loads of the decks from the assembled macro's extraction, written into
 # benches/macro_wires.inc, which is committed

@@ -21,6 +21,13 @@ set frames {
     frame_fast_9_500mv  2.0 0.09 0.500 32
     frame_fast_9_700mv  2.0 0.09 0.700 32
     frame_fast_9_1000mv 2.0 0.09 1.000 32
+
+    frame_lp_9_100mv  5.0 0.09 0.100 16
+    frame_lp_9_150mv  5.0 0.09 0.150 16
+    frame_lp_9_200mv  5.0 0.09 0.200 16
+    frame_lp_9_500mv  5.0 0.09 0.500 16
+    frame_lp_9_700mv  5.0 0.09 0.700 16
+    frame_lp_9_1000mv 5.0 0.09 1.000 16
 }
 
 proc envelope {chip_us index amplitude counted} {

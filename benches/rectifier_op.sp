@@ -5,9 +5,11 @@ iref vdd iref 1u
 vlp lp 0 0
 xbias iref lp nbias nslc prect lpb vdd 0 bias
 
-* 200 mV and 300 mV carriers, each at its high and its 9% low level, then off
+* 200 mV and 300 mV carriers, each at its high and its 9% low level, then off; the 1 V
+* carrier comes after the decay, so that the decay is still taken from the 300 mV low level
 vamp amp 0 pwl(0 0 1.5u 0 1.505u 0.2 4.0u 0.2 4.05u 0.166972 6.5u 0.166972 6.55u 0.3
-+ 9.0u 0.3 9.05u 0.250459 11.5u 0.250459 11.505u 0)
++ 9.0u 0.3 9.05u 0.250459 11.5u 0.250459 11.505u 0 12.5u 0 12.505u 1.0 15.0u 1.0
++ 15.05u 0.834862 17.5u 0.834862)
 .include benches/carrier_source.inc
 
 xrect rfin env nbias prect vdd 0 rectifier
@@ -31,7 +33,7 @@ ac lin 1 433.92meg 433.92meg
 let kpin = 1 / mag(v(rfin))
 alter vkcal dc = kpin
 * 50 ps steps: the envelope step at 200 mV moves by 0.2 mV from 200 ps to 50 ps
-tran 5n 12.5u 0 50p
+tran 5n 17.5u 0 50p
 meas tran env_rest_v avg v(env) from=1.0u to=1.45u
 meas tran env_200_v avg v(env) from=3.5u to=4.0u
 meas tran env_200_low_v avg v(env) from=6.0u to=6.5u
@@ -41,6 +43,10 @@ meas tran gate_v avg v(xrect.vb) from=1.0u to=1.45u
 meas tran tail_200_low avg v(xslc.tail) from=6.0u to=6.5u
 meas tran pair_300 avg v(xslc.d1) from=8.5u to=9.0u
 meas tran tail_300 avg v(xslc.tail) from=8.5u to=9.0u
+meas tran env_1000_v avg v(env) from=14.5u to=15.0u
+meas tran env_1000_low_v avg v(env) from=17.0u to=17.5u
+meas tran pair_1000 avg v(xslc.d1) from=14.5u to=15.0u
+meas tran tail_1000 avg v(xslc.tail) from=14.5u to=15.0u
 let rise_300_mv = (env_300_v - env_rest_v) * 1000
 let step_300_mv = (env_300_v - env_300_low_v) * 1000
 let step_200_mv = (env_200_v - env_200_low_v) * 1000
@@ -50,7 +56,10 @@ let tail_vds_200_low_mv = tail_200_low * 1000
 let tail_vdsat_mv = @m.xn_sat.msky130_fd_pr__nfet_01v8[vdsat] * 1000
 let tail_margin_mv = tail_vds_200_low_mv - tail_vdsat_mv
 let pair_vds_300_mv = (pair_300 - tail_300) * 1000
+let step_1000_mv = (env_1000_v - env_1000_low_v) * 1000
+let pair_vds_1000_mv = (pair_1000 - tail_1000) * 1000
 print gate_v rise_300_mv step_300_mv step_200_mv prect_vsd_mv tail_vds_200_low_mv tail_vdsat_mv tail_margin_mv pair_vds_300_mv
+print step_1000_mv pair_vds_1000_mv
 
 * decay after the carrier stops, over the first third of the drop, where by its
 * weak-inversion slope the follower carries under a tenth of the sink current

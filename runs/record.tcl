@@ -335,3 +335,106 @@ proc record::row_table {header runs rows} {
     }
     return [dict create table $table missed $missed absent $absent unmet $unmet]
 }
+
+# the 9% frame of a range at an amplitude in mV: the sign-off frames at 300 mV, copies elsewhere
+proc record::frame_bench {range amplitude} {
+    if {$range ni {fast lp}} { error "no range $range" }
+    return [expr {$amplitude == 300 ? "frame_${range}_9" : "frame_${range}_9_cdr_${amplitude}mv"}]
+}
+
+proc record::counted {range} {
+    return [expr {$range eq "fast" ? 32 : 16}]
+}
+
+# what makes a frame usable, from the rows of the range's own 300 mV frame: each {figure min max
+# row}; a figure that has no row in one range takes the other range's
+proc record::criterion {config range} {
+    set rows [record::tables $config spec]
+    set other [expr {$range eq "fast" ? "lp" : "fast"}]
+    set result {}
+    foreach figure {errors chips pwe_pct short_pulses cdr_errors cdr_chips} {
+        set found {}
+        foreach source [list $range $other] {
+            foreach row $rows {
+                if {[dict get $row figure] ne "frame_${source}_9.$figure" || [dict exists $row samples]} continue
+                if {[dict exists $row corners] || [dict exists $row stretch]} continue
+                set found [list $figure [expr {[dict exists $row min] ? [dict get $row min] : ""}] \
+                    [expr {[dict exists $row max] ? [dict get $row max] : ""}] [dict get $row name]]
+                break
+            }
+            if {[llength $found]} break
+        }
+        if {![llength $found]} { error "no row of frame_fast_9 or frame_lp_9 bounds $figure" }
+        lappend result $found
+    }
+    return $result
+}
+
+# the figures of a frame that miss the criterion, as "figure value"; a missing figure misses
+proc record::unusable {values criterion} {
+    set misses {}
+    foreach item $criterion {
+        lassign $item figure low high
+        if {![dict exists $values $figure] || ![string is double -strict [dict get $values $figure]]} {
+            lappend misses "no $figure"
+            continue
+        }
+        set value [dict get $values $figure]
+        if {($low ne "" && $value < $low) || ($high ne "" && $value > $high)} { lappend misses "$figure $value" }
+    }
+    return $misses
+}
+
+# the sweep's data file: a dict of corner, amplitude and figure; "" and a failure if unreadable
+proc record::sweep_data {path} {
+    if {[catch {open $path r} in]} { record::fail "cannot read $path"; return "" }
+    set data [dict create]
+    set names {}
+    set number 0
+    while {[gets $in line] >= 0} {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} { set names {}; continue }
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $names]} {
+            set corner [lindex $fields 0]
+            set names [lrange $fields 1 end]
+            continue
+        }
+        if {[llength $fields] != [llength $names] + 1 || ![string is integer -strict [lindex $fields 0]]} {
+            close $in
+            record::fail "$path:$number: unparsed line '$line'"
+            return ""
+        }
+        foreach name $names value [lrange $fields 1 end] {
+            if {$value eq "NaN"} continue
+            if {![string is double -strict $value]} {
+                close $in
+                record::fail "$path:$number: '$value' is no number"
+                return ""
+            }
+            dict set data $corner [lindex $fields 0] $name $value
+        }
+    }
+    close $in
+    if {![dict size $data]} { record::fail "$path holds no figures" }
+    return $data
+}
+
+# the corner of least overdrive at an amplitude, from the sweep's data; a corner whose frame
+# there was not usable or printed no overdrive comes first, and "" when no corner has the amplitude
+proc record::least_overdrive_corner {data amplitude criterion} {
+    set worst ""
+    set least ""
+    dict for {corner amplitudes} $data {
+        if {![dict exists $amplitudes $amplitude]} continue
+        set values [dict get $amplitudes $amplitude]
+        if {[llength [record::unusable $values $criterion]] || ![dict exists $values least_overdrive_mv]} {
+            set value -1e9
+        } else {
+            set value [dict get $values least_overdrive_mv]
+        }
+        if {$worst eq "" || $value < $least} { set worst $corner; set least $value }
+    }
+    return $worst
+}

@@ -98,3 +98,81 @@ lassign [record_run mismatch mismatch_frames {-seeds 2 -offset_samples 2 -runs f
 report record_mismatch_missed_row_fails [expr {$code == 1
     && [string match "*- fast_9pct_least_overdrive_mismatch at slow_cold (8.4 mV, missed on the schematic)*" $doc]
     && [string match "*slow_cold*1.62*4.86*8.4*frame_fast_9, seed 2*3.54*" $doc]}] $output
+
+# usable frames: the bounds of the 300 mV frames' rows, the low-power frame taking the fast one's
+# pulse-width bound, which has no row of its own
+lassign [record_eval {
+    puts "fast=[record::criterion signoff/haste_slicer.toml fast]"
+    puts "lp=[record::criterion signoff/haste_slicer.toml lp]"
+    set criterion [record::criterion signoff/haste_slicer.toml fast]
+    puts "clean=[record::unusable {errors 0 chips 32 pwe_pct 15.0 short_pulses 1 cdr_errors 0 cdr_chips 33} $criterion]"
+    puts "bad=[record::unusable {errors 0 chips 31 pwe_pct 15.1 short_pulses 2 cdr_errors 1} $criterion]"
+}] code output
+report record_criterion_from_rows [expr {!$code
+    && [string match "*fast=\{errors {} 0 fast_9pct_errors\} \{chips 32 32 fast_9pct_chips\} \{pwe_pct {} 15 fast_9pct_pulse_width_error\} \{short_pulses {} 1 fast_9pct_short_pulses\} \{cdr_errors {} 0 cdr_fast_errors\} \{cdr_chips 32 {} cdr_fast_chips\}*" $output]
+    && [string match "*lp=\{errors {} 0 lp_9pct_errors\} \{chips 16 16 lp_9pct_chips\} \{pwe_pct {} 15 fast_9pct_pulse_width_error\} \{short_pulses {} 1 lp_9pct_short_pulses\} \{cdr_errors {} 0 cdr_lp_errors\} \{cdr_chips 16 {} cdr_lp_chips\}*" $output]
+    && [string match "*clean=\n*" $output]
+    && [string match "*bad=\{chips 31\} \{pwe_pct 15.1\} \{short_pulses 2\} \{cdr_errors 1\} \{no cdr_chips\}*" $output]}] $output
+
+# the corner of least overdrive from a sweep's data, the smaller value first and last, an
+# unusable frame ahead of every overdrive, and a garbled file
+set corner_script [string map [list CASES $record_cases] {
+    set criterion [record::criterion signoff/haste_slicer.toml fast]
+    set usable {errors 0 chips 32 pwe_pct 2 short_pulses 0 cdr_errors 0 cdr_chips 32}
+    puts "later=[record::least_overdrive_corner [record::sweep_data CASES/sweep_fast.dat] 100 $criterion]"
+    puts "first=[record::least_overdrive_corner [dict create a [dict create 100 [dict replace $usable least_overdrive_mv 1.5]] b [dict create 100 [dict replace $usable least_overdrive_mv 2.5]]] 100 $criterion]"
+    puts "unusable=[record::least_overdrive_corner [record::sweep_data CASES/sweep_lp.dat] 100 [record::criterion signoff/haste_slicer.toml lp]]"
+    puts "absent=[record::least_overdrive_corner [record::sweep_data CASES/sweep_fast.dat] 700 $criterion]"
+    puts "nan=[dict exists [record::sweep_data CASES/sweep_fast.dat] hot_rc_high 150 errors]"
+    puts "garbled=[record::sweep_data CASES/sweep_garbled.dat]"
+    puts "failures=[llength $record::failures]"
+}]
+lassign [record_eval $corner_script] code output
+report record_least_overdrive_corner [expr {!$code && [string match "*later=slow_cold*" $output]
+    && [string match "*first=a*" $output] && [string match "*unusable=fast_hot*" $output]
+    && [string match "*absent=\n*" $output] && [string match "*nan=0*" $output]}] $output
+report record_sweep_data_garbled_fails [expr {!$code && [string match "*sweep_garbled.dat:2: '3.3x' is no number*" $output]
+    && [string match "*garbled=\n*" $output] && [string match "*failures=1*" $output]}] $output
+
+# the sweep in both ranges
+lassign [record_run sweep amplitude_sweep {-amplitudes "300 1000" -corners "typical slow_cold" -out out -doc doc.rst -data fast.dat -data_lp lp.dat}] code doc output
+report record_sweep_unusable_frames_fail [expr {$code == 1
+    && [string match "*- 1000 mV (frame_fast_9_cdr_1000mv) at slow_cold: errors 32, pwe_pct 100.0, cdr_errors 32\n- 1000 mV (frame_lp_9_cdr_1000mv) at slow_cold: short_pulses 2\n*" $doc]
+    && [string match "*Fast range. Only 300 mV gave a usable frame at every corner.*The upper edge lies between 300 and 1000 mV.*" $doc]
+    && [string match "*Low-power range. Only 300 mV*" $doc]}] $output
+set written [string map [list WORK [file join $record_work sweep]] {
+    set data [record::sweep_data WORK/fast.dat]
+    puts "figures=[dict get $data slow_cold 1000]"
+    puts "lp=[dict get [record::sweep_data WORK/lp.dat] typical 300 cdr_chips]"
+}]
+lassign [record_eval $written] code output
+report record_sweep_data_written [expr {!$code
+    && [string match "*figures=errors 32 chips 32 least_overdrive_mv 25.1 least_overdrive_chip 1 pwe_pct 100.0 short_pulses 0 cdr_errors 32 cdr_chips 32*" $output]
+    && [string match "*lp=16*" $output]}] $output
+
+# least and greatest usable amplitude
+set sweeps "-sweep [file join $record_cases sweep_fast.dat] -sweep_lp [file join $record_cases sweep_lp.dat]"
+lassign [record_run least usable_amplitude "-end least -amplitudes '100 150' -seeds 2 $sweeps -out out -doc doc.rst"] code doc output
+set in [open [file join $record_work least calls.log]]
+set calls [read $in]
+close $in
+report record_least_steps_up [expr {$code == 0
+    && [string match "*is therefore 150 mV.*" $doc]
+    && [string match "*fast*slow_cold*least overdrive at 100 mV*(2.7 mV)*lp*fast_hot*was not usable there*" $doc]
+    && [string match "*   * - 100\n     - 2\n     - 0\n     - 32\n     - 21.25*     - **pwe_pct 21.25***" $doc]
+    && [regexp {frame_fast_9_cdr_100mv --corner slow_cold --samples 2.*\n.*frame_lp_9_cdr_100mv --corner fast_hot.*\n.*frame_fast_9_cdr_150mv --corner slow_cold.*\n.*frame_lp_9_cdr_150mv --corner fast_hot --samples 2[^\n]*\n?$} $calls]}] $output
+lassign [record_run greatest usable_amplitude {-end greatest -amplitudes "700 1000" -seeds 2 -corner slow_cold -reason "the 1.62 V supply" -out out -doc doc.rst}] code doc output
+report record_greatest_steps_down [expr {$code == 0
+    && [string match "*Greatest amplitude under mismatch*is therefore 700 mV.*" $doc]
+    && [string match "***errors 32, pwe_pct 100.0, cdr_errors 32***" $doc]
+    && [string match "***cdr_errors 1, cdr_chips 15***" $doc]
+    && [string match "*slow_cold*the 1.62 V supply*" $doc]}] $output
+lassign [record_run broken usable_amplitude {-end least -amplitudes 300 -ranges lp -seeds 1 -corner typical -reason "a trial" -out out -doc doc.rst}] code doc output
+report record_broken_run_fails [expr {$code == 1
+    && [string match "*unparsed line from signoff sim: Segmentation fault*" $doc]
+    && [string match "*no out/frame_lp_9/typical/spec/frame_lp_9/typical_sample_1/post.log*" $doc]
+    && [string match "*No amplitude tried was usable*" $doc]}] $output
+lassign [record_run broken usable_amplitude {-end least -amplitudes 300 -corner typical -out out -doc doc.rst}] code doc output
+report record_corner_without_reason_fails [expr {$code == 2 && $doc eq ""}] $output
+lassign [record_run broken usable_amplitude {-end middle -out out -doc doc.rst}] code doc output
+report record_unknown_end_fails [expr {$code == 2}] $output

@@ -1,0 +1,5 @@
+frame_fast_9_cdr_1000mv: fast range, 9% index, 1000 mV at the pin, with the clock recovery
+.param lp_level=0
+.include build/frames/frame_fast_9_1000mv.pwl
+.include benches/frame_bench_cdr.inc
+.end

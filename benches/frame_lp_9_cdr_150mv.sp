@@ -1,0 +1,5 @@
+frame_lp_9_cdr_150mv: low-power range, 9% index, 150 mV at the pin, with the clock recovery
+.param lp_level=1
+.include build/frames/frame_lp_9_150mv.pwl
+.include benches/frame_bench_cdr.inc
+.end

@@ -1,0 +1,5 @@
+frame_lp_9_cdr_700mv: low-power range, 9% index, 700 mV at the pin, with the clock recovery
+.param lp_level=1
+.include build/frames/frame_lp_9_700mv.pwl
+.include benches/frame_bench_cdr.inc
+.end
