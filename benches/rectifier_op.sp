@@ -26,7 +26,7 @@ xn_sat nsat nslc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 xshp sout dout vdd 0 shaper
 
 .csparam supply = {vdd}
-.save v(rfin) v(env) v(xrect.vb) v(xrect.gate) v(xslc.tail) v(xslc.d1)
+.save v(rfin) v(env) v(xrect.vb) v(xrect.gate) v(xslc.tail) v(xslc.d1) @m.xn_sat.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 ac lin 1 433.92meg 433.92meg
@@ -53,7 +53,9 @@ let step_200_mv = (env_200_v - env_200_low_v) * 1000
 * the replica's pmos source and the follower's gate share the node vb
 let prect_vsd_mv = (supply - gate_v) * 1000
 let tail_vds_200_low_mv = tail_200_low * 1000
-let tail_vdsat_mv = @m.xn_sat.msky130_fd_pr__nfet_01v8[vdsat] * 1000
+* read where the run ended before the 1 V carrier was added, because nslc moves under it
+meas tran tail_vdsat find @m.xn_sat.msky130_fd_pr__nfet_01v8[vdsat] at=12.5u
+let tail_vdsat_mv = tail_vdsat * 1000
 let tail_margin_mv = tail_vds_200_low_mv - tail_vdsat_mv
 let pair_vds_300_mv = (pair_300 - tail_300) * 1000
 let step_1000_mv = (env_1000_v - env_1000_low_v) * 1000
