@@ -1,7 +1,7 @@
 Recorded runs
 =============
 
-Five sets of runs are too long for CI. Each is a make target that calls ``signoff sim`` on its own configuration in ``runs/``, which CI never reads, and writes its table into ``doc/``. Every ``signoff sim`` command of a target writes into its own folder under ``build/``. The mismatch, range-toggle and amplitude configurations include the whole-macro configuration (the least-amplitude configuration through the amplitude one), so they simulate whatever it simulates (schematic or drawn core), and their tables name the netlists that were used. The crossing configuration holds its own corners, and simulates the drawn slicer and threshold from their extracted layouts, as the whole macro does.
+Six sets of runs are too long for CI. Each is a make target that calls ``signoff sim`` on its own configuration in ``runs/``, which CI never reads, and writes its table into ``doc/``. Every ``signoff sim`` command of a target writes into its own folder under ``build/``. The mismatch, range-toggle and amplitude configurations include the whole-macro configuration, so they simulate whatever it simulates (schematic or drawn core), and their tables name the netlists that were used. The crossing configuration holds its own corners, and simulates the drawn slicer and threshold from their extracted layouts, as the whole macro does.
 
 A target exits non-zero when a row is missed, a run crashes, a figure is missing or a line of signoff's output cannot be read. The table is written in every case, with the missed rows and the failures listed under it.
 
@@ -33,21 +33,29 @@ A target exits non-zero when a row is missed, a run crashes, a figure is missing
      - 19 min
      - 19 min
    * - ``make amplitude-sweep``
-     - frame_fast_9's frame at 100, 150, 200, 300, 500, 700 and 1000 mV at the pin, at typical, slow_cold, fast_hot and hot_rc_high, 28 frames in one command
+     - the 9% frames of both ranges with the clock recovery co-simulated, at 100, 150, 200, 300, 500, 700 and 1000 mV at the pin, at typical, slow_cold, fast_hot and hot_rc_high, 56 frames in one command
      - ``runs/amplitude.toml``
-     - ``doc/amplitude_sweep.rst`` and ``doc/amplitude_sweep.dat``
-     - 2 h 22 min
-     - 50 min
+     - ``doc/amplitude_sweep.rst``, ``doc/amplitude_sweep.dat`` and ``doc/amplitude_sweep_lp.dat``
+     - 14 h (estimate)
+     - 4 h 45 min (estimate)
    * - ``make least-amplitude``
-     - frame_fast_9's frame at 100 mV at every corner without mismatch, then with seeds 1 to 10 at the corner of least overdrive and at the other corners of the sampled rows, each corner stepped to 150 and 200 mV until every seed holds
-     - ``runs/least_amplitude.toml``
+     - the same frames with seeds 1 to 10 at each range's corner of least overdrive, from 100 mV up through 150, 200 and 300 mV until both ranges are usable at every seed
+     - ``runs/amplitude.toml``
      - ``doc/least_amplitude.rst``
-     - 2 h 15 min
-     - 56 min
+     - 5 h 30 min an amplitude (estimate)
+     - 2 h an amplitude (estimate)
+   * - ``make greatest-amplitude``
+     - as least-amplitude, from 1000 mV down through 700, 500 and 300 mV
+     - ``runs/amplitude.toml``
+     - ``doc/greatest_amplitude.rst``
+     - 5 h 30 min an amplitude (estimate)
+     - 2 h an amplitude (estimate)
 
-The crossing times were measured on the full run (90 s of CPU a crossing, most of it in rectifier_op). The range-toggle time was scaled from its trial on this 8-core machine, shared with other work, where frame_toggle_to_fast at hot_rc_high took 194 s of CPU, and each range-toggle command is a single run. A mismatch command runs the nominal frame and ten seeds on three jobs, in four rounds, and a low-power frame takes about 1.7 times as long as a fast one. The amplitude sweep's time was measured on its full run, 8521 s of CPU, with 278 to 342 s of ngspice analysis a frame. The mismatch times are scaled from the part of the set on the page, which took 4 h 29 min of CPU and 1 h 44 min of wall time: a fast frame with its ten seeds took 56 min of CPU and 21 min of wall time, the low-power frame 96 and 35 min, and the three offset runs together 4 and 6 min. The least-amplitude time was measured on its run, which stopped at 100 mV because every seed held there at both sampled corners: 1417 s of CPU for the four nominal frames and 3271 and 3427 s for the ten seeds at slow_cold and fast_hot. Each step up adds about 55 min of CPU and 21 min of wall time for each corner that has not held.
+The crossing times were measured on the full run (90 s of CPU a crossing, most of it in rectifier_op). The range-toggle time was scaled from its trial on this 8-core machine, shared with other work, where frame_toggle_to_fast at hot_rc_high took 194 s of CPU, and each range-toggle command is a single run. A mismatch command runs the nominal frame and ten seeds on three jobs, in four rounds, and a low-power frame takes about 1.7 times as long as a fast one. The amplitude estimates are scaled from the trial of ``make amplitude-sweep AMPLITUDES=1000 CORNERS=typical JOBS=1`` on the slicer with the mirror-loaded first stage, whose 1 V frames took 619 s of ngspice analysis in the fast range and 1043 s in the low-power range. With the frame measurement, a fast frame with the clock recovery takes about 11 min of CPU and a low-power one about 19 min. The sweep is 28 frames of each. A least- or greatest-amplitude step runs each range's nominal frame and ten seeds, 11 frames of each range on three jobs in four rounds, and the target runs one to four steps.
 
-The sweep's frames at 300 and 200 mV are frame_fast_9 and frame_fast_9_200mv themselves, and the other five are copies with only the level changed (``make frames`` writes their envelopes). It gave zero errors from 100 to 500 mV at every corner. The 700 mV frame at slow_cold and the 1000 mV frames at slow_cold and hot_rc_high lost every chip. There env rises to between 1.28 and 1.61 V on the 1.62 V supply, and dout stops following the chips even though env still clears thr by 25 mV or more, so the upper edge of the input range is set by the slicer's input common mode at low supply, not by the threshold. The least overdrive held the 9 mV budget of the 300 mV rows only from 300 to 500 mV.
+At 300 mV the sweep's frames are frame_fast_9 and frame_lp_9 themselves. At the other amplitudes they are the decks ``benches/frame_fast_9_cdr_NNNmv.sp`` and ``benches/frame_lp_9_cdr_NNNmv.sp``, copies with only the level changed (``make frames`` writes their envelopes), which include the clock recovery as the two sign-off frames do. frame_fast_9_200mv and frame_fast_9_1000mv of CI are frames without it, so the sweep does not use them. A frame, and a seed under mismatch, is usable when it meets the bounds of the 300 mV frame's own rows: no chip error, every chip counted, pulse-width error at most 15%, at most one short pulse, no recovered-chip error and every chip compared. The low-power frame has no pulse-width row of its own, and takes the fast frame's.
+
+The least- and greatest-amplitude targets take each range's corner of least overdrive from the sweep's data files, at the first amplitude they try (100 mV for the least, 1000 mV for the greatest). A corner whose frame there was not usable ranks first. ``CORNER`` with ``REASON`` names the corner instead, and the page gives the reason. A step tries every range at its corner, and the search stops at the first amplitude that is usable at every seed in both ranges. Both targets exit non-zero when no amplitude tried is usable, when a run fails, or when a row of the whole-macro configuration is missed on a nominal run.
 
 Release run
 -----------
@@ -111,6 +119,9 @@ The targets take make variables, whose defaults are the full sets.
    * - ``CORNERS``
      - amplitude-sweep
      - typical slow_cold fast_hot hot_rc_high
+   * - ``RANGES``
+     - amplitude-sweep, least-amplitude, greatest-amplitude
+     - fast lp
    * - ``RUNS``
      - mismatch-frames
      - empty, which runs every frame of ``FRAMES`` at each corner of ``CORNERS``. A list of frame:corner pairs replaces them.
@@ -118,19 +129,19 @@ The targets take make variables, whose defaults are the full sets.
      - mismatch-frames
      - empty. A set smaller than the full one needs it unless it is a trial, and the table gives it for each frame left out.
    * - ``AMPLITUDES``
-     - least-amplitude
-     - 100 150 200
-   * - ``CORNERS``
-     - least-amplitude
-     - typical slow_cold fast_hot hot_rc_high, for the nominal frames (the seeds run at the corners of the sampled rows)
+     - least-amplitude, greatest-amplitude
+     - 100 150 200 300, and 1000 700 500 300
    * - ``SEEDS``
-     - least-amplitude
+     - least-amplitude, greatest-amplitude
      - 10
+   * - ``CORNER``, ``REASON``
+     - least-amplitude, greatest-amplitude
+     - empty, which takes the corner from the sweep's data. A corner named needs its reason.
    * - ``JOBS``
      - every target
      - 3
 
-A frame runs only at the corners of its own sampled rows in ``runs/mismatch.toml``, so frame_fast_9_200mv runs at fast_hot alone. A run with fewer seeds or offset samples writes its table as a trial and says so. The least-amplitude target fails when the corner of least overdrive has no sampled row. Its first run, with the rows at fast_hot alone, stopped there after the nominal frames (1519 s of CPU), because slow_cold had the least overdrive on the circuit with the slicer's own gate-line branch. The rows now sample slow_cold and fast_hot.
+A frame runs only at the corners of its own sampled rows in ``runs/mismatch.toml``, so frame_fast_9_200mv runs at fast_hot alone. A run with fewer seeds, amplitudes, corners or ranges than the full set writes its table as a trial and says so.
 
 The mismatch page was last recorded on part of the full set, by this command, to keep the recording near four hours of CPU. Its table lists the frames left out with the reason. The target exits non-zero while the clock-recovery rows of frame_fast_9 and frame_lp_9 stand on the pending list, because those rows print no figure yet.
 
@@ -148,5 +159,6 @@ The full runs are started by the plain targets:
    make range-toggle
    make amplitude-sweep
    make least-amplitude
+   make greatest-amplitude
 
 The range-toggle decks step lp through the macro pins' own 10 kohm driver with an ``alter`` of its source to a PWL, in a control block that runs before the frame's. The shared pin file is left exactly as the other decks use it.

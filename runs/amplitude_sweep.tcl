@@ -227,12 +227,12 @@ foreach range $ranges {
     append text "[dict get $range_names $range]. [range_sentence [dict get $usable $range] $opt(-amplitudes) "gave a usable frame at every corner"] [edge_sentence [dict get $usable $range] $opt(-amplitudes)] [range_sentence [dict get $held $range] $opt(-amplitudes) "also held a least overdrive of at least $budget mV at every corner, the budget of the 300 mV rows for three offset sigmas"]\n\n"
 }
 if {[llength $ranges] > 1} {
-    append text "[range_sentence $both $opt(-amplitudes) "were usable in both ranges at every corner"]\n\n"
+    append text "[range_sentence $both $opt(-amplitudes) "gave usable frames in both ranges at every corner"]\n\n"
 }
 append text "Run
 ---
 
-The sweep is one ``signoff sim`` command, run by ``make amplitude-sweep`` into ``$opt(-out)/`` on $opt(-jobs) jobs:
+The sweep is one ``signoff sim`` command, run by ``make amplitude-sweep`` into ``$opt(-out)/`` on $opt(-jobs) [expr {$opt(-jobs) == 1 ? "job" : "jobs"}]:
 
 .. code-block:: sh
 
