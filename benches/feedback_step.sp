@@ -3,7 +3,7 @@ feedback_step: env step when the slicer output swings with the carrier steady
 vsup vdd 0 {vdd}
 iref vdd iref 1u
 vlp lp 0 0
-xbias iref lp nbias nslc prect lpb vdd 0 bias
+xbias iref lp nbias nslc pslc pcas prect lpb vdd 0 bias
 
 * steady 300 mV carrier from 0.5 us
 vamp amp 0 pwl(0 0 0.5u 0 0.55u 0.3)
@@ -16,7 +16,7 @@ xrect rfin env nbias prect vdd 0 rectifier
 ecopy envcopy 0 env 0 1
 vswing inndrv envcopy pulse(0.02 -0.02 6u 20n 20n 1.98u 4u)
 rinn inndrv inn 1k
-xslc env inn sout nslc lp lpb vdd 0 slicer
+xslc env inn sout nslc pslc pcas lp lpb vdd 0 slicer
 xshp sout dout vdd 0 shaper
 xload dout 0 0 vdd vdd dout_buf sky130_fd_sc_hd__buf_2
 cload dout 0 20f

@@ -3,7 +3,7 @@ rectifier_op: envelope levels, steps, decay slew and the operating points of the
 vsup vdd 0 {vdd}
 iref vdd iref 1u
 vlp lp 0 0
-xbias iref lp nbias nslc prect lpb vdd 0 bias
+xbias iref lp nbias nslc pslc pcas prect lpb vdd 0 bias
 
 * 200 mV and 300 mV carriers, each at its high and its 9% low level, then off
 vamp amp 0 pwl(0 0 1.5u 0 1.505u 0.2 4.0u 0.2 4.05u 0.166972 6.5u 0.166972 6.55u 0.3
@@ -16,7 +16,7 @@ xthr env thr lp lpb vdd 0 threshold
 * inverting side takes a copy, so that env carries only its real load
 einn envcopy 0 env 0 1
 rinn envcopy inn 1k
-xslc env inn sout nslc lp lpb vdd 0 slicer
+xslc env inn sout nslc pslc pcas lp lpb vdd 0 slicer
 
 * a tail unit on the same bias line gives the saturation voltage
 vsat nsat 0 0.3
@@ -24,7 +24,7 @@ xn_sat nsat nslc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 xshp sout dout vdd 0 shaper
 
 .csparam supply = {vdd}
-.save v(rfin) v(env) v(xrect.vb) v(xrect.gate) v(xslc.tail) v(xslc.d1)
+.save v(rfin) v(env) v(xrect.vb) v(xrect.gate) v(xslc.tail) v(xslc.da)
 
 .control
 ac lin 1 433.92meg 433.92meg
@@ -39,7 +39,7 @@ meas tran env_300_v avg v(env) from=8.5u to=9.0u
 meas tran env_300_low_v avg v(env) from=11.0u to=11.5u
 meas tran gate_v avg v(xrect.vb) from=1.0u to=1.45u
 meas tran tail_200_low avg v(xslc.tail) from=6.0u to=6.5u
-meas tran pair_300 avg v(xslc.d1) from=8.5u to=9.0u
+meas tran pair_300 avg v(xslc.da) from=8.5u to=9.0u
 meas tran tail_300 avg v(xslc.tail) from=8.5u to=9.0u
 let rise_300_mv = (env_300_v - env_rest_v) * 1000
 let step_300_mv = (env_300_v - env_300_low_v) * 1000

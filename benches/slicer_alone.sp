@@ -12,10 +12,14 @@ einn inndrv cm diff 0 -0.5
 rinp inpdrv inp 20k
 rinn inndrv inn 20k
 
-* bias reference, two tail units as a diode at 1 uA
+* bias references: two tail units as a diode at 1 uA, and a folding-source unit as a
+* diode at 0.5 uA over the cascode-gate drop, as the bias block makes them in the fast range
 ibias vdd nbias 1u
 xnd1 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnd2 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrcas pbias pcas 0 sky130_fd_pr__res_high_po w=0.35 l=100
+ipbias pcas 0 0.5u
 
 * fast range
 vlpb lpbdrv 0 pwl(0 0 100n 0 110n {vdd})
@@ -23,7 +27,7 @@ rlpb lpbdrv lpb 10k
 vlp lpdrv 0 pwl(0 {vdd} 100n {vdd} 110n 0)
 rlp lpdrv lp 10k
 
-xslc inp inn out nbias lp lpb vdd 0 slicer
+xslc inp inn out nbias pbias pcas lp lpb vdd 0 slicer
 
 * wiring and the shaper's first input
 cload out 0 5f

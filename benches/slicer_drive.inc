@@ -7,7 +7,7 @@ vsup vdd 0 {vdd}
 iref vdd iref 1u
 vlp lpdrv 0 {lp_level*vdd}
 rlp lpdrv lp 10k
-xbias iref lp nbias nslc prect lpb vdd 0 bias
+xbias iref lp nbias nslc pslc pcas prect lpb vdd 0 bias
 xrect rfin env nbias prect vdd 0 rectifier
 rrf rfin 0 50
 
@@ -17,4 +17,4 @@ einp inpdrv cm diff 0 1
 rinp inpdrv inp 10k
 rinn cm inn 10k
 
-xslc inp inn sout nslc lp lpb vdd 0 slicer
+xslc inp inn sout nslc pslc pcas lp lpb vdd 0 slicer

@@ -10,19 +10,27 @@ vsup vdd 0 {vdd}
 iref vdd iref 1u
 vlp lpdrv 0 {lp_level*vdd}
 rlp lpdrv lp 10k
-xbias iref lp nbias nslc prect lpb vdd 0 bias
+xbias iref lp nbias nslc pslc pcas prect lpb vdd 0 bias
 
 * rectifier at rest behind the 50 ohm source; a carrier has no operating point
 rrf rfin 0 50
 xrect rfin env nbias prect vdd 0 rectifier
 xthr env thr lp lpb vdd 0 threshold
 
-* noiseless lifts to the envelope's level under a 300 mV carrier; vin also nulls the
-* slicer's offset and is the source that the noise is referred to
+* noiseless lifts to the envelope's level under a 300 mV carrier; vin is the source that
+* the noise is referred to
 vrise_p envup env {cm_rise}
-vin inp envup dc 0 ac 1
+vin inp nulled dc 0 ac 1
 vrise_n inn thr {cm_rise}
-xslc inp inn sout nslc lp lpb vdd 0 slicer
+
+* offset null: the hysteresis makes the dc transfer bistable, so no sweep reaches the
+* balance point. a noiseless servo with a time constant of 1e12 s holds sout at mid-rail
+* at dc and is open at every frequency that the noise run looks at
+bnull_err null_err 0 v = v(sout) - vdd / 2
+rnull null_err null_lag 1e12 noisy=0
+cnull null_lag 0 1
+bnull nulled envup v = v(null_lag)
+xslc inp inn sout nslc pslc pcas lp lpb vdd 0 slicer
 xshp sout dout vdd 0 shaper
 xload dout 0 0 vdd vdd dout_buf sky130_fd_sc_hd__buf_2
 cload dout 0 20f
@@ -61,30 +69,11 @@ let poly_noise_ratio = density^2 / (4 * 1.380649e-23 * $kelvin * $r_poly)
 let r_poly_kohm = $r_poly / 1000
 print r_poly_kohm poly_noise_ratio
 
-* offset null: coarse sweep, then 1 uV steps about the crossing; a failed meas keeps
-* its old value, so each one starts from a sentinel
-dc vin -0.025 0.025 0.0001
-let trip = 99
-meas dc trip when v(sout)=$&half cross=1
-if trip > 1
-  echo "error: sout never crosses mid-rail in the coarse sweep"
-  quit 1
-end
-let fine_from = trip - 0.0002
-let fine_to = trip + 0.0002
-dc vin $&fine_from $&fine_to 1e-6
-let trip = 99
-meas dc trip when v(sout)=$&half cross=1
-if trip > 1
-  echo "error: sout never crosses mid-rail in the fine sweep"
-  quit 1
-end
-let null_mv = trip * 1000
-print null_mv
-alter vin dc = trip
 op
+let null_mv = (v(nulled) - v(envup)) * 1000
 let sout_v = v(sout)
 let common_mode_v = v(inn)
+print null_mv
 if abs(sout_v - half) > 0.05
   echo "error: sout is not at mid-rail after the null"
   quit 1

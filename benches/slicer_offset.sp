@@ -12,7 +12,7 @@ print offset_mv
 alter vdiff dc = trip
 op
 let tail_vds_mv = v(xslc.tail) * 1000
-let pair_vds_mv = (v(xslc.d1) - v(xslc.tail)) * 1000
+let pair_vds_mv = (v(xslc.da) - v(xslc.tail)) * 1000
 let common_mode_v = v(cm)
 print tail_vds_mv pair_vds_mv common_mode_v
 .endc

@@ -4,7 +4,7 @@ vsup vdd 0 {vdd}
 iref vdd iref 1u
 vlp lpdrv 0 0
 rlp lpdrv lp 10k
-xbias iref lp nbias nslc prect lpb vdd 0 bias
+xbias iref lp nbias nslc pslc pcas prect lpb vdd 0 bias
 
 * envelope step of a 300 mV carrier turning on, from the follower's impedance
 venv envdrv 0 dc 0.70 pwl(0 0.70 10u 0.70 10.05u 0.90)
@@ -13,7 +13,7 @@ renv envdrv env 40k
 xthr env thr lp lpb vdd 0 threshold
 * slicer as the load, second input held at the step's top
 vref ref 0 0.90
-xslc ref thr sout nslc lp lpb vdd 0 slicer
+xslc ref thr sout nslc pslc pcas lp lpb vdd 0 slicer
 
 * selector test current, off in the transient
 itest 0 thr dc 0

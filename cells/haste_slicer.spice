@@ -2,10 +2,10 @@
 
 .subckt haste_slicer vdd vss rfin iref lp dout
 
-xbias iref lp nbias nslc prect lpb vdd vss bias
+xbias iref lp nbias nslc pslc pcas prect lpb vdd vss bias
 xrect rfin env nbias prect vdd vss rectifier
 xthr env thr lp lpb vdd vss threshold
-xslc env thr sout nslc lp lpb vdd vss slicer
+xslc env thr sout nslc pslc pcas lp lpb vdd vss slicer
 xshp sout dout vdd vss shaper
 
 .ends haste_slicer

@@ -3,7 +3,7 @@
 vsup vdd 0 {vdd}
 iref vdd iref 1u
 vlp lp 0 0
-xbias iref lp nbias nslc prect lpb vdd 0 bias
+xbias iref lp nbias nslc pslc pcas prect lpb vdd 0 bias
 
 * sharp steps of 9% index down at 4.0 us and up at 6.5 us; the carrier stops at 8.5 us
 vamp amp 0 pwl(0 0 1.5u 0 1.505u 0.3 4.0u 0.3 4.001u 0.250459 6.5u 0.250459 6.501u 0.3
@@ -14,7 +14,7 @@ xrect rfin env nbias prect vdd 0 rectifier
 xthr env thr lp lpb vdd 0 threshold
 einn envcopy 0 env 0 1
 rinn envcopy inn 1k
-xslc env inn sout nslc lp lpb vdd 0 slicer
+xslc env inn sout nslc pslc pcas lp lpb vdd 0 slicer
 
 .save v(rfin) v(env)
 

@@ -5,14 +5,14 @@ vsup vdd 0 {vdd}
 iref vdd iref 1u
 vlp lpdrv 0 0
 rlp lpdrv lp 10k
-xbias iref lp nbias nslc prect lpb vdd 0 bias
+xbias iref lp nbias nslc pslc pcas prect lpb vdd 0 bias
 
 venv envdrv 0 pwl(0 0.70 10u 0.70 10.05u 0.90)
 renv envdrv env 40k
 
 xthr env thr lp lpb vdd 0 threshold
 vref ref 0 0.90
-xslc ref thr sout nslc lp lpb vdd 0 slicer
+xslc ref thr sout nslc pslc pcas lp lpb vdd 0 slicer
 
 .csparam supply = {vdd}
 .save v(thr)
