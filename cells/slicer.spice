@@ -41,12 +41,14 @@ xn_mb1 o1 ca vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58
 xn_mb2 o1 ca vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xn_ma2 ca ca vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* hysteresis: while out is low about 40 nA from the pmos line (two long units in series)
+* hysteresis: while out is low about 40 nA from the pmos line (four long units in series)
 * lifts o1, which holds the decision against about 1 mV of input; it scales with the tail
 * by range, so the width holds in both
-xp_hs1 hs1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp_hs2 hs pbias hs1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp_hw o1 out hs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_hs1 hs1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_hs2 hs2 pbias hs1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_hs3 hs3 pbias hs2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_hs4 hs pbias hs3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_hw o1 out hs vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * second stage, small so that o1 slews fast; its source is four units of the pmos line,
 * 2 uA fast and 0.5 uA low-power

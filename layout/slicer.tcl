@@ -105,44 +105,38 @@ proc row_tracks {x0 pitch strip y units tracks strap_x {source_from {}} {source_
 
 load slicer_build -silent
 
-# floorplan, in um: the tail row at the bottom, the input pair above its left half and
-# the PMOS mirror with the second stage in one n-well beside the pair
+# floorplan, in um: the tail row with the nmos mirror and the second stage at the bottom,
+# the input pair above its left half, and one n-well on top with the folding sources,
+# the second stage's source, the hysteresis chain and the cascodes
 set tail_y 6.0
 set switch_y 2.0
-set tail_top 10.6
+set bottom_top 11.6
 
-set pair_bottom 11.2
+set pair_bottom 12.2
 set pair_x 2.1
 set pair_pitch 3.2
-set pair_low 14.25
-set pair_high 19.93
+set pair_low 15.25
+set pair_high 20.93
 set pair_right 20.2
-set pair_top 23.2
+set pair_top 24.2
 
-set well_left 21.6
-set well_bottom 12.2
-set well_top 32.0
-set well_right 37.3
-set stage_x 22.83
-set stage_y 17.5
-set mirror_x 24.78
-set mirror_pitch 2.2
-set mirror_low 17.2
-set mirror_high 26.8
-
-# d1 and o1 cross between the pair and the mirror on fourth metal, 5.5 um apart
-set d1_link 14.0
-set o1_link 19.5
+set well_bottom 25.6
+set well_top 41.2
+set well_right 44.0
+set source_y 34.9
+set da_bus 28.6
+set db_bus 29.3
+set out_bus 30.0
 
 # input pair, ABBA over BAAB
-set pair_tracks {d1 -0.6 tail -0.06 o1 0.6}
-set pair_d1_x [expr {$pair_x + 1.5 * $pair_pitch}]
+set pair_tracks {da -0.6 tail -0.06 db 0.6}
+set pair_da_x [expr {$pair_x + 1.5 * $pair_pitch}]
 set pair_tail_x [expr {$pair_x + 3.5 * $pair_pitch}]
-set pair_o1_x [expr {$pair_x + 2.5 * $pair_pitch}]
-set pair_straps [list d1 $pair_d1_x o1 $pair_o1_x]
+set pair_db_x [expr {$pair_x + 2.5 * $pair_pitch}]
+set pair_straps [list da $pair_da_x db $pair_db_x]
 foreach {y dummies units} [list \
-    $pair_high {xn_pd1 xn_pd2} {{xn_pa1 d1 inp tail} {xn_pb1 o1 inn tail} {xn_pb2 o1 inn tail} {xn_pa2 d1 inp tail}} \
-    $pair_low {xn_pd3 xn_pd4} {{xn_pb3 o1 inn tail} {xn_pa3 d1 inp tail} {xn_pa4 d1 inp tail} {xn_pb4 o1 inn tail}}] {
+    $pair_high {xn_pd1 xn_pd2} {{xn_pa1 da inp tail} {xn_pb1 db inn tail} {xn_pb2 db inn tail} {xn_pa2 da inp tail}} \
+    $pair_low {xn_pd3 xn_pd4} {{xn_pb3 db inn tail} {xn_pa3 da inp tail} {xn_pa4 da inp tail} {xn_pb4 db inn tail}}] {
     matched_row nfet_01v8 4 2 40 $pair_x $pair_pitch $y $dummies $units $pair_tracks inp inn
     row_tracks $pair_x $pair_pitch 1.145 $y $units $pair_tracks $pair_straps
     via 2 $pair_tail_x [expr {$y + [dict get $pair_tracks tail]}]
@@ -167,68 +161,24 @@ foreach y [list $pair_low $pair_high] {
     area m1 [expr {$pair_end + 0.9}] [expr {$y - 0.4}] $pair_right [expr {$y + 0.4}]
 }
 
-# pair straps
-vline m3 $pair_d1_x $d1_link [expr {$pair_high - 0.6}] 0.15
-vline m3 $pair_o1_x [expr {$pair_low + 0.6}] [expr {$pair_high + 1.2}] 0.15
+# pair straps run up into the n-well, where the drains fold; they cross the gate buses,
+# which is harmless because the folded drains hardly move
+vline m3 $pair_da_x [expr {$pair_low - 0.25}] $da_bus 0.15
+vline m3 $pair_db_x [expr {$pair_low + 0.6}] $db_bus 0.15
 vline m3 $pair_tail_x [expr {$tail_y + 3.0}] [expr {$pair_high - 0.06}] 0.22
+via 2 $pair_da_x $da_bus
+via 2 $pair_db_x $db_bus
 
-# mirror load, interdigitated as the pair; every gate on d1
-set mirror_tracks {d1 -0.6 vdd -0.06 o1 0.6}
-set mirror_d1_x [expr {$mirror_x + 3.5 * $mirror_pitch}]
-set mirror_o1_x [expr {$mirror_x + 2.5 * $mirror_pitch}]
-set mirror_straps [list d1 $mirror_d1_x o1 $mirror_o1_x]
-set mirror_first [expr {$mirror_x + $mirror_pitch}]
-set mirror_last [expr {$mirror_x + 4 * $mirror_pitch}]
-set mirror_end [expr {$mirror_x + 5 * $mirror_pitch}]
-foreach {y dummies units} [list \
-    $mirror_high {xp_ld1 xp_ld2} {{xp_la1 d1 d1 vdd} {xp_lb1 o1 d1 vdd} {xp_lb2 o1 d1 vdd} {xp_la2 d1 d1 vdd}} \
-    $mirror_low {xp_ld3 xp_ld4} {{xp_lb3 o1 d1 vdd} {xp_la3 d1 d1 vdd} {xp_la4 d1 d1 vdd} {xp_lb4 o1 d1 vdd}}] {
-    matched_row pfet_01v8 8 1 20 $mirror_x $mirror_pitch $y $dummies $units $mirror_tracks d1 none
-    row_tracks $mirror_x $mirror_pitch 0.645 $y $units $mirror_tracks $mirror_straps [expr {$mirror_x - 0.58}] $well_right
-    hline m2 $mirror_first $mirror_last [expr {$y + 4.32}] 0.14
-    via 2 $mirror_d1_x [expr {$y + 4.32}]
-    foreach x [list $well_right [expr {$mirror_x - 0.58}] [expr {$mirror_end + 0.58}]] {
-        via 1 $x [expr {$y + [dict get $mirror_tracks vdd]}]
-    }
-}
-
-# second stage under the o1 link, its drain straight above the sink units
-device xp_cs pfet_01v8 2 0.5 $stage_x $stage_y 0 {diffcov 40 viasrc 40 viadrn 40}
-set stage_gate [expr {$stage_y + 1.36}]
-via 1 $stage_x $stage_gate
-hline m2 $stage_x [expr {$stage_x + 0.5}] $stage_gate 0.14
-via 2 [expr {$stage_x + 0.5}] $stage_gate
-vline m3 [expr {$stage_x + 0.5}] $stage_gate $o1_link 0.22
-via 3 [expr {$stage_x + 0.5}] $o1_link
-set out_x [expr {$stage_x + 0.395}]
-via 1 $out_x $stage_y
-vline m2 $out_x [expr {$stage_y - 0.8}] $stage_y 0.18
-via 2 $out_x [expr {$stage_y - 0.8}]
-area m1 $well_left [expr {$stage_y - 0.3}] [expr {$stage_x - 0.28}] [expr {$stage_y + 0.3}]
-
-# mirror straps
-vline m3 $mirror_d1_x $d1_link [expr {$mirror_high + 4.32}] 0.15
-vline m3 $mirror_o1_x [expr {$mirror_low + 0.6}] [expr {$mirror_high + 1.2}] 0.15
-
-# links
-via 3 $pair_d1_x $d1_link
-via 3 $mirror_d1_x $d1_link
-hline m4 $pair_d1_x $mirror_d1_x $d1_link 0.15
-via 3 $pair_o1_x $o1_link
-via 3 $mirror_o1_x $o1_link
-hline m4 $pair_o1_x $mirror_o1_x $o1_link 0.15
-
-# tail row: ten tail and four sink units of 2/4 turned so that the gate heads face
-# along the row; neighbouring units of one gate line share a head (a pitch of 2.55 um
-# puts their contacts on the same spot). the three always-on units sit at the right
-# end on nbias and the eleven switched ones on nsw, with a break of 3.18 um between
-# the two groups, as between the row and its dummies, which keep their own heads
+# tail row: eight units of 2/4 turned so that the gate heads face along the row;
+# neighbouring units of one gate line share a head (a pitch of 2.55 um puts their
+# contacts on the same spot). the two always-on units sit at the right end on nbias and
+# the six switched ones on nsw, with a break of 3.18 um between the two groups, as
+# between the row and its dummies, which keep their own heads
 set tail_units {
     {xn_t3 tail nsw} {xn_t4 tail nsw} {xn_t5 tail nsw} {xn_t6 tail nsw} {xn_t7 tail nsw}
-    {xn_t8 tail nsw} {xn_t9 tail nsw} {xn_t10 tail nsw} {xn_k2 out nsw} {xn_k3 out nsw}
-    {xn_k4 out nsw} {xn_k1 out nbias} {xn_t1 tail nbias} {xn_t2 tail nbias}
+    {xn_t8 tail nsw} {xn_t1 tail nbias} {xn_t2 tail nbias}
 }
-set drain_buses {tail 3.0 out 3.8}
+set tail_bus [expr {$tail_y + 3.0}]
 set row_x0 2.1
 set row_x1 [expr {$row_x0 + 3.18}]
 set row_pitch 2.55
@@ -244,17 +194,18 @@ foreach unit $tail_units {
         set break_x [expr {$x - $row_break / 2.0}]
     }
     set previous_gate $gate
-    dict lappend drain_x $drain $x
+    lappend tail_x $x
     dict lappend gate_x $gate $x
     device $name nfet_01v8 2 4 $x $tail_y 1
-    set top [expr {$tail_y + [dict get $drain_buses $drain]}]
-    area m1 [expr {$x - 0.15}] [expr {$tail_y + 2.03}] [expr {$x + 0.15}] $top
-    via 1 $x $top
+    area m1 [expr {$x - 0.15}] [expr {$tail_y + 2.03}] [expr {$x + 0.15}] $tail_bus
+    via 1 $x $tail_bus
     area m1 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$tail_y - 2.03}]
 }
 set row_last $x
 set row_end [expr {$row_last + $row_break}]
 terminal nbias 1 [expr {[lindex [dict get $gate_x nbias] 0] + 1.275}] $tail_y
+hline m2 [lindex $tail_x 0] [lindex $tail_x end] $tail_bus
+via 2 $pair_tail_x $tail_bus
 
 # tail row dummies
 foreach {name x side} [list xn_td1 $row_x0 -1 xn_td2 $row_end 1] {
@@ -293,31 +244,205 @@ area m1 [expr {$pass_x - 0.145}] [expr {$gate_y - 0.115}] [expr {$break_x + 1.2}
 terminal lp 1 [expr {$break_x - 0.9}] $gate_y
 terminal lpb 1 [expr {$break_x + 0.9}] $gate_y
 
-# tail row buses
-foreach {net offset} $drain_buses {
-    set xs [lsort -real [dict get $drain_x $net]]
-    if {$net eq "out"} {
-        set xs [lsort -real [linsert $xs 0 $out_x]]
+# nmos mirror, ABBA between dummies, its gate heads shared along the row and strapped on
+# first metal over the drains; o1 leaves the inner drains on second metal
+set mirror_y 5.3
+set mirror_strap [expr {$mirror_y + 4.6}]
+set o1_bus [expr {$mirror_y + 5.6}]
+set mirror_dummy_x 30.0
+set mirror_x [expr {$mirror_dummy_x + 1.8}]
+set mirror_pitch 1.05
+set column 0
+foreach {name drain} {xn_ma1 ca xn_mb1 o1 xn_mb2 o1 xn_ma2 ca} {
+    set x [expr {$mirror_x + $column * $mirror_pitch}]
+    device $name nfet_01v8 0.5 8 $x $mirror_y 1
+    area m1 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$mirror_y - 4.03}]
+    if {$drain eq "ca"} {
+        area m1 [expr {$x - 0.25}] [expr {$mirror_y + 4.03}] [expr {$x + 0.25}] $mirror_strap
+    } else {
+        via 1 $x [expr {$mirror_y + 4.145}]
+        vline m2 $x [expr {$mirror_y + 4.145}] $o1_bus 0.14
+        lappend o1_x $x
     }
-    hline m2 [lindex $xs 0] [lindex $xs end] [expr {$tail_y + $offset}]
+    incr column
 }
-via 2 $pair_tail_x [expr {$tail_y + 3.0}]
-via 2 $out_x [expr {$tail_y + 3.8}]
-vline m3 $out_x [expr {$tail_y + 3.8}] [expr {$stage_y - 0.8}] 0.22
+set mirror_last [expr {$mirror_x + 3 * $mirror_pitch}]
+for {set head 0} {$head <= 4} {incr head} {
+    set x [expr {$mirror_x + ($head - 0.5) * $mirror_pitch}]
+    area m1 [expr {$x - 0.115}] [expr {$mirror_y + 3.9}] [expr {$x + 0.115}] $mirror_strap
+}
+area m1 [expr {$mirror_x - 0.64}] [expr {$mirror_strap - 0.13}] [expr {$mirror_last + 0.64}] [expr {$mirror_strap + 0.13}]
+set mirror_dummy_end [expr {$mirror_last + 1.8}]
+foreach {name x} [list xn_md1 $mirror_dummy_x xn_md2 $mirror_dummy_end] {
+    device $name nfet_01v8 0.5 8 $x $mirror_y 1
+    area m1 [expr {$x - 0.64}] 0 [expr {$x + 0.64}] [expr {$mirror_y + 4.26}]
+}
+
+# second stage beside the mirror: gate head out to a via clear of its contacts, drain
+# straight up to third metal
+set stage_x [expr {$mirror_dummy_end + 2.65}]
+set stage_y 8.0
+device xn_cs nfet_01v8 1 0.5 $stage_x $stage_y 1
+area m1 [expr {$stage_x - 0.15}] 0 [expr {$stage_x + 0.15}] [expr {$stage_y - 0.28}]
+set stage_gate_x [expr {$stage_x - 1.3}]
+area m1 $stage_gate_x [expr {$stage_y - 0.13}] [expr {$stage_x - 0.66}] [expr {$stage_y + 0.13}]
+via 1 $stage_gate_x $stage_y
+vline m2 $stage_gate_x $stage_y $o1_bus 0.14
+lappend o1_x $stage_gate_x
+set out_x $stage_x
+via 1 $out_x [expr {$stage_y + 0.395}]
+via 2 $out_x [expr {$stage_y + 0.395}]
+set mirror_right [expr {$stage_x + 2.1}]
+
+# o1 bus over the mirror, on to the second stage's gate and the o1 riser at the right
+set o1_riser_x [expr {$well_right - 1.4}]
+lappend o1_x $o1_riser_x
+hline m2 [lindex [lsort -real $o1_x] 0] [lindex [lsort -real $o1_x] end] $o1_bus 0.14
+
+# folding sources and the second stage's source: sixteen 1/8 units in one turned row,
+# ABBAABBAABBA for the folding pairs and the four second-stage units at the right end,
+# every gate head shared and strapped on second metal through the middle of the row,
+# sources up to the well ring and drains down to their buses
+set source_pitch 1.64
+set source_dummy_x 2.0
+set source_x [expr {$source_dummy_x + 2.2}]
+set source_units {
+    {xp_fa1 da} {xp_fb1 db} {xp_fb2 db} {xp_fa2 da} {xp_fa3 da} {xp_fb3 db} {xp_fb4 db} {xp_fa4 da}
+    {xp_fa5 da} {xp_fb5 db} {xp_fb6 db} {xp_fa6 da} {xp_k1 out} {xp_k2 out} {xp_k3 out} {xp_k4 out}
+}
+set bus_y [dict create da $da_bus db $db_bus out $out_bus]
+set column 0
+foreach unit $source_units {
+    lassign $unit name drain
+    set x [expr {$source_x + $column * $source_pitch}]
+    device $name pfet_01v8 1 8 $x $source_y 1
+    area m1 [expr {$x - 0.15}] [expr {$source_y + 4.03}] [expr {$x + 0.15}] $well_top
+    set bus [dict get $bus_y $drain]
+    area m1 [expr {$x - 0.15}] $bus [expr {$x + 0.15}] [expr {$source_y - 4.03}]
+    via 1 $x $bus
+    dict lappend bus_x $drain $x
+    incr column
+}
+set source_last [expr {$source_x + ($column - 1) * $source_pitch}]
+for {set head 0} {$head <= $column} {incr head} {
+    via 1 [expr {$source_x + ($head - 0.5) * $source_pitch}] $source_y
+}
+set source_dummy_end [expr {$source_last + 2.2}]
+foreach {name x} [list xp_sd1 $source_dummy_x xp_sd2 $source_dummy_end] {
+    device $name pfet_01v8 1 8 $x $source_y 1
+    area m1 [expr {$x - 0.94}] [expr {$source_y - 4.26}] [expr {$x + 0.94}] $well_top
+}
+
+# hysteresis source: four 0.42/10 units in series in a turned column beside the row, on
+# the same gate heads; second-metal bridges join their ends in turn, from vdd at the top
+# of the first to hs at the top of the last
+set chain_pitch 1.06
+set chain_x [expr {$source_dummy_end + 2.2}]
+set chain_top [expr {$source_y + 5.145}]
+set chain_bottom [expr {$source_y - 5.145}]
+set column 0
+foreach name {xp_hs1 xp_hs2 xp_hs3 xp_hs4} {
+    set x [expr {$chain_x + $column * $chain_pitch}]
+    device $name pfet_01v8 0.42 10 $x $source_y 1
+    lappend chain_xs $x
+    incr column
+}
+area m1 [expr {[lindex $chain_xs 0] - 0.15}] [expr {$source_y + 5.03}] [expr {[lindex $chain_xs 0] + 0.15}] $well_top
+foreach {a b y} [list 0 1 $chain_bottom 1 2 $chain_top 2 3 $chain_bottom] {
+    set xa [lindex $chain_xs $a]
+    set xb [lindex $chain_xs $b]
+    via 1 $xa $y
+    via 1 $xb $y
+    hline m2 $xa $xb $y 0.14
+}
+set chain_last [lindex $chain_xs end]
+via 1 $chain_last $chain_top
+for {set head 0} {$head <= 4} {incr head} {
+    via 1 [expr {$chain_x + ($head - 0.5) * $chain_pitch}] $source_y
+}
+
+# pbias strap through the heads of the row and the chain
+set pbias_left [expr {$source_x - 0.5 * $source_pitch}]
+hline m2 $pbias_left [expr {$chain_last + 0.5 * $chain_pitch}] $source_y 0.14
+terminal pbias 2 $pbias_left $source_y
+
+# hysteresis switch: source from the chain on second metal, drain to the o1 riser,
+# gate on out from below
+set hyst_x 38.6
+set hyst_y 38.5
+device xp_hw pfet_01v8 0.84 0.15 $hyst_x $hyst_y 0 {topc 0}
+set hyst_source [expr {$hyst_x - 0.22}]
+set hyst_drain [expr {$hyst_x + 0.22}]
+hline m2 $chain_last $hyst_source $chain_top 0.14
+vline m2 $hyst_source $chain_top [expr {$hyst_y + 0.33}] 0.14
+via 1 $hyst_source [expr {$hyst_y + 0.33}]
+via 1 $hyst_drain [expr {$hyst_y - 0.12}]
+hline m2 $hyst_drain $o1_riser_x [expr {$hyst_y - 0.12}] 0.14
+via 2 $o1_riser_x [expr {$hyst_y - 0.12}]
+set hyst_gate [expr {$hyst_y - 1.1}]
+area m1 [expr {$hyst_x - 0.145}] $hyst_gate [expr {$hyst_x + 0.145}] [expr {$hyst_y - 0.65}]
+via 1 $hyst_x $hyst_gate
+via 2 $hyst_x $hyst_gate
+
+# cascodes at the right end of the buses, gates joined over their heads for pcas; the ca
+# drain goes back over the chain to its riser, o1 on to the right
+set cascode_y [expr {($da_bus + $db_bus) / 2.0}]
+set ca_x 39.5
+set cb_x 41.5
+device xp_ca pfet_01v8 4 0.5 $ca_x $cascode_y 0
+device xp_cb pfet_01v8 4 0.5 $cb_x $cascode_y 0
+via 1 [expr {$ca_x - 0.395}] $da_bus
+via 1 [expr {$cb_x - 0.395}] $db_bus
+set cascode_gate [expr {$cascode_y + 2.32}]
+area m1 [expr {$ca_x - 0.23}] [expr {$cascode_gate - 0.115}] [expr {$cb_x + 0.23}] [expr {$cascode_gate + 0.115}]
+terminal pcas 1 [expr {($ca_x + $cb_x) / 2.0}] $cascode_gate
+set ca_riser_x 35.2
+set ca_link [expr {$cascode_y - 1.6}]
+via 1 [expr {$ca_x + 0.395}] $ca_link
+hline m2 $ca_riser_x [expr {$ca_x + 0.395}] $ca_link 0.14
+via 2 $ca_riser_x $ca_link
+vline m3 $ca_riser_x $mirror_strap $ca_link 0.15
+via 1 $ca_riser_x $mirror_strap
+via 2 $ca_riser_x $mirror_strap
+via 1 [expr {$cb_x + 0.395}] [expr {$cascode_y - 0.6}]
+hline m2 [expr {$cb_x + 0.395}] $o1_riser_x [expr {$cascode_y - 0.6}] 0.14
+via 2 $o1_riser_x [expr {$cascode_y - 0.6}]
+via 2 $o1_riser_x $o1_bus
+vline m3 $o1_riser_x $o1_bus [expr {$hyst_y - 0.12}] 0.15
+
+# buses under the row
+set out_riser_x 30.2
+dict lappend bus_x da $pair_da_x [expr {$ca_x - 0.395}]
+dict lappend bus_x db $pair_db_x [expr {$cb_x - 0.395}]
+dict lappend bus_x out $out_riser_x
+foreach net {da db out} {
+    set xs [lsort -real [dict get $bus_x $net]]
+    hline m2 [lindex $xs 0] [lindex $xs end] [dict get $bus_y $net] 0.14
+}
+
+# out: from the second stage's drain up third metal, across on fourth metal clear of the
+# ca riser, up to the out bus, and on to the hysteresis switch's gate
+set out_jog 20.0
+vline m3 $out_x [expr {$stage_y + 0.395}] $out_jog 0.15
+via 3 $out_x $out_jog
+hline m4 $out_riser_x $out_x $out_jog 0.15
+terminal out 3 $out_riser_x $out_jog
+vline m3 $out_riser_x $out_jog $out_bus 0.15
+via 2 $out_riser_x $out_bus
+vline m3 $out_riser_x $out_bus $hyst_gate 0.15
+hline m3 $out_riser_x $hyst_x $hyst_gate 0.15
 
 # tap rings
-set row_right [expr {$row_end + 2.1}]
-substrate_ring 0 0 $row_right $tail_top
+substrate_ring 0 0 $mirror_right $bottom_top
 substrate_ring 0 $pair_bottom $pair_right $pair_top
-area m1 -0.175 $tail_top [expr {$pair_right + 0.175}] $pair_bottom
-well_ring $well_left $well_bottom $well_right $well_top
+area m1 -0.175 $bottom_top [expr {$pair_right + 0.175}] $pair_bottom
+well_ring 0 $well_bottom $well_right $well_top
 
 # ports
 terminal inp 2 $pair_x [expr {($pair_low + $pair_high) / 2.0 + 2.275}]
 terminal inn 2 $pair_end [expr {($pair_low + $pair_high) / 2.0 - 2.275}]
-terminal out 3 $out_x [expr {$tail_top + 1.0}]
-terminal vdd 1 [expr {($well_left + $well_right) / 2.0}] $well_top
-terminal vss 1 [expr {$row_right / 2.0}] 0
+terminal vdd 1 [expr {$well_right / 2.0}] $well_top
+terminal vss 1 10.0 0
 
 # flat cell for the GDS
 select top cell
