@@ -45,15 +45,19 @@ proc stack {x y} {
 
 load bias_build -silent
 
-# floorplan, in um: the nmos row at the bottom, the filter above it in the same substrate
-# ring, and the pmos row with the range inverter's pfet in one n-well ring at the top
+# floorplan, in um: the nmos row at the bottom with the slicer line's sink at its right,
+# the filter above the row, the pmos row with the range inverter's pfet and the slicer
+# line's diode in one n-well ring, and the cascode-gate drop in a substrate ring on top
 set width 21.86
+set full_width 38.6
 set nmos_y 2.65
 set filter_bottom 5.3
 set filter_top 10.93
 set well_bottom 11.42
 set pmos_y 14.07
 set well_top 16.72
+set drop_bottom 17.21
+set drop_top 26.3
 
 # nmos row: the reference diodes between the prect units they set, the nslc diode beside them
 set nmos [unit_row nfet_01v8 1.705 $nmos_y {
@@ -64,6 +68,7 @@ dict for {name x} $nmos {
 }
 dummy_tie [dict get $nmos xn_d1] $nmos_y 0
 dummy_tie [dict get $nmos xn_d2] $nmos_y $width
+area m1 [expr {[dict get $nmos xn_d2] + 0.9}] 0 $width [expr {$nmos_y - 2.26}]
 
 # reference diodes on their shared head, which takes iref up
 set ref_head [expr {[dict get $nmos xn_ref1] + 1.275}]
@@ -182,20 +187,128 @@ via 1 $drain_x $n_diff
 via 1 $drain_x $p_diff
 vline m2 $drain_x $n_diff $p_diff
 
-# tap rings: one substrate ring round the nmos row and the filter, the n-well ring above
-substrate_ring 0 0 $width $filter_bottom
+
+# slicer line sink: four 2/4 units in series on nslc, turned and sharing their heads, the
+# three lower ones shorted by xn_psw in the fast range; second-metal bridges join the
+# drains in turn, from pcas at the bottom of xn_ps1 to vss at the bottom of xn_ps4
+set stack_x 24.6
+set stack_pitch 2.55
+set column 0
+foreach name {xn_ps4 xn_ps3 xn_ps2 xn_ps1} {
+    set x [expr {$stack_x + $column * $stack_pitch}]
+    place nfet_01v8 $name $x $nmos_y {w 2 l 4 guard 0} rotate
+    dict set stack $name $x
+    incr column
+}
+set stack_low [expr {$nmos_y - 2.145}]
+set stack_high [expr {$nmos_y + 2.145}]
+area m1 [expr {[dict get $stack xn_ps4] - 0.15}] 0 [expr {[dict get $stack xn_ps4] + 0.15}] [expr {$nmos_y - 2.03}]
+foreach {a b y} [list xn_ps4 xn_ps3 $stack_high xn_ps3 xn_ps2 $stack_low xn_ps2 xn_ps1 $stack_high] {
+    via 1 [dict get $stack $a] $y
+    via 1 [dict get $stack $b] $y
+    hline m2 [dict get $stack $a] [dict get $stack $b] $y 0.14
+}
+for {set head 0} {$head <= 4} {incr head} {
+    via 1 [expr {$stack_x + ($head - 0.5) * $stack_pitch}] $nmos_y
+}
+hline m2 $slc_head [expr {$stack_x + 3.5 * $stack_pitch}] $nmos_y 0.14
+
+# range switch across the three lower units: source to the ring, drain to the bridge
+# above xn_ps2 and xn_ps1, gate on lpb
+set switch_x 35.8
+set switch_y 2.9
+place nfet_01v8 xn_psw $switch_x $switch_y {w 2 l 0.15 guard 0 topc 0}
+set switch_tie [expr {$switch_x - 1.0}]
+area m1 [expr {$switch_tie - 0.15}] 0 [expr {$switch_tie + 0.15}] [expr {$switch_y + 0.23}]
+area m1 $switch_tie [expr {$switch_y - 0.1}] [expr {$switch_x - 0.22}] [expr {$switch_y + 0.23}]
+via 1 [expr {$switch_x + 0.22}] [expr {$switch_y + 0.6}]
+vline m2 [expr {$switch_x + 0.22}] [expr {$switch_y + 0.6}] $stack_high 0.14
+hline m2 [dict get $stack xn_ps1] [expr {$switch_x + 0.22}] $stack_high 0.14
+set switch_gate [expr {$switch_y - 1.12}]
+stack $switch_x $switch_gate
+set lpb_x 21.0
+hline m3 $lpb_x $switch_x $switch_gate 0.15
+set n_lpb [expr {$filter_bottom + 0.355 + 0.21}]
+vline m3 $lpb_x $switch_gate $n_lpb 0.15
+via 2 $lpb_x $n_lpb
+hline m2 [expr {19.6 + 0.395}] $lpb_x $n_lpb 0.14
+
+# pslc diode, one folding-source unit of 1/8 drawn flat: source out to the left and up
+# to the ring, drain tied to the upper gate head
+set psl_x 28.0
+place pfet_01v8 xp_psl $psl_x $pmos_y {w 1 l 8 guard 0}
+set psl_source [expr {$psl_x - 4.145}]
+set psl_drain [expr {$psl_x + 4.145}]
+area m1 [expr {$psl_x - 5.15}] [expr {$pmos_y - 0.13}] [expr {$psl_source + 0.115}] [expr {$pmos_y + 0.13}]
+area m1 [expr {$psl_x - 5.3}] [expr {$pmos_y - 0.13}] [expr {$psl_x - 5.0}] $well_top
+area m1 [expr {$psl_drain - 0.345}] [expr {$pmos_y + 0.4}] [expr {$psl_drain + 0.115}] [expr {$pmos_y + 0.935}]
+stack $psl_drain $pmos_y
+
+# cascode-gate drop: eight 12.5 um segments in series and a dummy at each side, turned
+# so that the segments run along the row; both ends on the left
+set drop_x [expr {$full_width - 1.3 - ($segment + 4.16) / 2.0}]
+set drop_y [expr {($drop_bottom + $drop_top) / 2.0}]
+place res_high_po_0p35 xr_cas $drop_x $drop_y [list l $segment nx 10 guard 0] rotate
+set drop_left1 [expr {$drop_x - $head_outer}]
+set drop_left2 [expr {$drop_x - $head_inner}]
+set drop_right1 [expr {$drop_x + $head_inner}]
+set drop_right2 [expr {$drop_x + $head_outer}]
+set drop_strips {}
+for {set k 0} {$k < 10} {incr k} {
+    lappend drop_strips [expr {$drop_y + ($k - 4.5) * 0.83}]
+}
+foreach {a b side} {1 2 right 2 3 left 3 4 right 4 5 left 5 6 right 6 7 left 7 8 right} {
+    if {$side eq "right"} {
+        set x1 $drop_right1
+        set x2 $drop_right2
+    } else {
+        set x1 $drop_left1
+        set x2 $drop_left2
+    }
+    area m1 $x1 [expr {[lindex $drop_strips $a] - 0.125}] $x2 [expr {[lindex $drop_strips $b] + 0.125}]
+}
+foreach {k ring} [list 0 $drop_bottom 9 $drop_top] {
+    set y [lindex $drop_strips $k]
+    foreach {x1 x2} [list $drop_left1 $drop_left2 $drop_right1 $drop_right2] {
+        area m1 $x1 [expr {min($y, $ring) - 0.125}] $x2 [expr {max($y, $ring) + 0.125}]
+    }
+}
+set drop_end_x [expr {($drop_left1 + $drop_left2) / 2.0}]
+
+# pslc up third metal to the first segment, pcas from the top of xn_ps1 round the right
+set pslc_top [lindex $drop_strips 1]
+vline m3 $psl_drain $pmos_y $pslc_top 0.15
+hline m3 $drop_end_x $psl_drain $pslc_top 0.15
+via 2 $psl_drain $pslc_top
+stack $drop_end_x $pslc_top
+set pcas_x [expr {$full_width - 1.1}]
+set pcas_low [expr {$nmos_y - 2.145}]
+via 1 [dict get $stack xn_ps1] $pcas_low
+hline m2 [dict get $stack xn_ps1] $pcas_x $pcas_low 0.14
+via 2 $pcas_x $pcas_low
+set pcas_top [lindex $drop_strips 8]
+vline m3 $pcas_x $pcas_low $pcas_top 0.15
+hline m3 $drop_end_x $pcas_x $pcas_top 0.15
+stack $drop_end_x $pcas_top
+
+# tap rings: one substrate ring round the nmos rows, one round the filter, the n-well
+# ring above them and one substrate ring round the drop
+substrate_ring 0 0 $full_width $filter_bottom
 substrate_ring 0 $filter_bottom $width $filter_top
-well_ring 0 $well_bottom $width $well_top
+well_ring 0 $well_bottom $full_width $well_top
+substrate_ring 0 $drop_bottom $full_width $drop_top
 
 # ports, in the order of the schematic
 terminal iref 3 $ref_head [expr {$filter_y + 1.0}] 1
 terminal lp 2 $gate_x $filter_top 2
 terminal nbias 3 $nbias_x [expr {$nmos_y + 1.0}] 3
 terminal nslc 3 $slc_head [expr {$filter_y + 1.0}] 4
-terminal prect 3 $prect_head $filter_y 5
-terminal lpb 2 $drain_x [expr {$filter_top + 1.5}] 6
-terminal vdd 1 [expr {$width / 2.0}] $well_top 7
-terminal vss 1 [expr {$width / 2.0}] 0 8
+terminal pslc 3 $psl_drain [expr {$well_top + 0.25}] 5
+terminal pcas 3 $pcas_x [expr {$filter_top + 2.0}] 6
+terminal prect 3 $prect_head $filter_y 7
+terminal lpb 2 $drain_x [expr {$filter_top + 1.5}] 8
+terminal vdd 1 [expr {$width / 2.0}] $well_top 9
+terminal vss 1 [expr {$width / 2.0}] 0 10
 
 lassign [cell_size] cell_width cell_height
 puts "bias: $cell_width by $cell_height um"
