@@ -29,10 +29,11 @@ xp_fa5 da pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 
 xp_fb6 db pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_fa6 da pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* cascodes, wide and short so that they sit in weak inversion and their low vsg leaves the
-* folding sources their saturation voltage
-xp_ca ca pcas da vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_cb o1 pcas db vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascodes, short so that their low vsg leaves the folding sources their saturation
+* voltage, and no wider than 2 um because cb's drain is part of o1, where each fF costs
+* the delay about 2.6 ns
+xp_ca ca pcas da vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_cb o1 pcas db vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * nmos mirror, two 2/8 units a side at the cascode current; 32 um2 a side and a gm a
 * quarter of the pair's keep its share of the offset small
@@ -48,7 +49,15 @@ xp_hs1 hs1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 p
 xp_hs2 hs2 pbias hs1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp_hs3 hs3 pbias hs2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp_hs4 hs pbias hs3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp_hw o1 out hs vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* the switch is 0.5 um long, because a minimum-length one leaks at 125 C about as much as
+* the low-power range's 10 nA of hysteresis current
+xp_hw o1 out hs vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* o1 clamp: o1 would rise to within a folding source's vsd of vdd, 1.7 V at 1.98 V, and
+* the falling edge would spend most of its delay coming back down from there; this pmos
+* with its gate on vss, its threshold raised by the body, holds o1 near 1.1 V and is off
+* well below that, where the second stage trips
+xp_cl vss vss o1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * second stage, small so that o1 slews fast; its source is four units of the pmos line,
 * 2 uA fast and 0.5 uA low-power

@@ -105,28 +105,32 @@ proc row_tracks {x0 pitch strip y units tracks strap_x {source_from {}} {source_
 
 load slicer_build -silent
 
-# floorplan, in um: the tail row with the nmos mirror and the second stage at the bottom,
-# the input pair above its left half, and one n-well on top with the folding sources,
-# the second stage's source, the hysteresis chain and the cascodes
+# floorplan, in um: the tail row at the bottom, the input pair above its left half and
+# the nmos mirror with the second stage beside the pair, and one n-well on top with the
+# cascodes under the buses, the folding sources, the second stage's source and the
+# hysteresis chain. o1 stays short, between the mirror and the cascodes just above it
 set tail_y 6.0
 set switch_y 2.0
-set bottom_top 11.6
+set bottom_top 10.6
 
-set pair_bottom 12.2
+set pair_bottom 11.2
 set pair_x 2.1
 set pair_pitch 3.2
-set pair_low 15.25
-set pair_high 20.93
+set pair_low 14.25
+set pair_high 19.93
 set pair_right 20.2
-set pair_top 24.2
+set pair_top 23.2
 
-set well_bottom 25.6
-set well_top 41.2
-set well_right 44.0
-set source_y 34.9
-set da_bus 28.6
-set db_bus 29.3
-set out_bus 30.0
+set block_left 21.6
+
+set well_bottom 24.6
+set well_top 40.2
+set well_right 39.0
+set source_y 33.9
+set cascode_y 25.9
+set da_bus 27.6
+set db_bus 28.3
+set out_bus 29.0
 
 # input pair, ABBA over BAAB
 set pair_tracks {da -0.6 tail -0.06 db 0.6}
@@ -246,17 +250,17 @@ terminal lpb 1 [expr {$break_x + 0.9}] $gate_y
 
 # nmos mirror, ABBA between dummies, its gate heads shared along the row and strapped on
 # first metal over the drains; o1 leaves the inner drains on second metal
-set mirror_y 5.3
+set mirror_y [expr {$pair_bottom + 5.3}]
 set mirror_strap [expr {$mirror_y + 4.6}]
 set o1_bus [expr {$mirror_y + 5.6}]
-set mirror_dummy_x 30.0
+set mirror_dummy_x [expr {$block_left + 1.8}]
 set mirror_x [expr {$mirror_dummy_x + 1.8}]
 set mirror_pitch 1.05
 set column 0
 foreach {name drain} {xn_ma1 ca xn_mb1 o1 xn_mb2 o1 xn_ma2 ca} {
     set x [expr {$mirror_x + $column * $mirror_pitch}]
     device $name nfet_01v8 0.5 8 $x $mirror_y 1
-    area m1 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$mirror_y - 4.03}]
+    area m1 [expr {$x - 0.15}] $pair_bottom [expr {$x + 0.15}] [expr {$mirror_y - 4.03}]
     if {$drain eq "ca"} {
         area m1 [expr {$x - 0.25}] [expr {$mirror_y + 4.03}] [expr {$x + 0.25}] $mirror_strap
     } else {
@@ -275,28 +279,24 @@ area m1 [expr {$mirror_x - 0.64}] [expr {$mirror_strap - 0.13}] [expr {$mirror_l
 set mirror_dummy_end [expr {$mirror_last + 1.8}]
 foreach {name x} [list xn_md1 $mirror_dummy_x xn_md2 $mirror_dummy_end] {
     device $name nfet_01v8 0.5 8 $x $mirror_y 1
-    area m1 [expr {$x - 0.64}] 0 [expr {$x + 0.64}] [expr {$mirror_y + 4.26}]
+    area m1 [expr {$x - 0.64}] $pair_bottom [expr {$x + 0.64}] [expr {$mirror_y + 4.26}]
 }
 
 # second stage beside the mirror: gate head out to a via clear of its contacts, drain
-# straight up to third metal
+# up to third metal
 set stage_x [expr {$mirror_dummy_end + 2.65}]
-set stage_y 8.0
+set stage_y [expr {$pair_bottom + 8.0}]
 device xn_cs nfet_01v8 1 0.5 $stage_x $stage_y 1
-area m1 [expr {$stage_x - 0.15}] 0 [expr {$stage_x + 0.15}] [expr {$stage_y - 0.28}]
+area m1 [expr {$stage_x - 0.15}] $pair_bottom [expr {$stage_x + 0.15}] [expr {$stage_y - 0.28}]
 set stage_gate_x [expr {$stage_x - 1.3}]
 area m1 $stage_gate_x [expr {$stage_y - 0.13}] [expr {$stage_x - 0.66}] [expr {$stage_y + 0.13}]
 via 1 $stage_gate_x $stage_y
 vline m2 $stage_gate_x $stage_y $o1_bus 0.14
 lappend o1_x $stage_gate_x
-set out_x $stage_x
+set out_x [expr {$stage_x - 0.2}]
 via 1 $out_x [expr {$stage_y + 0.395}]
 via 2 $out_x [expr {$stage_y + 0.395}]
-set mirror_right [expr {$stage_x + 2.1}]
-
-# o1 bus over the mirror, on to the second stage's gate and the o1 riser at the right
-set o1_riser_x [expr {$well_right - 1.4}]
-lappend o1_x $o1_riser_x
+set block_right [expr {$stage_x + 2.1}]
 hline m2 [lindex [lsort -real $o1_x] 0] [lindex [lsort -real $o1_x] end] $o1_bus 0.14
 
 # folding sources and the second stage's source: sixteen 1/8 units in one turned row,
@@ -334,10 +334,10 @@ foreach {name x} [list xp_sd1 $source_dummy_x xp_sd2 $source_dummy_end] {
 }
 
 # hysteresis source: four 0.42/10 units in series in a turned column beside the row, on
-# the same gate heads; second-metal bridges join their ends in turn, from vdd at the top
-# of the first to hs at the top of the last
+# the same gate heads; second-metal bridges join their ends in turn, from vdd at the
+# bottom of the first to hs at the bottom of the last, next to the switch
 set chain_pitch 1.06
-set chain_x [expr {$source_dummy_end + 2.2}]
+set chain_x [expr {$source_dummy_end + 2.8}]
 set chain_top [expr {$source_y + 5.145}]
 set chain_bottom [expr {$source_y - 5.145}]
 set column 0
@@ -347,8 +347,8 @@ foreach name {xp_hs1 xp_hs2 xp_hs3 xp_hs4} {
     lappend chain_xs $x
     incr column
 }
-area m1 [expr {[lindex $chain_xs 0] - 0.15}] [expr {$source_y + 5.03}] [expr {[lindex $chain_xs 0] + 0.15}] $well_top
-foreach {a b y} [list 0 1 $chain_bottom 1 2 $chain_top 2 3 $chain_bottom] {
+area m1 [expr {[lindex $chain_xs 0] - 0.15}] $well_bottom [expr {[lindex $chain_xs 0] + 0.15}] [expr {$source_y - 5.03}]
+foreach {a b y} [list 0 1 $chain_top 1 2 $chain_bottom 2 3 $chain_top] {
     set xa [lindex $chain_xs $a]
     set xb [lindex $chain_xs $b]
     via 1 $xa $y
@@ -356,7 +356,7 @@ foreach {a b y} [list 0 1 $chain_bottom 1 2 $chain_top 2 3 $chain_bottom] {
     hline m2 $xa $xb $y 0.14
 }
 set chain_last [lindex $chain_xs end]
-via 1 $chain_last $chain_top
+via 1 $chain_last $chain_bottom
 for {set head 0} {$head <= 4} {incr head} {
     via 1 [expr {$chain_x + ($head - 0.5) * $chain_pitch}] $source_y
 }
@@ -366,76 +366,95 @@ set pbias_left [expr {$source_x - 0.5 * $source_pitch}]
 hline m2 $pbias_left [expr {$chain_last + 0.5 * $chain_pitch}] $source_y 0.14
 terminal pbias 2 $pbias_left $source_y
 
-# hysteresis switch: source from the chain on second metal, drain to the o1 riser,
-# gate on out from below
-set hyst_x 38.6
-set hyst_y 38.5
-device xp_hw pfet_01v8 0.84 0.15 $hyst_x $hyst_y 0 {topc 0}
-set hyst_source [expr {$hyst_x - 0.22}]
-set hyst_drain [expr {$hyst_x + 0.22}]
-hline m2 $chain_last $hyst_source $chain_top 0.14
-vline m2 $hyst_source $chain_top [expr {$hyst_y + 0.33}] 0.14
+# cascodes turned under the buses: ca at the left over the mirror, cb at the right over
+# the second stage's gate, with their gates joined between them for pcas
+set ca_x 25.5
+set cb_x 31.0
+place pfet_01v8 xp_ca $ca_x $cascode_y {w 2 l 0.5 guard 0} rotate
+place pfet_01v8 xp_cb $cb_x $cascode_y {w 2 l 0.5 guard 0} rotate
+set cascode_source [expr {$cascode_y + 0.395}]
+set cascode_drain [expr {$cascode_y - 0.395}]
+via 1 $ca_x $cascode_source
+vline m2 $ca_x $cascode_source $da_bus 0.14
+set cb_source_x [expr {$cb_x - 0.5}]
+via 1 $cb_source_x $cascode_source
+vline m2 $cb_source_x $cascode_source $db_bus 0.14
+area m1 [expr {$ca_x + 1.2}] [expr {$cascode_y - 0.115}] [expr {$cb_x - 1.2}] [expr {$cascode_y + 0.115}]
+terminal pcas 1 [expr {$ca_x - 1.32}] $cascode_y
+
+# ca straight down to the mirror strap
+set ca_riser_x [expr {$mirror_x + 0.5 * $mirror_pitch}]
+via 1 $ca_riser_x $cascode_drain
+via 2 $ca_riser_x $cascode_drain
+vline m3 $ca_riser_x $mirror_strap $cascode_drain 0.15
+via 1 $ca_riser_x $mirror_strap
+via 2 $ca_riser_x $mirror_strap
+
+# o1 straight down from cb's drain to the bus over the mirror
+set o1_riser_x $stage_gate_x
+via 1 $o1_riser_x $cascode_drain
+via 2 $o1_riser_x $cascode_drain
+vline m3 $o1_riser_x $o1_bus [expr {$cascode_y + 0.58}] 0.15
+via 2 $o1_riser_x $o1_bus
+
+# hysteresis switch beside cb: hs down from the chain, drain across to o1 on second
+# metal, gate on out from its riser
+set hyst_x [expr {$cb_x + 3.9}]
+set hyst_y [expr {$cascode_y + 0.7}]
+device xp_hw pfet_01v8 0.84 0.5 $hyst_x $hyst_y 0 {topc 0}
+set hyst_source [expr {$hyst_x - 0.395}]
+set hyst_drain [expr {$hyst_x + 0.395}]
+vline m2 $chain_last $chain_bottom [expr {$hyst_y + 0.33}] 0.14
+hline m2 $hyst_source $chain_last [expr {$hyst_y + 0.33}] 0.14
 via 1 $hyst_source [expr {$hyst_y + 0.33}]
 via 1 $hyst_drain [expr {$hyst_y - 0.12}]
-hline m2 $hyst_drain $o1_riser_x [expr {$hyst_y - 0.12}] 0.14
 via 2 $o1_riser_x [expr {$hyst_y - 0.12}]
+hline m2 $o1_riser_x $hyst_drain [expr {$hyst_y - 0.12}] 0.14
 set hyst_gate [expr {$hyst_y - 1.1}]
 area m1 [expr {$hyst_x - 0.145}] $hyst_gate [expr {$hyst_x + 0.145}] [expr {$hyst_y - 0.65}]
 via 1 $hyst_x $hyst_gate
-via 2 $hyst_x $hyst_gate
 
-# cascodes at the right end of the buses, gates joined over their heads for pcas; the ca
-# drain goes back over the chain to its riser, o1 on to the right
-set cascode_y [expr {($da_bus + $db_bus) / 2.0}]
-set ca_x 39.5
-set cb_x 41.5
-device xp_ca pfet_01v8 4 0.5 $ca_x $cascode_y 0
-device xp_cb pfet_01v8 4 0.5 $cb_x $cascode_y 0
-via 1 [expr {$ca_x - 0.395}] $da_bus
-via 1 [expr {$cb_x - 0.395}] $db_bus
-set cascode_gate [expr {$cascode_y + 2.32}]
-area m1 [expr {$ca_x - 0.23}] [expr {$cascode_gate - 0.115}] [expr {$cb_x + 0.23}] [expr {$cascode_gate + 0.115}]
-terminal pcas 1 [expr {($ca_x + $cb_x) / 2.0}] $cascode_gate
-set ca_riser_x 35.2
-set ca_link [expr {$cascode_y - 1.6}]
-via 1 [expr {$ca_x + 0.395}] $ca_link
-hline m2 $ca_riser_x [expr {$ca_x + 0.395}] $ca_link 0.14
-via 2 $ca_riser_x $ca_link
-vline m3 $ca_riser_x $mirror_strap $ca_link 0.15
-via 1 $ca_riser_x $mirror_strap
-via 2 $ca_riser_x $mirror_strap
-via 1 [expr {$cb_x + 0.395}] [expr {$cascode_y - 0.6}]
-hline m2 [expr {$cb_x + 0.395}] $o1_riser_x [expr {$cascode_y - 0.6}] 0.14
-via 2 $o1_riser_x [expr {$cascode_y - 0.6}]
-via 2 $o1_riser_x $o1_bus
-vline m3 $o1_riser_x $o1_bus [expr {$hyst_y - 0.12}] 0.15
+# o1 clamp beside the switch: source on the o1 line, gate tied to the drain and both to
+# the mirror block's ring on second metal
+set clamp_x [expr {$hyst_x + 2.3}]
+set clamp_y $cascode_y
+device xp_cl pfet_01v8 0.42 1 $clamp_x $clamp_y 0
+set clamp_source [expr {$clamp_x - 0.72}]
+set clamp_drain [expr {$clamp_x + 0.72}]
+hline m2 $hyst_drain $clamp_source [expr {$hyst_y - 0.12}] 0.14
+vline m2 $clamp_source $clamp_y [expr {$hyst_y - 0.12}] 0.14
+via 1 $clamp_source $clamp_y
+area m1 [expr {$clamp_x + 0.4}] [expr {$clamp_y - 0.645}] [expr {$clamp_drain + 0.115}] [expr {$clamp_y - 0.1}]
+via 1 $clamp_drain $clamp_y
+set clamp_tie [expr {$pair_top - 0.2}]
+vline m2 $clamp_drain $clamp_tie $clamp_y 0.14
+hline m2 $block_right $clamp_drain $clamp_tie 0.14
+via 1 $block_right $clamp_tie
 
 # buses under the row
-set out_riser_x 30.2
-dict lappend bus_x da $pair_da_x [expr {$ca_x - 0.395}]
-dict lappend bus_x db $pair_db_x [expr {$cb_x - 0.395}]
-dict lappend bus_x out $out_riser_x
+dict lappend bus_x da $pair_da_x $ca_x
+dict lappend bus_x db $pair_db_x $cb_source_x
+dict lappend bus_x out $out_x
 foreach net {da db out} {
     set xs [lsort -real [dict get $bus_x $net]]
     hline m2 [lindex $xs 0] [lindex $xs end] [dict get $bus_y $net] 0.14
 }
 
-# out: from the second stage's drain up third metal, across on fourth metal clear of the
-# ca riser, up to the out bus, and on to the hysteresis switch's gate
-set out_jog 20.0
-vline m3 $out_x [expr {$stage_y + 0.395}] $out_jog 0.15
-via 3 $out_x $out_jog
-hline m4 $out_riser_x $out_x $out_jog 0.15
-terminal out 3 $out_riser_x $out_jog
-vline m3 $out_riser_x $out_jog $out_bus 0.15
-via 2 $out_riser_x $out_bus
-vline m3 $out_riser_x $out_bus $hyst_gate 0.15
-hline m3 $out_riser_x $hyst_x $hyst_gate 0.15
+# out: from the second stage's drain up third metal to the out bus, with a branch across
+# on second metal to the hysteresis switch's gate
+vline m3 $out_x [expr {$stage_y + 0.395}] $out_bus 0.15
+via 2 $out_x $out_bus
+via 2 $out_x $hyst_gate
+hline m2 $out_x $hyst_x $hyst_gate 0.14
+terminal out 3 $out_x [expr {($pair_top + $well_bottom) / 2.0}]
 
 # tap rings
-substrate_ring 0 0 $mirror_right $bottom_top
+set row_right [expr {$row_end + 2.1}]
+substrate_ring 0 0 $row_right $bottom_top
 substrate_ring 0 $pair_bottom $pair_right $pair_top
+substrate_ring $block_left $pair_bottom $block_right $pair_top
 area m1 -0.175 $bottom_top [expr {$pair_right + 0.175}] $pair_bottom
+area m1 [expr {$block_left - 0.175}] $bottom_top [expr {$row_right + 0.175}] $pair_bottom
 well_ring 0 $well_bottom $well_right $well_top
 
 # ports
