@@ -26,16 +26,16 @@ low-power range.
 Pins
 ----
 
-======  =========  ==================================================================
-Pin     Direction  Function
-======  =========  ==================================================================
-vdd     supply     1.62 to 1.98 V
-vss     ground     ground and substrate
-rfin    input      carrier from a 50 ohm source, AC-coupled inside the macro
-iref    input      reference current, 1.0 uA sunk by the macro
-lp      input      range: 0 for 500 kchip/s, 1 for 200 kchip/s, decoded by one inverter
-dout    output     recovered chips, drives one sky130_fd_sc_hd buf_2 and 20 fF
-======  =========  ==================================================================
+======  =========  ======  ==================================================================
+Pin     Direction  Use     Function
+======  =========  ======  ==================================================================
+vdd     inout      power   supply, 1.62 to 1.98 V
+vss     inout      ground  ground and substrate
+rfin    input      analog  carrier from a 50 ohm source, AC-coupled inside the macro
+iref    input      analog  reference current, 1.0 uA sunk by the macro
+lp      input      signal  range: 0 for 500 kchip/s, 1 for 200 kchip/s, decoded by one inverter
+dout    output     signal  recovered chips, drives one sky130_fd_sc_hd buf_2 and 20 fF
+======  =========  ======  ==================================================================
 
 Physical
 --------

@@ -57,7 +57,7 @@ proc place_block {cell instance x y {mirror 0} {flip 0}} {
     set ::placed($instance) [list $cell $x $y $mirror $flip]
 }
 
-proc port {instance name} {
+proc port_place {instance name} {
     lassign $::placed($instance) cell x0 y0 mirror flip
     lassign $::outline($cell) x1 y1 x2 y2
     lassign $::port_at($cell,$name) x y
@@ -117,23 +117,23 @@ proc wire {layer points {half 0.15}} {
 load haste_slicer
 
 # bias lines from the bias block down to the rectifier
-lassign [port xrect nbias] x1 y1
-lassign [port xbias nbias] x2 y2
+lassign [port_place xrect nbias] x1 y1
+lassign [port_place xbias nbias] x2 y2
 wire m4 [list $x1 $y1 $x1 65.0 $x2 65.0 $x2 $y2]
-lassign [port xbias prect] x1 y1
-lassign [port xrect prect] x2 y2
+lassign [port_place xbias prect] x1 y1
+lassign [port_place xrect prect] x2 y2
 wire m4 [list $x1 $y1 $x1 65.9 $x2 65.9 $x2 $y2]
 
 # slicer gate line and range lines, from the bias block up to the slicer; lpb passes under lp
 # on third metal, because the two blocks put them in opposite orders
-lassign [port xbias nslc] x1 y1
-lassign [port xslc nbias] x2 y2
+lassign [port_place xbias nslc] x1 y1
+lassign [port_place xslc nbias] x2 y2
 wire m4 [list $x1 $y1 $x1 85.5 $x2 85.5 $x2 $y2]
-lassign [port xbias lp] x1 y1
-lassign [port xslc lp] x2 y2
+lassign [port_place xbias lp] x1 y1
+lassign [port_place xslc lp] x2 y2
 wire m4 [list $x1 $y1 $x1 83.5 $x2 83.5 $x2 $y2]
-lassign [port xbias lpb] x1 y1
-lassign [port xslc lpb] x2 y2
+lassign [port_place xbias lpb] x1 y1
+lassign [port_place xslc lpb] x2 y2
 wire m4 [list $x1 $y1 $x1 82.7]
 via 3 $x1 82.7
 wire m3 [list $x1 82.7 $x1 84.6]
@@ -149,15 +149,15 @@ set env_x [expr {$channel + 3.5}]
 set thr_x [expr {$channel + 5.5}]
 
 # range lines to the threshold, and lp down to its pin on the bottom edge
-lassign [port xbias lp] x1 y1
-lassign [port xthr lp] x2 y2
+lassign [port_place xbias lp] x1 y1
+lassign [port_place xthr lp] x2 y2
 wire m4 [list $x1 $y1 $lp_x $y1]
 via 3 $lp_x $y1
 via 3 $lp_x $y2
 wire m4 [list $lp_x $y2 $x2 $y2]
 area m3 [expr {$lp_x - 0.15}] 0 [expr {$lp_x + 0.15}] $y1
-lassign [port xbias lpb] x1 y1
-lassign [port xthr lpb] x2 y2
+lassign [port_place xbias lpb] x1 y1
+lassign [port_place xthr lpb] x2 y2
 wire m4 [list $x1 $y1 $lpb_x $y1]
 via 3 $lpb_x $y1
 wire m3 [list $lpb_x $y1 $lpb_x $y2]
@@ -165,9 +165,9 @@ via 3 $lpb_x $y2
 wire m4 [list $lpb_x $y2 $x2 $y2]
 
 # envelope from the rectifier to the threshold and the slicer's inp
-lassign [port xrect env] x1 y1
-lassign [port xthr env] x2 y2
-lassign [port xslc inp] x3 y3
+lassign [port_place xrect env] x1 y1
+lassign [port_place xthr env] x2 y2
+lassign [port_place xslc inp] x3 y3
 wire m4 [list $x1 $y1 $env_x $y1]
 foreach y [list $y1 $y2 $y3] { via 3 $env_x $y }
 wire m3 [list $env_x $y2 $env_x $y3]
@@ -176,8 +176,8 @@ wire m4 [list $env_x $y3 $x3 $y3]
 
 # threshold to the slicer's inn; the wire crosses the slicer midway between its d1 and o1
 # links, because along the d1 link it would couple the first stage's swing onto thr
-lassign [port xthr thr] x1 y1
-lassign [port xslc inn] x2 y2
+lassign [port_place xthr thr] x1 y1
+lassign [port_place xslc inn] x2 y2
 set thr_y [expr {$y2 + 1.7}]
 wire m4 [list $x1 $y1 $thr_x $y1]
 via 3 $thr_x $y1
@@ -186,18 +186,18 @@ via 3 $thr_x $thr_y
 wire m4 [list $thr_x $thr_y $x2 $thr_y $x2 $y2]
 
 # slicer output to the shaper, then dout to the left edge
-lassign [port xslc out] x1 y1
-lassign [port xshp in] x2 y2
+lassign [port_place xslc out] x1 y1
+lassign [port_place xshp in] x2 y2
 wire m4 [list $x1 $y1 $x2 $y1]
-lassign [port xshp dout] x1 y1
+lassign [port_place xshp dout] x1 y1
 area m4 0 [expr {$y1 - 0.15}] $x1 [expr {$y1 + 0.15}]
 
 # reference current from the left edge
-lassign [port xbias iref] x1 y1
+lassign [port_place xbias iref] x1 y1
 area m4 0 [expr {$y1 - 0.15}] $x1 [expr {$y1 + 0.15}]
 
 # carrier input on the rectifier's third-metal plates, from the left edge
-lassign [port xrect rfin] x1 y1
+lassign [port_place xrect rfin] x1 y1
 area m3 0 [expr {$y1 - 0.3}] $x1 [expr {$y1 + 0.3}]
 
 # supplies: a vss strap on fifth metal along the bottom edge and a vdd strap along the top, with
@@ -215,24 +215,43 @@ proc supply_finger {net x y} {
     }
 }
 foreach instance {xrect xbias xslc xshp xthr} {
-    foreach net {vdd vss} { supply_finger $net {*}[port $instance $net] }
+    foreach net {vdd vss} { supply_finger $net {*}[port_place $instance $net] }
 }
 
-# shields from the bottom strap up past the slicer's inputs
-set shield_top [expr {[lindex [port xslc inp] 1] + 1.0}]
+# shields from the threshold's vss pad up past the slicer's inputs, joined to that pad on
+# fourth metal. a via into the bottom strap would cut the strap's LEF pin short at the via,
+# since Magic writes a pin as the one rectangle of its layer around the label
+lassign [port_place xthr vss] tie_x tie_y
+if {$tie_y > [lindex [port_place xthr env] 1] - 1.0} { fail "the threshold's vss pad is not below the envelope's column" }
+set shield_top [expr {[lindex [port_place xslc inp] 1] + 1.0}]
 foreach x $shields {
-    wire m3 [list $x 1.6 $x $shield_top] 0.2
-    via 3 $x 1.6
-    via4 $x 1.6
+    wire m3 [list $x $tie_y $x $shield_top] 0.2
+    via 3 $x $tie_y
 }
+wire m4 [list [lindex $shields 0] $tie_y $tie_x $tie_y]
 
-# pins on the boundary
-foreach {name layer x y} [list rfin m3 0.3 [lindex [port xrect rfin] 1] iref m4 0.3 [lindex [port xbias iref] 1] \
-        dout m4 0.3 [lindex [port xshp dout] 1] lp m3 $lp_x 0.3 vss m5 [expr {$macro_right / 2.0}] 1.6 \
-        vdd m5 [expr {$macro_right / 2.0}] [expr {$macro_top - 1.6}]] {
+# pins on the boundary, with the direction and use of each. the gds keeps only the label
+# text, so the classes also go into haste_slicer.ports, which write_lef.tcl applies
+proc macro_pin {name layer x y class use} {
     pin $name $layer $x $y
-    puts "haste_slicer: pin $name on $layer at $x $y"
+    port make
+    port class $class
+    port use $use
+    puts "haste_slicer: pin $name on $layer at $x $y, $class $use"
 }
+macro_pin vdd m5 [expr {$macro_right / 2.0}] [expr {$macro_top - $strap / 2.0}] bidirectional power
+macro_pin vss m5 [expr {$macro_right / 2.0}] [expr {$strap / 2.0}] bidirectional ground
+macro_pin rfin m3 0.3 [lindex [port_place xrect rfin] 1] input analog
+macro_pin iref m4 0.3 [lindex [port_place xbias iref] 1] input analog
+macro_pin lp m3 $lp_x 0.3 input signal
+macro_pin dout m4 0.3 [lindex [port_place xshp dout] 1] output signal
+
+file delete -force haste_slicer.ports
+set ports [open haste_slicer.ports w]
+foreach name {vdd vss rfin iref lp dout} {
+    puts $ports [list $name [port $name class] [port $name use]]
+}
+close $ports
 
 lassign [cell_size] width height
 puts "haste_slicer: $width by $height um"
