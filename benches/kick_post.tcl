@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
-# move of env less thr against each slicer decision in the kick_step bench. each move is the change
-# across a step less the motion that a quadratic fit of the stretch before the step carries on,
-# and the kick is a crossing step's move less that of the reference step of the same charge
+# move of env less thr against each slicer decision in the kick_step bench, from its two runs: the
+# first decides at each step, the second holds o1 through the step and does not. the kick is the
+# difference of the two runs 0.2 us after the first run's dout edge, less the difference that a
+# quadratic fit of the stretch before the step carries on
 
 proc fail {message} {
     puts stderr "kick_post: $message"
@@ -9,18 +10,17 @@ proc fail {message} {
 }
 
 proc options {arguments} {
-    array set opt {-file "" -vdd "" -rise "" -fall "" -reference_up "" -reference_down ""
-        -fit_us 0.6 -after_us 0.2 -carrier_mhz 433.92 -periods 8}
+    array set opt {-file "" -held "" -vdd "" -fall "" -rise "" -fit_us 0.5 -after_us 0.2 -carrier_mhz 433.92 -periods 8}
     foreach {key value} $arguments {
         if {![info exists opt($key)]} { fail "unknown option $key" }
         set opt($key) $value
     }
     if {$opt(-vdd) eq "" && [info exists ::env(SIGNOFF_VDD)]} { set opt(-vdd) $::env(SIGNOFF_VDD) }
-    if {$opt(-file) eq "" && [info exists ::env(SIGNOFF_DIR)]} {
-        set opt(-file) [file join $::env(SIGNOFF_DIR) kick.dat]
+    foreach {key name} {-file kick.dat -held held.dat} {
+        if {$opt($key) eq "" && [info exists ::env(SIGNOFF_DIR)]} { set opt($key) [file join $::env(SIGNOFF_DIR) $name] }
+        if {$opt($key) eq ""} { fail "no waveform file named for $key" }
     }
-    if {$opt(-file) eq ""} { fail "no waveform file named" }
-    foreach key {-vdd -rise -fall -reference_up -reference_down -fit_us -after_us -carrier_mhz -periods} {
+    foreach key {-vdd -fall -rise -fit_us -after_us -carrier_mhz -periods} {
         if {![string is double -strict $opt($key)] || $opt($key) <= 0} {
             fail "$key needs a positive number, got '$opt($key)'"
         }
@@ -28,7 +28,7 @@ proc options {arguments} {
     return [array get opt]
 }
 
-# time in us and env less thr in mV from an ngspice wrdata file with vector names, and dout in V
+# time in us, dout in V, env less thr in mV and o1 in V from an ngspice wrdata file with vector names
 proc read_wave {path} {
     if {![file readable $path]} { fail "cannot read $path" }
     set in [open $path r]
@@ -37,13 +37,13 @@ proc read_wave {path} {
     if {$count < 0} { close $in; fail "$path is empty" }
     set names [regexp -all -inline {\S+} $header]
     set at {}
-    foreach want {time v(dout) v(xdut.env) v(xdut.thr)} {
+    foreach want {time v(dout) v(xdut.env) v(xdut.thr) v(xdut.xslc_o1)} {
         set column [lsearch -exact $names $want]
         if {$column < 0} { close $in; fail "$path has no column $want" }
         lappend at $column
     }
-    lassign $at time_at dout_at env_at thr_at
-    set times {}; set douts {}; set moves {}
+    lassign $at time_at dout_at env_at thr_at o1_at
+    set times {}; set douts {}; set moves {}; set firsts {}
     while {[gets $in line] >= 0} {
         incr line_number
         if {[string trim $line] eq ""} continue
@@ -57,10 +57,11 @@ proc read_wave {path} {
         lappend times $t
         lappend douts [lindex $fields $dout_at]
         lappend moves [expr {([lindex $fields $env_at] - [lindex $fields $thr_at]) * 1e3}]
+        lappend firsts [lindex $fields $o1_at]
     }
     close $in
     if {[llength $times] < 2} { fail "$path holds fewer than two samples" }
-    return [list $times $douts $moves]
+    return [dict create path $path times $times douts $douts moves $moves firsts $firsts]
 }
 
 # index of the last sample at or before t
@@ -85,9 +86,11 @@ proc value_at {times values t} {
 }
 
 # samples from a to b, the ends interpolated, as {times values}
-proc stretch {times values a b} {
+proc stretch {wave key a b} {
+    set times [dict get $wave times]
+    set values [dict get $wave $key]
     if {$a < [lindex $times 0] || $b > [lindex $times end]} {
-        fail "the waveform ends before [format %.4f $b] us or starts after [format %.4f $a] us"
+        fail "[dict get $wave path] does not cover [format %.4f $a] to [format %.4f $b] us"
     }
     set first [expr {[index_at $times $a] + 1}]
     set last [index_at $times $b]
@@ -97,8 +100,8 @@ proc stretch {times values a b} {
 }
 
 # mean over a to b by the trapezoid rule
-proc mean {times values a b} {
-    lassign [stretch $times $values $a $b] ts vs
+proc mean {wave key a b} {
+    lassign [stretch $wave $key $a $b] ts vs
     set sum 0.0
     foreach t1 [lrange $ts 0 end-1] t2 [lrange $ts 1 end] v1 [lrange $vs 0 end-1] v2 [lrange $vs 1 end] {
         set sum [expr {$sum + ($v1 + $v2) * ($t2 - $t1) / 2.0}]
@@ -106,9 +109,20 @@ proc mean {times values a b} {
     return [expr {$sum / ($b - $a)}]
 }
 
-# least-squares quadratic in u = t - origin through the means of whole blocks of carrier periods
-# that end at b, so that the carrier's ripple drops out of the fit; returns {c0 c1 c2}
-proc fit {times values a b block origin} {
+proc swing {wave key a b} {
+    lassign [stretch $wave $key $a $b] ts vs
+    return [expr {[tcl::mathfunc::max {*}$vs] - [tcl::mathfunc::min {*}$vs]}]
+}
+
+# difference of the two runs' env less thr over a window of whole carrier periods, where the
+# carrier's ripple drops out
+proc difference {decided held a b} {
+    return [expr {[mean $decided moves $a $b] - [mean $held moves $a $b]}]
+}
+
+# least-squares quadratic in u = t - b through the differences over whole blocks that end at b;
+# returns {c0 c1 c2} for the mean over a block centred on u
+proc fit {decided held a b block} {
     set count [expr {int(floor(($b - $a) / $block + 1e-9))}]
     if {$count < 6} { fail "the stretch from [format %.4f $a] to [format %.4f $b] us holds fewer than six blocks" }
     set m [lrepeat 5 0.0]
@@ -116,8 +130,8 @@ proc fit {times values a b block origin} {
     for {set j 1} {$j <= $count} {incr j} {
         set to [expr {$b - ($j - 1) * $block}]
         set from [expr {$to - $block}]
-        set u [expr {($from + $to) / 2.0 - $origin}]
-        set value [mean $times $values $from $to]
+        set u [expr {($from + $to) / 2.0 - $b}]
+        set value [difference $decided $held $from $to]
         for {set k 0} {$k < 5} {incr k} { lset m $k [expr {[lindex $m $k] + $u ** $k}] }
         for {set k 0} {$k < 3} {incr k} { lset r $k [expr {[lindex $r $k] + $value * $u ** $k}] }
     }
@@ -136,14 +150,13 @@ proc fit {times values a b block origin} {
             }
         }
     }
-    lassign [lmap row {0 1 2} {expr {[lindex $matrix $row 3] / [lindex $matrix $row $row]}}] c0 c1 c2
-
-    # a block's mean of the quadratic exceeds its value at the block's middle by c2 h^2 / 12
-    return [list [expr {$c0 - $c2 * $block * $block / 12.0}] $c1 $c2]
+    return [lmap row {0 1 2} {expr {[lindex $matrix $row 3] / [lindex $matrix $row $row]}}]
 }
 
 # times at which dout crosses a level from a to b, each with its direction
-proc edges {times douts level a b} {
+proc edges {wave level a b} {
+    set times [dict get $wave times]
+    set douts [dict get $wave douts]
     set found {}
     set first [expr {max([index_at $times $a], 0)}]
     set last [index_at $times $b]
@@ -153,71 +166,64 @@ proc edges {times douts level a b} {
         if {($v1 - $level) * ($v2 - $level) < 0 || ($v1 != $level && $v2 == $level)} {
             set t1 [lindex $times $i]
             set t2 [lindex $times [expr {$i + 1}]]
-            lappend found [expr {$t1 + ($t2 - $t1) * ($level - $v1) / ($v2 - $v1)}] [expr {$v2 > $v1 ? "rise" : "fall"}]
+            lappend found [format %.4f [expr {$t1 + ($t2 - $t1) * ($level - $v1) / ($v2 - $v1)}]] [expr {$v2 > $v1 ? "rise" : "fall"}]
         }
     }
     return $found
 }
 
-# move across a step to time t, less the motion that the stretch before the step carries on
-proc move {times moves step t opt_list} {
-    array set opt $opt_list
-    set half [expr {$opt(-periods) / $opt(-carrier_mhz) / 2.0}]
-    lassign [fit $times $moves [expr {$step - $opt(-fit_us)}] $step [expr {2 * $half}] $step] c0 c1 c2
-    set u [expr {$t - $step}]
-    set carried [expr {$c0 + $c1 * $u + $c2 * ($u * $u + $half * $half / 3.0)}]
-    return [expr {[mean $times $moves [expr {$t - $half}] [expr {$t + $half}]] - $carried}]
-}
-
 proc measure {opt_list} {
     array set opt $opt_list
-    lassign [read_wave $opt(-file)] times douts moves
+    set decided [read_wave $opt(-file)]
+    set held [read_wave $opt(-held)]
     set level [expr {$opt(-vdd) / 2.0}]
-    set half [expr {$opt(-periods) / $opt(-carrier_mhz) / 2.0}]
-    set steps [lsort -real [list $opt(-rise) $opt(-fall) $opt(-reference_up) $opt(-reference_down)]]
-    if {[llength [lsort -unique -real $steps]] != 4} { fail "the four steps need four times" }
-    foreach step $steps {
-        if {$step - $opt(-fit_us) < [lindex $times 0]} { fail "the stretch before the step at $step us starts before the waveform" }
-    }
+    set block [expr {$opt(-periods) / $opt(-carrier_mhz)}]
+    set half [expr {$block / 2.0}]
+    if {$opt(-fall) == $opt(-rise)} { fail "the fall and rise steps need two times" }
+    set end [expr {min([lindex [dict get $decided times] end], [lindex [dict get $held times] end])}]
 
-    # a crossing step brings one dout edge of its own direction before the next step, and its
-    # reference step none from the start of its fit to the end of its window
+    # the deciding run makes one dout edge of the step's own direction before the next step, and
+    # the held run none from the start of the fit to the end of the window, with o1 still
     set results {}
-    foreach {name step reference direction} [list rise $opt(-rise) $opt(-reference_up) rise fall $opt(-fall) $opt(-reference_down) fall] {
-        set next [lindex $times end]
-        foreach other $steps {
+    foreach {name step} [list fall $opt(-fall) rise $opt(-rise)] {
+        set next $end
+        foreach other [list $opt(-fall) $opt(-rise)] {
             if {$other > $step && $other < $next} { set next $other }
         }
-        set found [edges $times $douts $level $step $next]
-        if {[llength $found] != 2 || [lindex $found 1] ne $direction} {
-            fail "dout made [expr {[llength $found] / 2}] edges ([join $found { }]) between the $name step at $step us and $next us, not one $direction"
+        set found [edges $decided $level $step $next]
+        if {[llength $found] != 2 || [lindex $found 1] ne $name} {
+            fail "the deciding run's dout made [expr {[llength $found] / 2}] edges ([join $found { }]) between the $name step at $step us and $next us, not one $name"
         }
-        set delay [expr {[lindex $found 0] - $step}]
         set t [expr {[lindex $found 0] + $opt(-after_us)}]
         if {$t + $half >= $next} {
             fail "the $name step's window ends at [format %.4f [expr {$t + $half}]] us, after the next step or the waveform's end at $next us"
         }
-        set own [move $times $moves $step $t $opt_list]
-        set reference_t [expr {$reference + $delay + $opt(-after_us)}]
-        set reference_found [edges $times $douts $level [expr {$reference - $opt(-fit_us)}] [expr {$reference_t + $half}]]
-        if {[llength $reference_found]} { fail "dout crossed [format %.3f $level] V at [lindex $reference_found 0] us, around the reference step at $reference us" }
-        set paired [move $times $moves $reference $reference_t $opt_list]
-        if {abs($paired) < 1.0 || ($paired > 0) != ($direction eq "rise")} {
-            fail "the reference step at $reference us moved env less thr by [format %.3f $paired] mV, too little or the wrong way"
+        set from [expr {$step - $opt(-fit_us)}]
+        set held_found [edges $held $level $from [expr {$t + $half}]]
+        if {[llength $held_found]} { fail "the held run's dout crossed [format %.3f $level] V at [lindex $held_found 0] us, around the $name step at $step us" }
+        set decided_swing [expr {abs([mean $decided firsts [expr {$t - $half}] [expr {$t + $half}]] - [mean $decided firsts [expr {$step - $block}] $step])}]
+        set held_swing [swing $held firsts $from [expr {$t + $half}]]
+        if {$held_swing > 0.1 * $decided_swing} {
+            fail "the held run's o1 moved [format %.3f $held_swing] V around the $name step at $step us, against [format %.3f $decided_swing] V in the deciding run"
         }
-        dict set results $name [expr {$own - $paired}]
-        dict set results ${name}_delay [expr {$delay * 1e3}]
-        dict set results ${name}_step $paired
+
+        lassign [fit $decided $held $from $step $block] c0 c1 c2
+        set u [expr {$t - $step}]
+        set carried [expr {$c0 + $c1 * $u + $c2 * $u * $u}]
+        dict set results $name [expr {[difference $decided $held [expr {$t - $half}] [expr {$t + $half}]] - $carried}]
+        dict set results ${name}_delay [expr {([lindex $found 0] - $step) * 1e3}]
+        dict set results ${name}_swing $decided_swing
+        dict set results ${name}_held $held_swing
     }
     set rise [dict get $results rise]
     set fall [dict get $results fall]
     puts "kick_rise_mv = [format %.4f $rise]"
     puts "kick_fall_mv = [format %.4f $fall]"
     puts "kick_mv = [format %.4f [expr {max(abs($rise), abs($fall))}]]"
-    puts "step_up_mv = [format %.3f [dict get $results rise_step]]"
-    puts "step_down_mv = [format %.3f [dict get $results fall_step]]"
     puts "kick_rise_delay_ns = [format %.1f [dict get $results rise_delay]]"
     puts "kick_fall_delay_ns = [format %.1f [dict get $results fall_delay]]"
+    puts "o1_swing_v = [format %.3f [expr {min([dict get $results rise_swing], [dict get $results fall_swing])}]]"
+    puts "o1_held_v = [format %.4f [expr {max([dict get $results rise_held], [dict get $results fall_held])}]]"
 }
 
 measure [options $argv]

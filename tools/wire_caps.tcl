@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # top-level wire loads of the macro from extracted netlists: each net between the blocks carries
 # the macro's capacitance on it less what the blocks' own extractions put on their ports.
-# prints the loads and the coupling between the output nets and the envelope nets, and with
-# -write FILE writes the deck include
+# prints the loads, the coupling between the output nets and the envelope nets, and every
+# coupling into the slicer's inputs, and with -write FILE writes the deck include
 
 proc fail {message} {
     puts stderr "wire_caps: $message"
@@ -66,7 +66,7 @@ proc read_top {path} {
 
 proc femtofarads {value} { return [format %.2f [expr {$value * 1e15}]] }
 
-array set opt {-top cells/haste_slicer.spice -extracted build/extracted -write "" -ground vss}
+array set opt {-top cells/haste_slicer.spice -extracted build/extracted -write "" -ground vss -victims "env thr" -least 0.01}
 foreach {key value} $argv {
     if {![info exists opt($key)]} { fail "unknown option $key" }
     set opt($key) $value
@@ -77,10 +77,12 @@ lassign [read_caps [file join $opt(-extracted) haste_slicer.spice]] macro_ports 
 
 # what each block puts on the nets it is wired to
 set block_caps [dict create]
+set block_pairs [dict create]
 set nets {}
 foreach instance $instances {
     lassign $instance name wired cell
-    lassign [read_caps [file join $opt(-extracted) $cell.spice]] ports totals
+    lassign [read_caps [file join $opt(-extracted) $cell.spice]] ports totals pairs
+    dict set block_pairs $name $pairs
     if {[llength $ports] != [llength $wired]} { fail "$name has [llength $wired] nets but $cell has [llength $ports] ports" }
     foreach port $ports net $wired {
         if {$net ni $nets} { lappend nets $net }
@@ -107,6 +109,64 @@ foreach victim {env thr} {
         set value [expr {[dict exists $macro_pairs $key] ? [dict get $macro_pairs $key] : 0.0}]
             puts "coupling_${aggressor}_$victim = [format %.3f [expr {$value * 1e15}]] fF"
     }
+}
+
+# every coupling into each victim, with the part that lies inside the blocks: between two of a
+# block's ports, or between a port and one of its inner nets, which the macro's extraction names
+# after the instance (xslc_o1). nets that Magic left unnamed cannot be traced to a block
+proc pair_value {pairs a b} {
+    set key [join [lsort [list $a $b]] " "]
+    return [expr {[dict exists $pairs $key] ? [dict get $pairs $key] : 0.0}]
+}
+
+proc inside_blocks {victim aggressor} {
+    set sum 0.0
+    foreach instance $::instances {
+        lassign $instance name wired cell
+        set pairs [dict get $::block_pairs $name]
+        set ports [lindex [read_caps [file join $::opt(-extracted) $cell.spice]] 0]
+        set inner ""
+        if {[string match -nocase "${name}_*" $aggressor]} { set inner [string range $aggressor [string length $name]+1 end] }
+        foreach port $ports net $wired {
+            if {$net ne $victim} continue
+            if {$inner ne ""} {
+                set sum [expr {$sum + [pair_value $pairs $port $inner]}]
+            } else {
+                foreach other $ports other_net $wired {
+                    if {$other_net eq $aggressor} { set sum [expr {$sum + [pair_value $pairs $port $other]}] }
+                }
+            }
+        }
+    }
+    return $sum
+}
+
+puts "couplings into [join $opt(-victims) { and }] (fF): victim aggressor macro blocks top_level"
+foreach victim $opt(-victims) {
+    if {![dict exists $macro_totals $victim]} { fail "the macro's extraction has no net $victim" }
+    set couplings {}
+    dict for {key value} $macro_pairs {
+        lassign $key a b
+        if {$a eq $b} continue
+        if {$a eq $victim} { lappend couplings [list $b $value] } elseif {$b eq $victim} { lappend couplings [list $a $value] }
+    }
+    set rest 0.0
+    set rest_count 0
+    foreach coupling [lsort -real -decreasing -index 1 $couplings] {
+        lassign $coupling aggressor value
+        if {$value * 1e15 < $opt(-least)} {
+            set rest [expr {$rest + $value}]
+            incr rest_count
+            continue
+        }
+        if {[string match "net_*" $aggressor]} {
+            puts [format "%s %s %.3f - -" $victim $aggressor [expr {$value * 1e15}]]
+            continue
+        }
+        set blocks [inside_blocks $victim $aggressor]
+        puts [format "%s %s %.3f %.3f %.3f" $victim $aggressor [expr {$value * 1e15}] [expr {$blocks * 1e15}] [expr {($value - $blocks) * 1e15}]]
+    }
+    puts [format "%s rest_of_%d %.3f - -" $victim $rest_count [expr {$rest * 1e15}]]
 }
 
 if {$opt(-write) ne ""} {
