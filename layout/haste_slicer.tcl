@@ -100,6 +100,12 @@ place_block threshold xthr 81.0 2
 set macro_right [expr {[right xthr] + 1.5}]
 set macro_top 123.5
 
+# a place on the 0.01 um grid. a via centred half a grid step off it can come out 5 nm short
+# after rounding, and then Magic writes it without its cut
+proc snap {value} {
+    return [format %.2f [expr {round($value * 100.0) / 100.0}]]
+}
+
 # wire through corner points, every leg horizontal or vertical
 proc wire {layer points {half 0.15}} {
     foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
@@ -164,26 +170,35 @@ wire m3 [list $lpb_x $y1 $lpb_x $y2]
 via 3 $lpb_x $y2
 wire m4 [list $lpb_x $y2 $x2 $y2]
 
-# envelope from the rectifier to the threshold and the slicer's inp
+# envelope from the rectifier to the threshold and the slicer's inp, which faces the channel, with
+# a fourth-metal shield either side of the leg to inp
 lassign [port_place xrect env] x1 y1
 lassign [port_place xthr env] x2 y2
 lassign [port_place xslc inp] x3 y3
 wire m4 [list $x1 $y1 $env_x $y1]
 foreach y [list $y1 $y2 $y3] { via 3 $env_x $y }
-wire m3 [list $env_x $y2 $env_x $y3]
+wire m3 [list $env_x [expr {min($y1, $y2, $y3)}] $env_x [expr {max($y1, $y2, $y3)}]]
 wire m4 [list $env_x $y2 $x2 $y2]
 wire m4 [list $env_x $y3 $x3 $y3]
+set env_shields [list [snap [expr {$y3 - 1.0}]] [snap [expr {$y3 + 1.0}]]]
 
-# threshold to the slicer's inn; the wire crosses the slicer midway between its d1 and o1
-# links, because along the d1 link it would couple the first stage's swing onto thr
+# threshold to the slicer's inn, around the slicer: up the channel, along the band between the
+# slicer and the top edge under the vdd strap, and down onto the inn pad, between vss shields all
+# the way. a wire over the slicer would couple o1 and the tail onto thr
 lassign [port_place xthr thr] x1 y1
-lassign [port_place xslc inn] x2 y2
-set thr_y [expr {$y2 + 1.7}]
+lassign [port_place xslc inn] inn_x y2
+set x2 [snap $inn_x]
+set band_y [snap [expr {([top xslc] + $macro_top) / 2.0}]]
+if {$band_y - 1.0 - 0.15 < [top xslc] + 0.35 || $band_y + 1.0 + 0.15 > $macro_top - 0.3} {
+    fail "no room for thr and its shields between the slicer's top at [top xslc] um and the top edge"
+}
 wire m4 [list $x1 $y1 $thr_x $y1]
 via 3 $thr_x $y1
-wire m3 [list $thr_x $y1 $thr_x $thr_y]
-via 3 $thr_x $thr_y
-wire m4 [list $thr_x $thr_y $x2 $thr_y $x2 $y2]
+wire m3 [list $thr_x $y1 $thr_x $band_y]
+via 3 $thr_x $band_y
+wire m4 [list $thr_x $band_y $x2 $band_y]
+via 3 $x2 $band_y
+wire m3 [list $x2 $band_y $x2 $y2]
 
 # slicer output to the shaper, then dout to the left edge
 lassign [port_place xslc out] x1 y1
@@ -218,17 +233,39 @@ foreach instance {xrect xbias xslc xshp xthr} {
     foreach net {vdd vss} { supply_finger $net {*}[port_place $instance $net] }
 }
 
-# shields from the threshold's vss pad up past the slicer's inputs, joined to that pad on
-# fourth metal. a via into the bottom strap would cut the strap's LEF pin short at the via,
-# since Magic writes a pin as the one rectangle of its layer around the label
+# shields from the threshold's vss pad up the channel, joined to that pad on fourth metal: the
+# first beside env up to the leg to inp, the other two beside thr up to the band. a via into the
+# bottom strap would cut the strap's LEF pin short at the via, since Magic writes a pin as the one
+# rectangle of its layer around the label
 lassign [port_place xthr vss] tie_x tie_y
 if {$tie_y > [lindex [port_place xthr env] 1] - 1.0} { fail "the threshold's vss pad is not below the envelope's column" }
-set shield_top [expr {[lindex [port_place xslc inp] 1] + 1.0}]
-foreach x $shields {
-    wire m3 [list $x $tie_y $x $shield_top] 0.2
+lassign $shields env_shield middle_shield outer_shield
+lassign $env_shields below_env above_env
+set below_band [expr {$band_y - 1.0}]
+set above_band [expr {$band_y + 1.0}]
+foreach {x top} [list $env_shield $above_env $middle_shield $below_band $outer_shield $above_band] {
+    wire m3 [list $x $tie_y $x $top] 0.2
     via 3 $x $tie_y
 }
-wire m4 [list [lindex $shields 0] $tie_y $tie_x $tie_y]
+wire m4 [list $env_shield $tie_y $tie_x $tie_y]
+
+# shields beside env's leg to inp, from the channel to the slicer's edge
+foreach y $env_shields {
+    wire m4 [list [expr {[right xslc] + 0.5}] $y $env_shield $y]
+    via 3 $env_shield $y
+}
+
+# shields beside thr along the band and down to the inn pad
+lassign [port_place xslc inn] inn_x inn_y
+set descent [snap $inn_x]
+wire m4 [list [expr {$descent - 1.0}] $below_band $middle_shield $below_band]
+wire m4 [list [expr {$descent - 1.0}] $above_band $outer_shield $above_band]
+via 3 $middle_shield $below_band
+via 3 $outer_shield $above_band
+foreach {x y} [list [expr {$descent - 1.0}] $above_band [expr {$descent + 1.0}] $below_band] {
+    via 3 $x $y
+    wire m3 [list $x $y $x $inn_y] 0.2
+}
 
 # pins on the boundary, with the direction and use of each. the gds keeps only the label
 # text, so the classes also go into haste_slicer.ports, which write_lef.tcl applies
