@@ -1,8 +1,6 @@
 #!/usr/bin/env tclsh
-# move of env less thr against each slicer decision in the kick_step bench, from its two runs: the
-# first decides at each step, the second holds o1 through the step and does not. the kick is the
-# difference of the two runs 0.2 us after the first run's dout edge, less the difference that a
-# quadratic fit of the stretch before the step carries on
+# kick_step's kick: the deciding run less the held run 0.2 us after each dout edge, less what a
+# quadratic fit of their difference over the stretch before the step carries on
 
 proc fail {message} {
     puts stderr "kick_post: $message"
