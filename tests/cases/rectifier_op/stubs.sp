@@ -5,9 +5,11 @@
 msky130_fd_pr__nfet_01v8 d g s b nstub w={w*1e-6} l={l*1e-6}
 .ends
 
-.subckt bias iref lp nbias nslc prect lpb vdd vss
+.subckt bias iref lp nbias nslc pslc pcas prect lpb vdd vss
 vn nbias vss 0.6
 vs nslc vss 0.6
+vq pslc vss 1.2
+vc pcas vss 0.9
 vp prect vss 1.2
 vl lpb vss 1.8
 .ends
@@ -27,9 +29,9 @@ rthr env thr 1k
 .ends
 
 * the pair's sources 0.6 V under inp, its inp-side drain at 1.0 V
-.subckt slicer inp inn out nbias lp lpb vdd vss
+.subckt slicer inp inn out nbias pbias pcas lp lpb vdd vss
 btail tail vss v = v(inp) - 0.6
-vdrain d1 vss 1.0
+vdrain da vss 1.0
 rout out vss 1meg
 .ends
 
