@@ -55,7 +55,7 @@ The crossing times were measured on the full run (90 s of CPU a crossing, most o
 
 At 300 mV the sweep's frames are frame_fast_9 and frame_lp_9 themselves. At the other amplitudes they are the decks ``benches/frame_fast_9_cdr_NNNmv.sp`` and ``benches/frame_lp_9_cdr_NNNmv.sp``, copies with only the level changed (``make frames`` writes their envelopes), which include the clock recovery as the two sign-off frames do. frame_fast_9_200mv and frame_fast_9_1000mv of CI are frames without it, so the sweep does not use them. A frame, and a seed under mismatch, is usable when it meets the bounds of the 300 mV frame's own rows: no chip error, every chip counted, pulse-width error at most 15%, at most one short pulse, no recovered-chip error and every chip compared. The low-power frame has no pulse-width row of its own, and takes the fast frame's.
 
-The least- and greatest-amplitude targets take each range's corner of least overdrive from the sweep's data files, at the first amplitude they try (100 mV for the least, 1000 mV for the greatest). A corner whose frame there was not usable ranks first. ``CORNER`` with ``REASON`` names the corner instead, and the page gives the reason. A step tries every range at its corner, and the search stops at the first amplitude that is usable at every seed in both ranges. Both targets exit non-zero when no amplitude tried is usable, when a run fails, or when a row of the whole-macro configuration is missed on a nominal run.
+The least- and greatest-amplitude targets take each range's corner of least overdrive from the sweep's data files, at the first amplitude they try (100 mV for the least, 1000 mV for the greatest). A corner whose frame there was not usable ranks first. ``CORNER`` with ``REASON`` names the corner instead, and the page gives the reason. A step tries every range at its corner, and the search stops at the first amplitude that is usable at every seed in both ranges. ``signoff sim`` takes no single sample, so a trial needs at least two seeds. Both targets exit non-zero when no amplitude tried is usable, when a run fails, or when a row of the whole-macro configuration is missed on a nominal run.
 
 Release run
 -----------

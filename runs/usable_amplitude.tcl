@@ -6,7 +6,7 @@ set full_seeds 10
 set full_ranges {fast lp}
 array set opt [record::options usable_amplitude [list -end least -config runs/amplitude.toml -out "" -doc "" \
     -sweep doc/amplitude_sweep.dat -sweep_lp doc/amplitude_sweep_lp.dat -jobs 3 -seeds $full_seeds \
-    -amplitudes "" -ranges $full_ranges -corner "" -reason ""] $argv {-seeds 1}]
+    -amplitudes "" -ranges $full_ranges -corner "" -reason ""] $argv {-seeds 2}]
 switch -- $opt(-end) {
     least { set full_amplitudes {100 150 200 300} }
     greatest { set full_amplitudes {1000 700 500 300} }
@@ -172,7 +172,7 @@ The amplitude sweep runs its frames without mismatch. Here the 9% frames of [exp
 "
 if {$opt(-seeds) != $full_seeds || $ranges ne $full_ranges || $opt(-amplitudes) ne [lsort -integer $full_amplitudes]} {
     append text "
-This is a trial on $opt(-seeds) [expr {$opt(-seeds) == 1 ? "seed" : "seeds"}] at [record::series $amplitudes] mV. It proves the commands and the tables only, and ``make $end-amplitude`` replaces this page with the run on $full_seeds seeds at [record::series [lsort -integer $full_amplitudes]] mV in both ranges.
+This is a trial on $opt(-seeds) seeds at [record::series $amplitudes] mV. It proves the commands and the tables only, and ``make $end-amplitude`` replaces this page with the run on $full_seeds seeds at [record::series [lsort -integer $full_amplitudes]] mV in both ranges.
 "
 }
 append text "

@@ -167,11 +167,13 @@ report record_greatest_steps_down [expr {$code == 0
     && [string match "***errors 32, pwe_pct 100.0, cdr_errors 32***" $doc]
     && [string match "***cdr_errors 1, cdr_chips 15***" $doc]
     && [string match "*slow_cold*the 1.62 V supply*" $doc]}] $output
-lassign [record_run broken usable_amplitude {-end least -amplitudes 300 -ranges lp -seeds 1 -corner typical -reason "a trial" -out out -doc doc.rst}] code doc output
+lassign [record_run broken usable_amplitude {-end least -amplitudes 300 -ranges lp -seeds 2 -corner typical -reason "a trial" -out out -doc doc.rst}] code doc output
 report record_broken_run_fails [expr {$code == 1
     && [string match "*unparsed line from signoff sim: Segmentation fault*" $doc]
     && [string match "*no out/frame_lp_9/typical/spec/frame_lp_9/typical_sample_1/post.log*" $doc]
     && [string match "*No amplitude tried was usable*" $doc]}] $output
+lassign [record_run broken usable_amplitude {-end least -amplitudes 300 -seeds 1 -corner typical -reason "a trial" -out out -doc doc.rst}] code doc output
+report record_one_seed_refused [expr {$code == 2 && $doc eq "" && [string match "*-seeds needs at least 2*" $output]}] $output
 lassign [record_run broken usable_amplitude {-end least -amplitudes 300 -corner typical -out out -doc doc.rst}] code doc output
 report record_corner_without_reason_fails [expr {$code == 2 && $doc eq ""}] $output
 lassign [record_run broken usable_amplitude {-end middle -out out -doc doc.rst}] code doc output

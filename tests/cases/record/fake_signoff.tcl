@@ -25,6 +25,8 @@ for {set i 2} {$i < [llength $argv]} {incr i} {
         default { lappend benches $word }
     }
 }
+# signoff sim takes no single sample
+if {$samples == 1} { puts "SIGNOFF at ERROR: --at takes NAME=VALUES, and --samples 0, or 2 or more"; exit 2 }
 set calls [open [file join [file dirname $env(FAKE_SIGNOFF_CASE)] calls.log] a]
 puts $calls [join $argv " "]
 close $calls
