@@ -92,8 +92,12 @@ foreach amplitude $amplitudes {
         dict set result netlists [record::netlists $out]
         lappend runs [list $range $amplitude $bench $corner] $result
 
+        # signoff runs the nominal frame only for a bench with rows of its own
         set folder [file join $out spec $bench]
-        set seeds [dict create nominal [record::log_figures [file join $folder $corner post.log] $names]]
+        set seeds [dict create]
+        if {[file exists [file join $folder $corner post.log]]} {
+            dict set seeds nominal [record::log_figures [file join $folder $corner post.log] $names]
+        }
         for {set seed 1} {$seed <= $opt(-seeds)} {incr seed} {
             dict set seeds $seed [record::log_figures [file join $folder ${corner}_sample_$seed post.log] $names]
         }
@@ -212,7 +216,7 @@ Corner
 Figures of each seed
 --------------------
 
-The nominal line of each amplitude is the run without mismatch of the same command, shown for comparison and no part of the verdict. The least overdrive is the least 20 ns mean of env less thr on each chip's side over the middle half of the counted chips, and its chip is counted from the first chip after the preamble. Short pulses are dout pulses shorter than a quarter chip over the whole frame. Recovered-chip errors count the chips of the clock recovery that differ from the sent ones or are missing.
+A nominal line is the run without mismatch of the same command, which signoff makes only for a bench with rows of its own (frame_fast_9 and frame_lp_9). It is shown for comparison and is no part of the verdict. The least overdrive is the least 20 ns mean of env less thr on each chip's side over the middle half of the counted chips, and its chip is counted from the first chip after the preamble. Short pulses are dout pulses shorter than a quarter chip over the whole frame. Recovered-chip errors count the chips of the clock recovery that differ from the sent ones or are missing.
 
 $seed_tables
 Runs

@@ -178,3 +178,5 @@ lassign [record_run broken usable_amplitude {-end least -amplitudes 300 -corner 
 report record_corner_without_reason_fails [expr {$code == 2 && $doc eq ""}] $output
 lassign [record_run broken usable_amplitude {-end middle -out out -doc doc.rst}] code doc output
 report record_unknown_end_fails [expr {$code == 2}] $output
+lassign [record_run least usable_amplitude "-end least -amplitudes '100 150' -seeds 2 $sweeps -out out -doc doc.rst"] code doc output
+report record_no_nominal_without_rows [expr {$code == 0 && ![string match "*- nominal\n*" $doc]}] $output

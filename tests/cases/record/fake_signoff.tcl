@@ -51,7 +51,9 @@ set missed 0
 set judged [dict create]
 foreach bench $benches {
     foreach corner $corners {
-        set folders [list nominal $corner]
+        # under mismatch the nominal run is made only for a bench with rows of its own
+        set folders {}
+        if {!$samples || [dict exists $fake::rows $bench] || [dict exists $fake::rows "$bench $corner"]} { set folders [list nominal $corner] }
         for {set seed 1} {$seed <= $samples} {incr seed} { lappend folders $seed ${corner}_sample_$seed }
         foreach {seed name} $folders {
             set values [folder_figures $bench $corner $seed]
