@@ -36,26 +36,28 @@ A target exits non-zero when a row is missed, a run crashes, a figure is missing
      - the 9% frames of both ranges with the clock recovery co-simulated, at 100, 150, 200, 300, 500, 700 and 1000 mV at the pin, at typical, slow_cold, fast_hot and hot_rc_high, 56 frames in one command
      - ``runs/amplitude.toml``
      - ``doc/amplitude_sweep.rst``, ``doc/amplitude_sweep.dat`` and ``doc/amplitude_sweep_lp.dat``
-     - 14 h (estimate)
-     - 4 h 45 min (estimate)
+     - 13 h 30 min (estimate)
+     - 4 h 30 min (estimate)
    * - ``make least-amplitude``
      - the same frames with seeds 1 to 10 at each range's corner of least overdrive, from 100 mV up through 150, 200 and 300 mV until both ranges are usable at every seed
      - ``runs/amplitude.toml``
      - ``doc/least_amplitude.rst``
-     - 5 h 30 min an amplitude (estimate)
+     - 4 h 50 min an amplitude (estimate)
      - 2 h an amplitude (estimate)
    * - ``make greatest-amplitude``
      - as least-amplitude, from 1000 mV down through 700, 500 and 300 mV
      - ``runs/amplitude.toml``
      - ``doc/greatest_amplitude.rst``
-     - 5 h 30 min an amplitude (estimate)
+     - 4 h 50 min an amplitude (estimate)
      - 2 h an amplitude (estimate)
 
-The crossing times were measured on the full run (90 s of CPU a crossing, most of it in rectifier_op). The range-toggle time was scaled from its trial on this 8-core machine, shared with other work, where frame_toggle_to_fast at hot_rc_high took 194 s of CPU, and each range-toggle command is a single run. A mismatch command runs the nominal frame and ten seeds on three jobs, in four rounds, and a low-power frame takes about 1.7 times as long as a fast one. The amplitude estimates are scaled from the trial of ``make amplitude-sweep AMPLITUDES=1000 CORNERS=typical JOBS=1`` on the slicer with the mirror-loaded first stage, whose 1 V frames took 619 s of ngspice analysis in the fast range and 1043 s in the low-power range. With the frame measurement, a fast frame with the clock recovery takes about 11 min of CPU and a low-power one about 19 min. The sweep is 28 frames of each. A least- or greatest-amplitude step runs each range's nominal frame and ten seeds, 11 frames of each range on three jobs in four rounds, and the target runs one to four steps.
+The crossing times were measured on the full run (90 s of CPU a crossing, most of it in rectifier_op). The range-toggle time was scaled from its trial on this 8-core machine, shared with other work, where frame_toggle_to_fast at hot_rc_high took 194 s of CPU, and each range-toggle command is a single run. A mismatch command runs the nominal frame and ten seeds on three jobs, in four rounds, and a low-power frame takes about 1.7 times as long as a fast one. The amplitude estimates are scaled from trials on this 8-core machine, shared with other work. In ``make amplitude-sweep AMPLITUDES=1000 CORNERS=typical JOBS=1``, on the slicer with the mirror-loaded first stage, the 1 V frames took 619 s of ngspice analysis in the fast range and 1043 s in the low-power range, 30 min 28 s of CPU for both with the frame measurement. In the least-amplitude trial on the folded-cascode slicer, each fast seed at 100 mV took 427 to 472 s of analysis and about 8 min of CPU. A fast frame with the clock recovery is therefore taken at about 10 min of CPU and a low-power one at about 19 min, and the sweep is 28 frames of each. Under mismatch signoff runs the nominal frame only for a bench with rows of its own, so a least- or greatest-amplitude step runs ten seeds of each range (and the nominal frames at 300 mV), on three jobs in four rounds, and the target runs one to four steps.
 
 At 300 mV the sweep's frames are frame_fast_9 and frame_lp_9 themselves. At the other amplitudes they are the decks ``benches/frame_fast_9_cdr_NNNmv.sp`` and ``benches/frame_lp_9_cdr_NNNmv.sp``, copies with only the level changed (``make frames`` writes their envelopes), which include the clock recovery as the two sign-off frames do. frame_fast_9_200mv and frame_fast_9_1000mv of CI are frames without it, so the sweep does not use them. A frame, and a seed under mismatch, is usable when it meets the bounds of the 300 mV frame's own rows: no chip error, every chip counted, pulse-width error at most 15%, at most one short pulse, no recovered-chip error and every chip compared. The low-power frame has no pulse-width row of its own, and takes the fast frame's.
 
-The least- and greatest-amplitude targets take each range's corner of least overdrive from the sweep's data files, at the first amplitude they try (100 mV for the least, 1000 mV for the greatest). A corner whose frame there was not usable ranks first. ``CORNER`` with ``REASON`` names the corner instead, and the page gives the reason. A step tries every range at its corner, and the search stops at the first amplitude that is usable at every seed in both ranges. ``signoff sim`` takes no single sample, so a trial needs at least two seeds. Both targets exit non-zero when no amplitude tried is usable, when a run fails, or when a row of the whole-macro configuration is missed on a nominal run.
+The least- and greatest-amplitude targets take each range's corner of least overdrive from the sweep's data files, at the first amplitude they try (100 mV for the least, 1000 mV for the greatest). A corner whose frame there was not usable ranks first. ``CORNER`` with ``REASON`` names the corner instead, and the page gives the reason. A step tries every range at its corner, and the search stops at the first amplitude that is usable at every seed in both ranges. ``signoff sim`` takes no single sample, so a trial needs at least two seeds.
+
+The amplitude pages in ``doc/`` are trials that prove the commands and the tables, not the input range. The sweep ran at 1 V and typical in both ranges on the slicer with the mirror-loaded first stage. The least- and greatest-amplitude trials ran seeds 1 and 2 in the fast range at typical, at 100 mV and at 1 V, on the folded-cascode slicer. They were started with the target's own command line (``tclsh runs/usable_amplitude.tcl`` with ``CORNER=typical`` and its reason), because ``make layout`` then stopped on the assembled macro, which the target builds first. The low-power range under mismatch has not been run on the folded slicer. The full sets must run on the final circuit. Both targets exit non-zero when no amplitude tried is usable, when a run fails, or when a row of the whole-macro configuration is missed on a nominal run.
 
 Release run
 -----------
