@@ -51,7 +51,7 @@ A target exits non-zero when a row is missed, a run crashes, a figure is missing
      - 4 h 50 min an amplitude (estimate)
      - 2 h an amplitude (estimate)
 
-The crossing times were measured on the full run (90 s of CPU a crossing, most of it in rectifier_op). The range-toggle time was scaled from its trial on this 8-core machine, shared with other work, where frame_toggle_to_fast at hot_rc_high took 194 s of CPU, and each range-toggle command is a single run. A mismatch command runs the nominal frame and ten seeds on three jobs, in four rounds, and a low-power frame takes about 1.7 times as long as a fast one. The amplitude estimates are scaled from trials on this 8-core machine, shared with other work. In ``make amplitude-sweep AMPLITUDES=1000 CORNERS=typical JOBS=1``, on the slicer with the mirror-loaded first stage, the 1 V frames took 619 s of ngspice analysis in the fast range and 1043 s in the low-power range, 30 min 28 s of CPU for both with the frame measurement. In the least-amplitude trial on the folded-cascode slicer, each fast seed at 100 mV took 427 to 472 s of analysis and about 8 min of CPU. A fast frame with the clock recovery is therefore taken at about 10 min of CPU and a low-power one at about 19 min, and the sweep is 28 frames of each. Under mismatch signoff runs the nominal frame only for a bench with rows of its own, so a least- or greatest-amplitude step runs ten seeds of each range (and the nominal frames at 300 mV), on three jobs in four rounds, and the target runs one to four steps.
+The crossing times were measured on the full run (90 s of CPU a crossing, most of it in rectifier_op). The range-toggle time was scaled from its trial on this 8-core machine, shared with other work, where frame_toggle_to_fast at hot_rc_high took 194 s of CPU, and each range-toggle command is a single run. A mismatch command runs the nominal frame and ten seeds on three jobs, in four rounds, and a low-power frame takes about 1.7 times as long as a fast one. The amplitude estimates are scaled from trials on this 8-core machine, shared with other work. In ``make amplitude-sweep AMPLITUDES=1000 CORNERS=typical JOBS=1``, on the slicer with the mirror-loaded first stage, the 1 V frames took 619 s of ngspice analysis in the fast range and 1043 s in the low-power range, 30 min 28 s of CPU for both with the frame measurement. In the least-amplitude trial on the folded-cascode slicer, each fast seed took about 8 min of CPU at 100 mV (427 to 472 s of analysis) and in the greatest-amplitude trial about 12.5 min at 1 V. A fast frame with the clock recovery is therefore taken at about 10 min of CPU and a low-power one at about 19 min, and the sweep is 28 frames of each. Under mismatch signoff runs the nominal frame only for a bench with rows of its own, so a least- or greatest-amplitude step runs ten seeds of each range (and the nominal frames at 300 mV), on three jobs in four rounds, and the target runs one to four steps.
 
 At 300 mV the sweep's frames are frame_fast_9 and frame_lp_9 themselves. At the other amplitudes they are the decks ``benches/frame_fast_9_cdr_NNNmv.sp`` and ``benches/frame_lp_9_cdr_NNNmv.sp``, copies with only the level changed (``make frames`` writes their envelopes), which include the clock recovery as the two sign-off frames do. frame_fast_9_200mv and frame_fast_9_1000mv of CI are frames without it, so the sweep does not use them. A frame, and a seed under mismatch, is usable when it meets the bounds of the 300 mV frame's own rows: no chip error, every chip counted, pulse-width error at most 15%, at most one short pulse, no recovered-chip error and every chip compared. The low-power frame has no pulse-width row of its own, and takes the fast frame's.
 
