@@ -14,7 +14,7 @@ A body-tied NMOS follower rectifies the carrier onto a hold capacitor. The follo
                    |   +-----------+                      |
                    |         ^ lp, lpb                    |
              +----------------------------------------------+
- iref ------>|     bias  (nbias, prect, nslc, lpb)          |<--- lp
+ iref ------>| bias  (nbias, prect, nslc, pslc, pcas, lpb)  |<--- lp
              +----------------------------------------------+
 ```
 
@@ -37,9 +37,9 @@ The analog macro ends at dout. The clock recovery, `rtl/haste_cdr.sv`, is a sepa
 |---|---|---|---|
 | rectifier | `cells/rectifier.spice`, `layout/rectifier.tcl` | extracted layout | 3.3 pF input MIM in four units with rfin on their bottom plates, 400 kohm res_high_po gate bias, body-tied 32/0.15 follower, 1.7 pF hold MIM in two units, 2 uA sink, 16/0.15 replica on a diode NMOS and a 145 um poly drop, 0.2 pF decoupling on nbias and prect |
 | threshold | `cells/threshold.spice`, `layout/threshold.tcl` | extracted layout | two averagers of 52 res_high_po segments of 37.8 um (2 Mohm) under MIM plates of four 21.1 um units (3.6 pF) and eight 24.26 um units (9.5 pF), both always charged, and a transmission-gate selector |
-| slicer | `cells/slicer.spice`, `layout/slicer.tcl` | extracted layout | NMOS pair of four 4/2 units a side in two-dimensional common centroid, PMOS mirror load of four 8/1 units a side, 2/0.5 PMOS second stage; tail 5 uA and sink 2 uA in the fast range, 1 uA and 0.5 uA in the low-power range, switched at their gates |
+| slicer | `cells/slicer.spice`, `layout/slicer.tcl` | extracted layout | NMOS pair of four 4/2 units a side in two-dimensional common centroid, folded into PMOS folding sources of six 1/8 units a side and 2/0.5 cascodes, an NMOS mirror of two 0.5/8 units a side, an NMOS 1/0.5 second stage on a PMOS source of four 1/8 units, an o1 clamp, and about 1.4 mV of hysteresis from a switched 40 nA source; tail 4 uA and folding sources 3 uA each in the fast range, a quarter of each in the low-power range |
 | shaper | `cells/shaper.spice`, `layout/shaper.tcl` | extracted layout | three inverters, the first 1 um long |
-| bias | `cells/bias.spice`, `layout/bias.tcl` | extracted layout | reference diode of two 0.5 uA units, filtered nbias line, prect branch, the slicer's own gate line nslc, lp inverter |
+| bias | `cells/bias.spice`, `layout/bias.tcl` | extracted layout | reference diode of two 0.5 uA units, filtered nbias line, prect branch, the slicer's own NMOS gate line nslc, the slicer's PMOS line pslc with its cascode-gate drop to pcas on a sink that falls to a quarter in the low-power range, lp inverter |
 
 The top level `cells/haste_slicer.spice` only connects the five blocks. Every device carries junction areas. All five blocks are drawn by Magic scripts on the kit's own device generators, sharing the painting primitives of `layout/primitives.tcl`, and `layout/haste_slicer.tcl` assembles them into the hard macro (`make layout` writes the GDS and the LEF of each cell into `build/layout/`). Every whole-macro bench of `signoff/haste_slicer.toml` simulates the five blocks from Magic's extraction of their layouts, with the top-level wire loads of `benches/macro_wires.inc`, which `make wire-caps` writes from the extraction of the assembled macro. `signoff/haste_slicer_macro.toml` simulates the assembled macro from its own extraction.
 
