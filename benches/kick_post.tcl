@@ -8,7 +8,7 @@ proc fail {message} {
 }
 
 proc options {arguments} {
-    array set opt {-file "" -held "" -vdd "" -fall "" -rise "" -fit_us 0.5 -after_us 0.2 -carrier_mhz 433.92 -periods 8}
+    array set opt {-file "" -held "" -vdd "" -fall "" -rise "" -fit_us 0.5 -after_us 0.2 -carrier_mhz 433.92 -periods 8 -linear_mv 40}
     foreach {key value} $arguments {
         if {![info exists opt($key)]} { fail "unknown option $key" }
         set opt($key) $value
@@ -18,7 +18,7 @@ proc options {arguments} {
         if {$opt($key) eq "" && [info exists ::env(SIGNOFF_DIR)]} { set opt($key) [file join $::env(SIGNOFF_DIR) $name] }
         if {$opt($key) eq ""} { fail "no waveform file named for $key" }
     }
-    foreach key {-vdd -fall -rise -fit_us -after_us -carrier_mhz -periods} {
+    foreach key {-vdd -fall -rise -fit_us -after_us -carrier_mhz -periods -linear_mv} {
         if {![string is double -strict $opt($key)] || $opt($key) <= 0} {
             fail "$key needs a positive number, got '$opt($key)'"
         }
@@ -199,6 +199,14 @@ proc measure {opt_list} {
         set from [expr {$step - $opt(-fit_us)}]
         set held_found [edges $held $level $from [expr {$t + $half}]]
         if {[llength $held_found]} { fail "the held run's dout crossed [format %.3f $level] V at [lindex $held_found 0] us, around the $name step at $step us" }
+        # beyond about 40 mV of env less thr the pair gives one folding node more current than
+        # its source, and the fold's recovery then depends on o1, which the held run changes
+        for {set to [expr {$t + $half}]} {$to - $block >= $from} {set to [expr {$to - $block}]} {
+            set level_mv [mean $held moves [expr {$to - $block}] $to]
+            if {abs($level_mv) > $opt(-linear_mv)} {
+                fail "the held run's env less thr reached [format %.1f $level_mv] mV at [format %.3f $to] us around the $name step at $step us, beyond the $opt(-linear_mv) mV over which the two runs can be subtracted"
+            }
+        }
         set decided_swing [expr {abs([mean $decided firsts [expr {$t - $half}] [expr {$t + $half}]] - [mean $decided firsts [expr {$step - $block}] $step])}]
         set held_swing [swing $held firsts $from [expr {$t + $half}]]
         if {$held_swing > 0.1 * $decided_swing} {

@@ -15,10 +15,12 @@ ssettle settle_end xdut.thr settle_gate 0 bench_switch
 vsettle settle_gate 0 pwl(0 1 1.8u 1 1.81u 0)
 .model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
-* charges of 190 fC over 0.1 us into thr, each moving env less thr by about 40 mV: down across
-* zero at 2.6 us and up again at 4.2 us
+* charges of 190 fC over 0.1 us, each moving env less thr by about 45 mV: down across zero at
+* 2.6 us and up again at 4.2 us. they go onto the fast averager's capacitor behind the range
+* selector, because at slow_cold the selector's 70 kohm would drop 0.14 V under the step's
+* current at thr and take the pair beyond its linear range
 .param q_current=1.9u
-istep 0 xdut.thr pwl(0 0
+istep 0 xdut.xthr_tfast pwl(0 0
 + 2.6u 0 2.605u {q_current} 2.7u {q_current} 2.705u 0
 + 4.2u 0 4.205u {-q_current} 4.3u {-q_current} 4.305u 0)
 
@@ -36,7 +38,9 @@ venable enable 0 dc 0
 bclamp clamp_gate 0 v = v(window) * v(enable)
 btrack track_gate 0 v = 1 - v(clamp_gate)
 
+* the slicer's inner nodes beside env and thr are saved for their swings at a decision
 .save v(dout) v(xdut.env) v(xdut.thr) v(xdut.xslc_o1) v(rfin)
+.save v(xdut.xslc_da) v(xdut.xslc_db) v(xdut.xslc_tail) v(xdut.pcas) v(xdut.pslc)
 
 .control
 set wr_singlescale
@@ -46,10 +50,12 @@ let kpin = 1 / mag(v(rfin))
 alter vkcal dc = kpin
 tran 1n 4.8u 0 200p
 wrdata kick.dat v(dout) v(xdut.env) v(xdut.thr) v(xdut.xslc_o1)
+wrdata nodes.dat v(xdut.xslc_da) v(xdut.xslc_db) v(xdut.xslc_tail) v(xdut.pcas) v(xdut.pslc)
 rusage time
 alter venable dc = 1
 tran 1n 4.8u 0 200p
 wrdata held.dat v(dout) v(xdut.env) v(xdut.thr) v(xdut.xslc_o1)
+wrdata held_nodes.dat v(xdut.xslc_da) v(xdut.xslc_db) v(xdut.xslc_tail) v(xdut.pcas) v(xdut.pslc)
 rusage time
 .endc
 .end

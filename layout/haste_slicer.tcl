@@ -87,24 +87,39 @@ proc via4 {x y} {
 foreach cell {rectifier bias threshold slicer shaper} { read_block $cell }
 cellname create haste_slicer
 
-# floorplan, in um: the rectifier turned upside down at the bottom left, with rfin at the left
-# edge and its bias and supply rails facing the bias block above it; the slicer mirrored above
-# the bias block, so that its inputs face the channel between it and the threshold, and the
-# shaper to its left, away from both inputs; the threshold on the right
-place_block rectifier xrect 2 2 0 1
-place_block bias xbias 8 67
-place_block slicer xslc 16 87 1
-place_block shaper xshp 8 96 1
-set channel 73.0
-place_block threshold xthr 81.0 2
-set macro_right [expr {[right xthr] + 1.5}]
-set macro_top 123.5
-
 # a place on the 0.01 um grid. a via centred half a grid step off it can come out 5 nm short
 # after rounding, and then Magic writes it without its cut
 proc snap {value} {
     return [format %.2f [expr {round($value * 100.0) / 100.0}]]
 }
+
+# floorplan, in um: the rectifier turned upside down at the bottom left, with rfin at the left
+# edge and its bias and supply rails facing the bias block above it; the slicer above the bias
+# block, mirrored so that its pair faces the channel between it and the threshold and turned
+# upside down so that its n-well with pbias faces the bias block; the shaper to its left, away
+# from both inputs; the threshold on the right
+place_block rectifier xrect 2 2 0 1
+place_block bias xbias 8 67
+set gap_levels [lmap step {0 0.8 1.6} { snap [expr {[top xbias] + 0.7 + $step}] }]
+set slicer_y [snap [expr {[lindex $gap_levels end] + 1.4}]]
+place_block slicer xslc 16 $slicer_y 1 1
+set channel 73.0
+place_block threshold xthr 81.0 2
+set macro_right [expr {[right xthr] + 1.5}]
+
+# the shaper's input level with the slicer's output pad
+lassign $::outline(shaper) - shaper_bottom
+set shaper_y [snap [expr {[lindex [port_place xslc out] 1] - ([lindex $::port_at(shaper,in) 1] - $shaper_bottom)}]]
+place_block shaper xshp 2 $shaper_y 1
+
+# the top edge leaves room over the slicer for the three range and gate lines that enter its
+# tail row from above, and keeps the vdd strap clear of the slicer's vss finger
+set strap 3.2
+set finger 0.8
+set top_levels [lmap step {0.6 1.4 2.2} { snap [expr {[top xslc] + $step}] }]
+set slicer_vss_top [expr {[lindex [port_place xslc vss] 1] + $finger}]
+set macro_top [snap [expr {ceil(10.0 * max($slicer_vss_top + 1.6 + $strap, [lindex $top_levels end] + 0.5)) / 10.0}]]
+if {$macro_top < [top xthr] + 1.5} { set macro_top [snap [expr {[top xthr] + 1.5}]] }
 
 # wire through corner points, every leg horizontal or vertical
 proc wire {layer points {half 0.15}} {
@@ -120,6 +135,15 @@ proc wire {layer points {half 0.15}} {
     }
 }
 
+# vertical legs on fourth metal and horizontal ones on third, so that two such wires can cross
+proc crossing_wire {points} {
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} break
+        wire [expr {$y1 == $y2 ? "m3" : "m4"}] [list $x1 $y1 $x2 $y2]
+    }
+    foreach {x y} [lrange $points 2 end-2] { via 3 $x $y }
+}
+
 load haste_slicer
 
 # bias lines from the bias block down to the rectifier
@@ -130,21 +154,30 @@ lassign [port_place xbias prect] x1 y1
 lassign [port_place xrect prect] x2 y2
 wire m4 [list $x1 $y1 $x1 65.9 $x2 65.9 $x2 $y2]
 
-# slicer gate line and range lines, from the bias block up to the slicer; lpb passes under lp
-# on third metal, because the two blocks put them in opposite orders
-lassign [port_place xbias nslc] x1 y1
-lassign [port_place xslc nbias] x2 y2
-wire m4 [list $x1 $y1 $x1 85.5 $x2 85.5 $x2 $y2]
-lassign [port_place xbias lp] x1 y1
-lassign [port_place xslc lp] x2 y2
-wire m4 [list $x1 $y1 $x1 83.5 $x2 83.5 $x2 $y2]
-lassign [port_place xbias lpb] x1 y1
-lassign [port_place xslc lpb] x2 y2
-wire m4 [list $x1 $y1 $x1 82.7]
-via 3 $x1 82.7
-wire m3 [list $x1 82.7 $x1 84.6]
-via 3 $x1 84.6
-wire m4 [list $x1 84.6 $x2 84.6 $x2 $y2]
+# the slicer's pmos lines, up from the bias block into the slicer's n-well: pbias straight up,
+# pcas round the slicer's pair side and in from the right below env's leg, because its pad
+# lies beside the first-stage mirror, where from below it would pass over the out bus
+lassign $gap_levels first_level second_level third_level
+lassign [port_place xbias pslc] x1 y1
+lassign [port_place xslc pbias] x2 y2
+crossing_wire [list $x1 $y1 $x1 $first_level $x2 $first_level $x2 $y2]
+set pcas_x [snap [expr {[right xslc] + 1.5}]]
+lassign [port_place xbias pcas] x1 y1
+lassign [port_place xslc pcas] x2 y2
+crossing_wire [list $x1 $y1 $x1 $second_level $pcas_x $second_level $pcas_x $y2]
+wire m4 [list $pcas_x $y2 $x2 $y2]
+
+# tail gate line and range lines, up the slicer's left side and down into its tail row, which
+# faces the top edge
+lassign $top_levels first_top second_top third_top
+foreach {from to level riser top_level} [list \
+    nslc nbias $first_level 13.6 $first_top \
+    lp lp $second_level 12.8 $third_top \
+    lpb lpb $third_level 12.0 $second_top] {
+    lassign [port_place xbias $from] x1 y1
+    lassign [port_place xslc $to] x2 y2
+    crossing_wire [list $x1 $y1 $x1 $level $riser $level $riser $top_level $x2 $top_level $x2 $y2]
+}
 
 # channel between the left blocks and the threshold, third-metal columns: lp and lpb, then
 # env and thr between vss shields
@@ -154,7 +187,8 @@ set shields [list [expr {$channel + 2.5}] [expr {$channel + 4.5}] [expr {$channe
 set env_x [expr {$channel + 3.5}]
 set thr_x [expr {$channel + 5.5}]
 
-# range lines to the threshold, and lp down to its pin on the bottom edge
+# range lines to the threshold, and lp down to its pin on the bottom edge. lpb leaves its pad
+# downwards, to pass under the bias block's pcas pad
 lassign [port_place xbias lp] x1 y1
 lassign [port_place xthr lp] x2 y2
 wire m4 [list $x1 $y1 $lp_x $y1]
@@ -164,9 +198,10 @@ wire m4 [list $lp_x $y2 $x2 $y2]
 area m3 [expr {$lp_x - 0.15}] 0 [expr {$lp_x + 0.15}] $y1
 lassign [port_place xbias lpb] x1 y1
 lassign [port_place xthr lpb] x2 y2
-wire m4 [list $x1 $y1 $lpb_x $y1]
-via 3 $lpb_x $y1
-wire m3 [list $lpb_x $y1 $lpb_x $y2]
+set lpb_y [snap [expr {$y1 - 0.7}]]
+wire m4 [list $x1 $y1 $x1 $lpb_y $lpb_x $lpb_y]
+via 3 $lpb_x $lpb_y
+wire m3 [list $lpb_x $lpb_y $lpb_x $y2]
 via 3 $lpb_x $y2
 wire m4 [list $lpb_x $y2 $x2 $y2]
 
@@ -182,28 +217,29 @@ wire m4 [list $env_x $y2 $x2 $y2]
 wire m4 [list $env_x $y3 $x3 $y3]
 set env_shields [list [snap [expr {$y3 - 1.0}]] [snap [expr {$y3 + 1.0}]]]
 
-# threshold to the slicer's inn, around the slicer: up the channel, along the band between the
-# slicer and the top edge under the vdd strap, and down onto the inn pad, between vss shields all
-# the way. a wire over the slicer would couple o1 and the tail onto thr
+# threshold to the slicer's inn: up the channel above env's leg and in over the slicer's pair
+# on the inn gate bus, which lies 2.84 um from the inn pad towards the tail row, then along the
+# bus's own trunk onto the pad, between vss shields all the way. the first stage's mirror,
+# output stage and hysteresis lie on the far side of the slicer, so no node that swings is
+# near the route
 lassign [port_place xthr thr] x1 y1
-lassign [port_place xslc inn] inn_x y2
-set x2 [snap $inn_x]
-set band_y [snap [expr {([top xslc] + $macro_top) / 2.0}]]
-if {$band_y - 1.0 - 0.15 < [top xslc] + 0.35 || $band_y + 1.0 + 0.15 > $macro_top - 0.3} {
-    fail "no room for thr and its shields between the slicer's top at [top xslc] um and the top edge"
-}
+lassign [port_place xslc inn] inn_x inn_y
+set descent [snap $inn_x]
+set thr_y [snap [expr {$inn_y + 2.84}]]
+if {$thr_y - 1.0 <= [lindex $env_shields 1] + 0.5} { fail "thr's leg at $thr_y um is not clear above env's leg" }
 wire m4 [list $x1 $y1 $thr_x $y1]
 via 3 $thr_x $y1
-wire m3 [list $thr_x $y1 $thr_x $band_y]
-via 3 $thr_x $band_y
-wire m4 [list $thr_x $band_y $x2 $band_y]
-via 3 $x2 $band_y
-wire m3 [list $x2 $band_y $x2 $y2]
+wire m3 [list $thr_x $y1 $thr_x $thr_y]
+via 3 $thr_x $thr_y
+wire m4 [list $thr_x $thr_y $descent $thr_y $descent $inn_y]
 
-# slicer output to the shaper, then dout to the left edge
+# slicer output to the shaper on third metal, under the lines up the slicer's side, then dout
+# to the left edge
 lassign [port_place xslc out] x1 y1
 lassign [port_place xshp in] x2 y2
-wire m4 [list $x1 $y1 $x2 $y1]
+if {abs($y2 - $y1) > 0.01} { fail "the shaper's input at $y2 um is not level with the slicer's output at $y1 um" }
+wire m3 [list $x1 $y1 $x2 $y1]
+via 3 $x2 $y1
 lassign [port_place xshp dout] x1 y1
 area m4 0 [expr {$y1 - 0.15}] $x1 [expr {$y1 + 0.15}]
 
@@ -217,8 +253,6 @@ area m3 0 [expr {$y1 - 0.3}] $x1 [expr {$y1 + 0.3}]
 
 # supplies: a vss strap on fifth metal along the bottom edge and a vdd strap along the top, with
 # fingers from each to the blocks' pads, so that no two supply wires cross
-set strap 3.2
-set finger 0.8
 area m5 0 0 $macro_right $strap
 area m5 0 [expr {$macro_top - $strap}] $macro_right $macro_top
 proc supply_finger {net x y} {
@@ -234,16 +268,16 @@ foreach instance {xrect xbias xslc xshp xthr} {
 }
 
 # shields from the threshold's vss pad up the channel, joined to that pad on fourth metal: the
-# first beside env up to the leg to inp, the other two beside thr up to the band. a via into the
+# first beside env up to the leg to inp, the other two beside thr up to its leg. a via into the
 # bottom strap would cut the strap's LEF pin short at the via, since Magic writes a pin as the one
 # rectangle of its layer around the label
 lassign [port_place xthr vss] tie_x tie_y
 if {$tie_y > [lindex [port_place xthr env] 1] - 1.0} { fail "the threshold's vss pad is not below the envelope's column" }
 lassign $shields env_shield middle_shield outer_shield
 lassign $env_shields below_env above_env
-set below_band [expr {$band_y - 1.0}]
-set above_band [expr {$band_y + 1.0}]
-foreach {x top} [list $env_shield $above_env $middle_shield $below_band $outer_shield $above_band] {
+set below_thr [expr {$thr_y - 1.0}]
+set above_thr [expr {$thr_y + 1.0}]
+foreach {x top} [list $env_shield $above_env $middle_shield $below_thr $outer_shield $above_thr] {
     wire m3 [list $x $tie_y $x $top] 0.2
     via 3 $x $tie_y
 }
@@ -255,17 +289,12 @@ foreach y $env_shields {
     via 3 $env_shield $y
 }
 
-# shields beside thr along the band and down to the inn pad
-lassign [port_place xslc inn] inn_x inn_y
-set descent [snap $inn_x]
-wire m4 [list [expr {$descent - 1.0}] $below_band $middle_shield $below_band]
-wire m4 [list [expr {$descent - 1.0}] $above_band $outer_shield $above_band]
-via 3 $middle_shield $below_band
-via 3 $outer_shield $above_band
-foreach {x y} [list [expr {$descent - 1.0}] $above_band [expr {$descent + 1.0}] $below_band] {
-    via 3 $x $y
-    wire m3 [list $x $y $x $inn_y] 0.2
-}
+# shields beside thr's leg over the pair and down either side of the trunk, short of the pad
+set shield_end [snap [expr {$inn_y - 1.0}]]
+wire m4 [list $middle_shield $below_thr [expr {$descent + 1.0}] $below_thr [expr {$descent + 1.0}] $shield_end]
+wire m4 [list $outer_shield $above_thr [expr {$descent - 1.0}] $above_thr [expr {$descent - 1.0}] $shield_end]
+via 3 $middle_shield $below_thr
+via 3 $outer_shield $above_thr
 
 # pins on the boundary, with the direction and use of each. the gds keeps only the label
 # text, so the classes also go into haste_slicer.ports, which write_lef.tcl applies

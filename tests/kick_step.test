@@ -37,11 +37,20 @@ foreach {name rise fall} {larger_at_fall -0.4 0.9 larger_at_rise -1.2 0.3 none 0
     report kick_step_known_answer_$name $ok $output
 }
 
+# a step that overshoots to 35 mV stays inside the 40 mV over which the runs are subtracted
+lassign [kick_post [kick_runs inside_linear_range -spike_mv 15]] code figures output
+set ok [expr {!$code && [dict exists $figures kick_rise_mv] && [dict exists $figures kick_fall_mv]}]
+if {$ok} {
+    set ok [expr {abs([dict get $figures kick_rise_mv] + 0.8 * $kept) < 0.005 && abs([dict get $figures kick_fall_mv] - 0.5 * $kept) < 0.005}]
+}
+report kick_step_inside_linear_range $ok $output
+
 foreach {name options pattern} {
     chatter {-chatter 1} "*3 edges*"
     held_dout_moves {-held_edge 1} "*held run's dout crossed*"
     held_o1_moves {-held_o1 0.3} "*held run's o1 moved*"
     short_runs {-end_us 4.4} "*window ends*"
+    step_beyond_linear_range {-spike_mv 30} "*beyond the 40 mV*"
 } {
     lassign [kick_post [kick_runs $name {*}$options]] code figures output
     report kick_step_${name}_fails [expr {$code != 0 && ![dict exists $figures kick_mv] && [string match $pattern $output]}] $output

@@ -3,9 +3,9 @@
 # carry the carrier's ripple on env and thr, thr decaying towards env and two charge steps of
 # 40 mV with a fast relaxation; the deciding run adds a kick after each dout edge, and the held
 # run keeps o1 and dout still around the steps, decides late between them and takes a small
-# offset when o1 is held again
+# offset when o1 is held again; -spike_mv adds an overshoot to both runs during the rise step
 
-array set opt {-file "" -held "" -rise_kick -0.8 -fall_kick 0.5 -end_us 4.8 -chatter 0 -held_edge 0 -held_o1 0}
+array set opt {-file "" -held "" -rise_kick -0.8 -fall_kick 0.5 -end_us 4.8 -chatter 0 -held_edge 0 -held_o1 0 -spike_mv 0}
 foreach {key value} $argv { set opt($key) $value }
 
 set tau 8.0
@@ -53,6 +53,8 @@ proc write_run {path step held} {
             set u [expr {$t - $at}]
             if {$u > 0} { set x [expr {$x + $sign * (40.0 * [ramp $u 0.1] - 0.25 * (1 - exp(-$u / 0.03))) * exp(-$u / $tau)}] }
         }
+        set u [expr {$t - 4.2}]
+        if {$u > 0 && $u < 0.1} { set x [expr {$x + $opt(-spike_mv) * $u / 0.1}] }
         if {$held} {
             set x [expr {$x + [kick $t 3.33 [expr {0.9 * $opt(-fall_kick)}]] + ($t > 3.65 ? 0.2 : 0.0)}]
         } else {
