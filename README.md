@@ -47,7 +47,7 @@ The top level `cells/haste_slicer.spice` only connects the five blocks. Every de
 |---|---|---|---|---|
 | slicer | 1,610 um2 (39.53 by 40.72 um) | clean in KLayout's deck and Magic's rules | match | `signoff/slicer.toml`: delay at 10 mV of the slicer alone, at most 100 ns; planted pair-unit fault caught by LVS |
 | threshold | 12,670 um2 (113.8 by 111.3 um) | clean in both | match | `signoff/threshold.toml`: both averager time constants of the threshold alone, also at the crossing cold_rc_low |
-| bias | 1,047 um2 (39.13 by 26.76 um) | clean in both | match | `signoff/bias.toml`: unit currents on nbias, nslc and prect of the bias alone, both ranges |
+| bias | 1,047 um2 (39.13 by 26.76 um) | clean in both | match | `signoff/bias.toml`: unit currents on nbias, nslc, prect and pslc of the bias alone, both ranges, and the ratio of pslc between the ranges |
 | shaper | 31.9 um2 (5.17 by 6.17 um) | clean in both | match | `signoff/shaper.toml`: mean supply current of the shaper alone on a 200 ns edge each way over a 2 us chip |
 | rectifier | 4,458 um2 (69.9 by 63.7 um) | clean in both | match | `signoff/rectifier.toml`: 9% envelope step at 200 mV of the rectifier alone from a 50 ohm source, at 1.62 and 1.98 V |
 | haste_slicer | 28,189 um2 (196.3 by 143.6 um) | clean in both | match | `signoff/haste_slicer_macro.toml`: LEF, a short fast frame at 9% and 300 mV on the extraction of the whole macro, holding every figure that the frame prints, and kick_step, the move of env less thr against each decision at every corner |
