@@ -18,10 +18,41 @@ low-power range. Both averagers are charged at all times, so a change of range f
 settled. A two-stage comparator slices env against thr, and three inverters drive dout. dout is high
 while the carrier is at its high level.
 
+The comparator's first stage is a folded cascode. Its NMOS pair has its drains a saturation voltage
+below vdd, on two PMOS folding sources, so the pair stays saturated with env up to the envelope of
+a 1 V carrier at 1.62 V, and PMOS cascodes fold the signal current into an NMOS mirror whose output
+drives an NMOS second stage. Near a decision the pair's drains move by a few tens of millivolts
+only, which keeps the kick of a decision onto thr under 0.1 mV. While dout is high, a current of
+about 40 nA (10 nA in the low-power range) lifts the first stage's output, which gives the slicer a
+hysteresis of about 1.4 mV in either range. The margins of this datasheet count half of it against
+the least overdrive.
+
 A frame starts with the carrier off. The 20-chip 1010 preamble charges the averager to the middle
-of the envelope's two levels before the first data chip. The slicer's tail and sink units are
-switched at their gates by lp, which sets 5 uA of tail current in the fast range and 1 uA in the
-low-power range.
+of the envelope's two levels before the first data chip. The slicer's tail units are switched at
+their gates by lp, which sets 4 uA of tail current in the fast range and 1 uA in the low-power
+range. The folding sources and the second stage's source hang on a PMOS line of the slicer's own,
+whose sink falls to a quarter in the low-power range, so they follow the tail.
+
+The supply current is the sum of the branches below, at typical. The reference current on iref is
+counted, as it is in every power figure of this datasheet.
+
+================================================  ==========  ==============
+Branch                                            Fast (uA)   Low-power (uA)
+================================================  ==========  ==============
+Reference current on iref                         1.0         1.0
+prect branch of the bias                          1.0         1.0
+Slicer NMOS line nslc                             0.5         0.5
+Slicer PMOS line pslc                             0.5         0.125
+Follower sink                                     2.0         2.0
+Replica stack                                     1.0         1.0
+Folding sources (tail plus two cascode currents)  6.0         1.5
+Second stage, while dout is high                  2.0         0.5
+Hysteresis, while dout is high                    0.04        0.01
+Shaper, mean                                      under 0.02  under 0.01
+================================================  ==========  ==============
+
+Over a frame dout is high for about half of the time, so the sum is about 12.5 uA in the fast
+range and 7.1 uA in the low-power range.
 
 Pins
 ----
@@ -40,7 +71,7 @@ dout    output     signal  recovered chips, drives one sky130_fd_sc_hd buf_2 and
 Physical
 --------
 
-The macro is 196.3 by 123.5 um (24,243 um2), drawn in sky130A up to the fifth metal, with its
+The macro is 196.3 by 143.6 um (28,189 um2), drawn in sky130A up to the fifth metal, with its
 origin at the lower left corner. The LEF (CLASS BLOCK) is written from the GDS by ``make layout``
 into ``build/layout/haste_slicer.lef``, with each pin on its metal and every layer of the rest as
 obstruction. Figures from the layout come from ``signoff run signoff/haste_slicer_macro.toml``
@@ -52,7 +83,7 @@ Pin     Edge              Metal  Place (um from the lower left corner)
 ======  ================  =====  ====================================
 rfin    left              3      y = 40.54, 0.6 um wide
 iref    left              4      y = 76.37, 0.3 um wide
-dout    left              4      y = 98.58, 0.3 um wide
+dout    left              4      y = 114.04, 0.3 um wide
 lp      bottom            3      x = 73.5, 0.3 um wide
 vss     bottom, whole     5      strap 3.2 um high along the edge
 vdd     top, whole        5      strap 3.2 um high along the edge
@@ -60,8 +91,8 @@ vdd     top, whole        5      strap 3.2 um high along the edge
 
 .. figure:: haste_slicer_layout.png
 
-   The assembled macro, 196.3 by 123.5 um: rectifier at the lower left, bias block, slicer and
-   shaper above it, threshold on the right.
+   The assembled macro, 196.3 by 143.6 um: rectifier at the lower left, bias block above it, slicer
+   turned over above the bias block, shaper at the left edge, threshold on the right.
 
 Operating conditions
 --------------------
