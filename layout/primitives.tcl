@@ -147,6 +147,47 @@ proc well_ring {x1 y1 x2 y2} {
     ring_metal $x1 $y1 $x2 $y2
 }
 
+# folded row of res_high_po segments, every one a separate device; the end segments are
+# dummies tied to the guard ring. returns the segment centres from left to right
+proc resistor_row {name x y length segments} {
+    set count [expr {$segments + 2}]
+    place res_high_po_0p35 $name $x $y [list l $length nx $count]
+    set pitch 0.83
+    set ring [expr {(($count - 1) * $pitch + 0.35) / 2.0 + 0.65}]
+    set top1 [expr {$y + $length / 2.0 - 0.055}]
+    set top2 [expr {$y + $length / 2.0 + 2.05}]
+    set bottom1 [expr {$y - $length / 2.0 - 2.05}]
+    set bottom2 [expr {$y - $length / 2.0 + 0.055}]
+    set xs {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend xs [expr {$x + ($k - ($count - 1) / 2.0) * $pitch}]
+    }
+
+    # series links, alternately at the top and the bottom
+    for {set k 1} {$k < $segments} {incr k} {
+        set left [expr {[lindex $xs $k] - 0.125}]
+        set right [expr {[lindex $xs [expr {$k + 1}]] + 0.125}]
+        if {$k % 2} {
+            area m1 $left $top1 $right $top2
+        } else {
+            area m1 $left $bottom1 $right $bottom2
+        }
+    }
+
+    # dummies to the ring
+    foreach k [list 0 [expr {$count - 1}]] side {-1 1} {
+        set edge [expr {$x + $side * $ring}]
+        set pad [expr {[lindex $xs $k] - $side * 0.125}]
+        foreach {low high} [list $top1 $top2 $bottom1 $bottom2] {
+            set middle [expr {($low + $high) / 2.0}]
+            area locali $edge [expr {$middle - 0.2}] [expr {$edge + $side * 0.6}] [expr {$middle + 0.2}]
+            area mcon [expr {$edge + $side * 0.33}] [expr {$middle - 0.085}] [expr {$edge + $side * 0.5}] [expr {$middle + 0.085}]
+            area m1 [expr {$edge + $side * 0.56}] $low $pad $high
+        }
+    }
+    return $xs
+}
+
 # bounding box of the cell in edit, in um
 proc cell_size {} {
     select top cell

@@ -5,47 +5,6 @@ set lp_unit 24.26
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-# resistor row, every segment a separate device; the end segments are dummies tied to the guard ring
-proc resistor_row {name x y} {
-    global segment_length segments
-    set count [expr {$segments + 2}]
-    place res_high_po_0p35 $name $x $y [list l $segment_length nx $count]
-    set pitch 0.83
-    set ring [expr {(($count - 1) * $pitch + 0.35) / 2.0 + 0.65}]
-    set top1 [expr {$y + $segment_length / 2.0 - 0.055}]
-    set top2 [expr {$y + $segment_length / 2.0 + 2.05}]
-    set bottom1 [expr {$y - $segment_length / 2.0 - 2.05}]
-    set bottom2 [expr {$y - $segment_length / 2.0 + 0.055}]
-    set xs {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend xs [expr {$x + ($k - ($count - 1) / 2.0) * $pitch}]
-    }
-
-    # series links, alternately at the top and the bottom
-    for {set k 1} {$k < $segments} {incr k} {
-        set left [expr {[lindex $xs $k] - 0.125}]
-        set right [expr {[lindex $xs [expr {$k + 1}]] + 0.125}]
-        if {$k % 2} {
-            area m1 $left $top1 $right $top2
-        } else {
-            area m1 $left $bottom1 $right $bottom2
-        }
-    }
-
-    # dummies to the ring
-    foreach k [list 0 [expr {$count - 1}]] side {-1 1} {
-        set edge [expr {$x + $side * $ring}]
-        set pad [expr {[lindex $xs $k] - $side * 0.125}]
-        foreach {low high} [list $top1 $top2 $bottom1 $bottom2] {
-            set middle [expr {($low + $high) / 2.0}]
-            area locali $edge [expr {$middle - 0.2}] [expr {$edge + $side * 0.6}] [expr {$middle + 0.2}]
-            area mcon [expr {$edge + $side * 0.33}] [expr {$middle - 0.085}] [expr {$edge + $side * 0.5}] [expr {$middle + 0.085}]
-            area m1 [expr {$edge + $side * 0.56}] $low $pad $high
-        }
-    }
-    return $xs
-}
-
 # line from a segment's bottom pad down to a via at level
 proc pad_down {x bottom level} {
     area m1 [expr {$x - 0.125}] [expr {$level - 0.25}] [expr {$x + 0.125}] [expr {$bottom + 0.01}]
@@ -90,7 +49,7 @@ proc averager {name x y unit rows row_at} {
     } else {
         set row_y $y
     }
-    set xs [resistor_row ${name}_r $x $row_y]
+    set xs [resistor_row ${name}_r $x $row_y $segment_length $segments]
     set pad_bottom [expr {$row_y - $segment_length / 2.0 - 2.05}]
     set output [lindex $xs $segments]
     pad_down [lindex $xs 0] $pad_bottom [expr {$bottom - 8.0}]
