@@ -69,14 +69,7 @@ module haste_slicer_tb;
         return chips[i - 1] ? high_v : high_v * (1.0 - index) / (1.0 + index);
     endfunction
 
-    task automatic wait_until(input real t);
-        if (t > $realtime) #(t - $realtime);
-    endtask
-
-    // carrier envelope: edges of 2.5% of a chip centred on the boundaries, in 1 ns steps
-    real ramp_ns;
-    real from_v;
-    real to_v;
+    `include "frame_carrier.svh"
 
     initial begin
         if (!$value$plusargs("chips=%s", chips_path) || !$value$plusargs("out=%s", out_path)) begin
@@ -85,11 +78,8 @@ module haste_slicer_tb;
         end
         void'($value$plusargs("chip_ns=%f", chip_ns));
         void'($value$plusargs("high_v=%f", high_v));
-        void'($value$plusargs("index=%f", index));
         void'($value$plusargs("tail_ns=%f", tail_ns));
-        void'($value$plusargs("counted=%d", counted));
-        void'($value$plusargs("lp=%d", lp_level));
-        lp = lp_level[0];
+        read_frame_plusargs();
 
         file = $fopen(chips_path, "r");
         if (file == 0) begin
@@ -105,18 +95,7 @@ module haste_slicer_tb;
         out = $fopen(out_path, "w");
         $fdisplay(out, "initial %0d", dout === 1'b1);
 
-        ramp_ns = 0.025 * chip_ns;
-        for (int i = 1; i <= count; i++) begin
-            from_v = level(i - 1);
-            to_v = level(i);
-            if (from_v != to_v) begin
-                wait_until(i * chip_ns - ramp_ns / 2.0);
-                for (int step = 1; step <= $rtoi(ramp_ns); step++) begin
-                    #(1.0);
-                    rfin = from_v + (to_v - from_v) * step / $rtoi(ramp_ns);
-                end
-            end
-        end
+        drive_envelope(count);
         wait_until((count + 1) * chip_ns + tail_ns);
         $fdisplay(out, "end %.3f", $realtime);
         $fclose(out);

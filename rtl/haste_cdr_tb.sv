@@ -5,6 +5,7 @@
 // into every seventh counted chip), +counted
 
 `timescale 1ns/1ps
+`include "haste_cdr_timing.svh"
 
 module haste_cdr_tb;
 
@@ -76,6 +77,8 @@ module haste_cdr_tb;
         return sent[i] ? high_v : high_v * (1.0 - index) / (1.0 + index);
     endfunction
 
+    `include "frame_carrier.svh"
+
     // recovered chips and bits, with the time of each
     int got_chips[0:MAX_CHIPS-1];
     real got_chip_ns[0:MAX_CHIPS-1];
@@ -117,12 +120,12 @@ module haste_cdr_tb;
         end
     endtask
 
-    // the chip that a decision at time t belongs to: the vote ends a fixed number of samples
-    // after the chip's start (synchroniser, deglitcher delay, last vote), behind the model's
-    // latency of about 100 ns, and the nearest chip is taken
+    // the chip that a decision at time t belongs to: the vote ends the RTL's decision delay
+    // after the chip's start, behind the model's latency of about 100 ns, and the nearest chip
+    // is taken
     function automatic int chip_of(input real t);
         real decision_ns;
-        decision_ns = 100.0 + CLOCK_NS * (lp ? 2 + 3 + 14 : 2 + 1 + 6);
+        decision_ns = 100.0 + CLOCK_NS * (lp ? `HASTE_CDR_LP_DECISION : `HASTE_CDR_FAST_DECISION);
         return $rtoi($floor((t - decision_ns) / chip_ns + 0.5));
     endfunction
 
@@ -130,18 +133,15 @@ module haste_cdr_tb;
     int chip_errors, missing, bit_errors, bit_match, failures;
 
     initial begin
+        read_frame_plusargs();
         void'($value$plusargs("name=%s", name));
-        void'($value$plusargs("lp=%d", lp_level));
-        void'($value$plusargs("index=%f", index));
         void'($value$plusargs("rate=%f", rate));
         void'($value$plusargs("pwe=%f", pwe));
         void'($value$plusargs("glitch=%d", glitch));
-        void'($value$plusargs("counted=%d", counted));
         if (counted < 2 || counted % 2 != 0 || PREAMBLE + counted + 2 > MAX_CHIPS) begin
             $display("error: counted must be even and at most %0d", MAX_CHIPS - PREAMBLE - 2);
             $finish;
         end
-        lp = lp_level[0];
         chip_ns = (lp ? 5000.0 : 2000.0) / rate;
         hold_from = (PREAMBLE + 1 + 20) * chip_ns;
         hold_to = (PREAMBLE + 1 + counted) * chip_ns;
@@ -152,17 +152,8 @@ module haste_cdr_tb;
         rst_n = 1'b1;
         if (glitch) fork glitches(); join_none
 
-        // carrier envelope with edges of 2.5% of a chip, in 1 ns steps
-        for (int i = 1; i < total; i++) begin
-            if (level(i) != level(i - 1)) begin
-                #((i - 0.0125) * chip_ns - $realtime);
-                for (int step = 1; step <= $rtoi(0.025 * chip_ns); step++) begin
-                    #(1.0);
-                    rfin = level(i - 1) + (level(i) - level(i - 1)) * step / $rtoi(0.025 * chip_ns);
-                end
-            end
-        end
-        #((total + 2) * chip_ns - $realtime);
+        drive_envelope(total - 1);
+        wait_until((total + 2) * chip_ns);
 
         // chips: each decision goes to the chip of its time, and every counted chip must have
         // exactly one, equal to the sent chip
