@@ -2,7 +2,10 @@
 
 namespace eval frame {
     variable preamble 20
+    variable rtl [file join [file dirname [file dirname [file normalize [info script]]]] rtl haste_cdr.sv]
 }
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] rtl cdr_timing.tcl]
 
 # prbs7, x^7 + x^6 + 1, from the all-ones state; the first bit is 0
 proc frame::prbs7 {count} {
@@ -115,14 +118,20 @@ proc frame::chip_errors {edges initial chips start chip counted latency end_time
     return [list $errors $seen]
 }
 
+# samples from a chip's start to its strobe in the clock recovery of the RTL, by the chip
+# period's range
+proc frame::decision_samples {chip {path ""}} {
+    if {$path eq ""} { set path $frame::rtl }
+    return [dict get [cdr_timing::read $path] [expr {$chip >= 4e-6 ? "lp" : "fast"}]]
+}
+
 # recovered chips of the clock recovery: each strobe {time chip} goes to the chip of its time,
-# which is the chip's start, dout's latency and the logic's own delay (two synchroniser samples,
-# the deglitcher's hold less one and the last vote, 6 of 8 or 14 of 20, half a sample on average
-# after the edge); every counted chip must have exactly one, equal to the sent chip. returns
+# which is the chip's start, dout's latency and the logic's own delay, half a sample on average
+# after the edge; every counted chip must have exactly one, equal to the sent chip. returns
 # {errors compared}
 proc frame::cdr_errors {strobes chips start chip counted latency clock} {
     variable preamble
-    set samples [expr {$chip >= 4e-6 ? 2 + 3 + 14 + 0.5 : 2 + 1 + 6 + 0.5}]
+    set samples [expr {[frame::decision_samples $chip] + 0.5}]
     set decision [expr {$latency + $samples * $clock}]
     set seen [dict create]
     set errors 0

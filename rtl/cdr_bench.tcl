@@ -8,6 +8,7 @@ proc fail {message} {
 }
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root rtl cdr_timing.tcl]
 array set opt [list -rtl [file join $root rtl haste_cdr.sv] -counted 1000 -cases all \
     -dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build cdr_bench]}]]
 foreach {key value} $argv {
@@ -46,8 +47,13 @@ if {$opt(-cases) ne "all"} {
 file mkdir $opt(-dir)
 set image [file join $opt(-dir) cdr_bench.vvp]
 file delete -force $image
+set timing [file join $opt(-dir) haste_cdr_timing.svh]
+file delete -force $timing
+if {[catch {cdr_timing::write_include $opt(-rtl) $timing} message]} { fail $message }
 set sources [list [file join $root model haste_slicer.sv] $opt(-rtl) [file join $root rtl haste_cdr_tb.sv]]
-if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} { fail "iverilog: $message" }
+if {[catch {exec iverilog -g2012 -I $opt(-dir) -I [file join $root model] -o $image {*}$sources 2>@1} message]} {
+    fail "iverilog: $message"
+}
 
 set keys {chips chip_errors missing bit_errors lock_losses code_errors lock_chip failures}
 set total_failures 0

@@ -27,6 +27,21 @@ set short {-counted 200 -cases fast_9_rate100_pwe0}
 lassign [run_tool cdr_bench.tcl {*}$short -dir $cdr_work] code figures output
 report cdr_bench_clean_case [expr {!$code && [dict get $figures failures] == 0 && [dict get $figures chips] == 200}] $output
 
+# the bench's decision delay, from the include it wrote, against the frame measurement's
+source [file join $root benches frame.tcl]
+set bench_delay [dict create]
+if {[file readable [file join $cdr_work haste_cdr_timing.svh]]} {
+    set in [open [file join $cdr_work haste_cdr_timing.svh]]
+    foreach {-> range samples} [regexp -all -inline -line {^`define HASTE_CDR_(FAST|LP)_DECISION (\d+)$} [read $in]] {
+        dict set bench_delay [string tolower $range] $samples
+    }
+    close $in
+}
+set frame_delay [dict create fast [frame::decision_samples 2e-6] lp [frame::decision_samples 5e-6]]
+report cdr_decision_bench_and_frame_agree [expr {[dict size $bench_delay] == 2
+    && [dict get $bench_delay fast] == [dict get $frame_delay fast] && [dict get $bench_delay lp] == [dict get $frame_delay lp]}] \
+    "bench $bench_delay, frame $frame_delay"
+
 set in [open [file join $root rtl haste_cdr.sv]]
 set text [read $in]
 close $in
@@ -39,6 +54,39 @@ lassign [run_tool cdr_bench.tcl {*}$short -rtl $copy -dir $cdr_work] code figure
 report cdr_bench_inverted_chips_fail [expr {$inverted ne $text && !$code && [dict get $figures failures] >= 200}] $output
 lassign [run_tool cdr_bench.tcl {*}$short -rtl [file join $cdr_cases no_such.sv] -dir $cdr_work] code figures output
 report cdr_bench_missing_rtl_fails [expr {$code != 0 && ![dict exists $figures failures]}] $output
+
+# decision delay read from copies of the RTL, each moved in one place
+proc rtl_copy {name map} {
+    set in [open [file join $::root rtl haste_cdr.sv]]
+    set text [read $in]
+    close $in
+    set path [file join $::cdr_work $name.sv]
+    set out [open $path w]
+    puts -nonewline $out [string map $map $text]
+    close $out
+    return [list $path [expr {[string map $map $text] ne $text}]]
+}
+
+proc delay_change {name map} {
+    lassign [rtl_copy $name $map] path changed
+    if {!$changed || [catch {cdr_timing::read $path} moved]} { return "" }
+    set base [cdr_timing::read [file join $::root rtl haste_cdr.sv]]
+    return [list [expr {[dict get $moved fast] - [dict get $base fast]}] [expr {[dict get $moved lp] - [dict get $base lp]}]]
+}
+
+set delay [cdr_timing::read [file join $root rtl haste_cdr.sv]]
+report cdr_decision_lp_later_than_fast [expr {[dict get $delay lp] > [dict get $delay fast]}] $delay
+set change [delay_change fast_vote_earlier {"5'd14 : 5'd6);" "5'd14 : 5'd3);"}]
+report cdr_decision_fast_vote_three_earlier [expr {$change eq {-3 0}}] "change $change"
+set change [delay_change lp_vote_later {"? 5'd14 : 5'd6);" "? 5'd18 : 5'd6);"}]
+report cdr_decision_lp_vote_four_later [expr {$change eq {0 4}}] "change $change"
+set change [delay_change fast_tap_later {"recent[2] : recent[0];" "recent[2] : recent[1];"}]
+report cdr_decision_fast_deglitch_one_later [expr {$change eq {1 0}}] "change $change"
+set change [delay_change longer_synchroniser {"logic [1:0] din_sync;" "logic [2:0] din_sync;"}]
+report cdr_decision_synchroniser_in_both [expr {$change eq {1 1}}] "change $change"
+lassign [rtl_copy no_decision {"assign decide_now" "assign decide_later"}] path changed
+report cdr_decision_unreadable_rtl_fails [expr {$changed && [catch {cdr_timing::read $path}]}] $path
+report cdr_decision_missing_rtl_fails [catch {cdr_timing::read [file join $cdr_cases no_such.sv]}] ""
 
 # verilator's lint on the RTL, every warning on
 set code [catch {exec verilator --lint-only -Wall [file join $root rtl haste_cdr.sv] 2>@1} output]
