@@ -1,0 +1,80 @@
+Co-simulated frames over the run-time limit
+===========================================
+
+Once the clock recovery was co-simulated in frame_fast_9 and frame_lp_9, CI stopped frame_lp_9 at signoff's 30-minute limit for one run. Its rows got no figure and failed. In that run the frame's analysis alone took about 1,160 s, and the wall time went past 30 minutes because CI runs the configurations side by side on 8 cores. frame_fast_9 took about 740 s of analysis against 360 s for frame_fast_9_200mv, which has no logic.
+
+Cause
+-----
+
+With any XSPICE device in the circuit (the adc and dac bridges and d_cosim), ngspice lowers the transient tolerance trtol from its default of 7 to 1 for the whole circuit and prints "Reducing trtol to 1 for xspice 'A' devices". The local truncation error of the analog circuit then governs the step wherever it is tighter than the 200 ps limit, so the frame takes shorter steps and rejects many more. The logic itself costs almost nothing. The counts below are from 20 us of frame_fast_9 at typical, each a scratch copy of the deck run by ``signoff sim`` with ``rusage all``, with all five blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Accepted points
+     - Rejected points
+     - Iterations
+   * - as committed: clock, reset, bridges and d_cosim
+     - 116,719
+     - 33,116
+     - 422,534
+   * - bridges and d_cosim, no dac bridge
+     - 116,707
+     - 33,104
+     - 422,493
+   * - adc bridge only, no d_cosim
+     - 116,707
+     - 33,104
+     - 422,493
+   * - clock and reset sources only, no XSPICE device
+     - 101,046
+     - 0
+     - 289,358
+   * - as committed, with trtol kept at 7
+     - 101,054
+     - 0
+     - 289,463
+
+A pulse clock with 2 ns edges adds about 1% to the points, and d_cosim, the bridges' 1 ns delays and the code model's irreversible setting change nothing measurable.
+
+Fix
+---
+
+The two frames with the logic got an hour (``minutes = 60`` on frame_fast_9 and frame_lp_9), which CI then met. The frames with the logic now set the control variable ``xtrtol`` to 7 before their transient (``benches/frame_run_cdr.inc``), so that they keep the step control of every other frame, and ngspice prints "Override trtol to 7 for xspice 'A' devices" instead. The whole frames at typical, each as a scratch copy with ``rusage all``, all five blocks extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frame at typical
+     - Accepted points
+     - Rejected points
+     - Iterations
+     - Analysis time
+   * - frame_fast_9 with trtol 1
+     - 636,223
+     - 191,761
+     - 2,364,848
+     - 440 s
+   * - frame_fast_9 with trtol 7
+     - 545,793
+     - 39
+     - 1,605,199
+     - 328 s
+   * - frame_fast_9 without the logic
+     - 540,332
+     - 42
+     - 1,590,412
+     - 260 s
+   * - frame_lp_9 with trtol 1
+     - 1,116,755
+     - 334,276
+     - 4,185,334
+     - 848 s
+   * - frame_lp_9 with trtol 7
+     - 959,712
+     - 30
+     - 2,821,486
+     - 574 s
+
+The analysis times were taken while other simulations shared the machine, so they are less exact than the counts. With trtol 7 the frame with the logic gives the figures of the same frame without it. frame_fast_9 reads a least overdrive of 12.852 mV against 12.858 mV without the logic and 12.663 mV with trtol 1, and a pulse-width error of 2.437% against 2.425% and 2.400%. The recovered chips have no error.
