@@ -139,6 +139,82 @@ Findings
      - The configurations run side by side, and the macro's own frame is short (the preamble and 16 counted chips).
      - CI's wall time in the README
 
+Whole macro and clock recovery
+------------------------------
+
+The landed macro was reviewed again as netlists, extractions and the saved frame waveforms of a clean-clone CI run, with all five blocks extracted and the clock recovery co-simulated from its RTL. The routed clock recovery was also run once at gate level in Icarus on a bench frame of each range, with its power read by OpenSTA from that activity, and the plan's sections on the input range up to 1 V and on the clock recovery at its budget were reviewed by reading. These findings are rules for the work that follows. The status column says whether the fix and its coverage exist in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 10 26 20 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR25
+     - At fast_hot the mean of env less thr in frame_fast_9 stays within about 4 mV of zero from 16.0 to 18.0 us, where the settling threshold first crosses the envelope's low level, and dout makes pulses of 157 ns and 101 ns there. Each decision kicks thr back through the gate-drain overlap of the thr-side pair units onto the first stage's output o1, which swings from rail to rail (about 4.3 fF, and 0.94 fF of wiring inside the slicer). In the assembled macro the thr wire also crosses the slicer over o1 (1.24 fF) and over the tail (1.88 fF), and the macro's frame has 11 pulses. A kick bound of a tenth of the least overdrive (about 1 mV) is too loose, because chatter sets in within about 20% of today's kick of 1 to 2 mV.
+     - chatter into the clock recovery, two rows pending
+     - A first stage whose pair drains barely move near balance (the folded cascode of the range plan), no env or thr wire over a node that swings, and a hysteresis of about 1 mV, half of which is counted against the least overdrive.
+     - kick_step on the extraction of the assembled macro, at most 0.3 mV at every corner, listing each coupling into env and thr in fF with its aggressor's swing; the short-pulse rows of every frame
+     - open
+   * - DR26
+     - At slow_cold env reaches 1.20, 1.38 and 1.59 V under carriers of 500, 700 and 1000 mV, and the pair keeps 43, 8 and 2 mV of Vds. From 700 mV at 1.62 V every chip is lost. The plain NMOS pair accepts a common-mode range of about 0.4 V there, while the envelope spans 0.84 V between 100 mV and 1 V.
+     - the strongest signals are lost
+     - A folded-cascode first stage, whose pair drains sit one saturation voltage below vdd.
+     - frame_fast_9_1000mv at every corner, and the pair's Vds at 1 V in rectifier_op at every corner
+     - open
+   * - DR27
+     - With the fold current a quarter of a 5 uA tail and one more branch for the new PMOS line, the fast range takes (11.53 + 3.0) x 1.8 = 26.2 uW and the low-power range 14.0 uW against its 15 uW limit, and the assembled macro reaches 29.6 uW at fast_hot against its 30 uW row.
+     - budgets and a row missed
+     - The fold is sized inside today's current, for example a 4 uA tail with 1 uA of fold current in the fast range and 1 uA with 0.25 uA in the low-power range. The new line's reference is switched by lp, and the cascode gates are biased from a resistor in it. The power budget is written as a sum of branches.
+     - fast_power and lp_power at typical against design targets of 24 uW and 13.5 uW, the assembled macro's power at fast_hot against 28 uW, and slicer_delay_10mv with the smaller tail
+     - open
+   * - DR28
+     - The clock recovery's power by default activities (166 uW) says nothing about the block. From the bench's own activity on the routed block at gate level it is 31.7 uW in the fast range and 29.9 uW in the low-power range: 11.8 uW of clock tree (nine clkbuf_16 for 57 registers), 10.4 to 10.6 uW of registers and 7.6 to 9.2 uW of logic (102 half and 33 full adders). A register of the kit costs about 41 fJ a clock, or 0.16 uW at 4 MHz, so 5 uW feeds at most 13 to 20 free-running registers, and gating only the period, history and outputs leaves about 29. An activity file over the whole bench would be 71% low-power frames and would understate the fast range.
+     - budget out of reach as planned
+     - A clock tree sized for its load, the edge spacing counted by the phase counter's wrap, constant windows, and registers gated through one clock-gate wrapper. Each range's power is taken from the activity of that range's own frame, and OpenSTA's annotated share is printed, with less than 100% failing.
+     - cdr_gate (the routed netlist in Icarus with no failure, writing the activity), and cdr_flow's power rows, at most 10 uW fast and 6 uW low-power from each range's own activity; the 5 uW budget stays pending
+     - open
+   * - DR29
+     - A divided clock in the low-power range breaks the windows. At 10 samples a chip a spacing of one chip counts 8 to 13 samples and two chips 17 to 23, so windows written for 20 samples raise code errors everywhere. Registers on a clock taken from a register's output are not timed by the one-clock SDC, and switching clocks on lp makes a runt pulse that Icarus at zero delay cannot show.
+     - cdr_lp_errors would fail, and logic goes untimed
+     - One clock and one tree. The low-power counters advance on every other clock through the clock gate's enable, the windows at 10 samples a chip are 7 to 13 and 14 to 26, and the deglitcher's hold is derived again.
+     - cdr_bench in both ranges, and cdr_flow's slacks with every register on clk
+     - open
+   * - DR30
+     - The least amplitude is stated on chip errors alone. At 100 mV and slow_cold no mismatch seed of ten had an error, but six had a pulse-width error of 15.4 to 33.7%, beyond the clock recovery's 30% window, and two seeds at fast_hot had 7 and 9 short pulses.
+     - the datasheet overstates the usable range
+     - The least and greatest usable amplitudes are those at which every seed meets the rows of the 300 mV frame (no error, a pulse-width error of at most 15%, at most one short pulse) and the co-simulated clock recovery loses no chip, in both ranges.
+     - make least-amplitude and a run at the greatest amplitude, 10 seeds each in both ranges, with every failure recorded
+     - open
+   * - DR31
+     - CI's make check took 2,430 to 2,511 s on a clean clone on 8 cores. The spec phase of the macro's configuration took 1,940 s, and its faults phase 558 s after it, because the top-level fault reruns frame_fast_30 (554 s of analysis). The co-simulated logic about doubled the analysis time of its frames (frame_fast_9 about 740 s against 360 s for the 200 mV frame without it, frame_lp_9 about 1,160 s), some 3,800 of the roughly 15,700 CPU seconds of CI, so CI is bound by its total CPU and running configurations side by side cannot bring it to 30 minutes.
+     - CI over its aim
+     - ngspice's own counts at typical show that the logic costs almost nothing by itself. Its XSPICE devices make ngspice lower trtol from 7 to 1 for the whole circuit, and the frames then took 15% more points and rejected about one step in four. The frames with the logic keep trtol at 7, which cuts their iterations by a third (design note "Co-simulated frames over the run-time limit"). The top-level fault is caught by model_delay_agreement, whose bench runs the whole macro's step in about 190 s a corner, in place of frame_fast_30.
+     - each frame's counts and analysis time at typical, in that design note; CI's wall time and its faults phase, not yet timed after the change
+     - open
+   * - DR32
+     - The LEF's pins carry no DIRECTION and no USE, so vdd and vss are not marked POWER and GROUND, which an integrating flow's power-grid step looks for. The vss strap runs along the whole bottom edge on fifth metal, as the datasheet says, but the LEF's vss pin covers it only from x = 80.09 um to the right edge, and a router sees 41% of it as obstruction.
+     - the macro is harder to place
+     - Port classes and uses on the pin labels, and each pin's whole strap as its port, so that the LEF carries them. The datasheet's pin table is checked against the LEF.
+     - signoff's lef check, and a test of the project that compares the datasheet's pin table with build/layout/haste_slicer.lef
+     - open
+   * - DR33
+     - The spacing windows of the clock recovery (one or two chips, each within 30%) leave no room for edge jitter on top of the pulse-width error. A synthetic dout with seeded jitter in Icarus loses chips in the fast range at 15% pulse-width error with 8% of a chip of jitter on each edge, and at 10% with 12%. A short high chip of 15% pulse-width error with each edge 8% late spans 0.69 chip, under the 0.7 window. cdr_bench has no jitter.
+     - a chip slip loses the packet
+     - Windows split where Manchester splits (one chip below 1.5 chips, two from 1.5 to 2.5, code errors outside 0.5 to 2.5), derived at each range's samples a chip, and seeded edge jitter in cdr_bench of up to 10% of a chip on each edge, together with 5% rate offset and 15% pulse-width error.
+     - jitter cases of cdr_bench in both ranges
+     - open
+   * - DR34
+     - Placed by the kit's stock flow (sky130hd) on a top of the macro beside the clock recovery, the macro cannot be reached by the power grid. vdd and vss match none of the platform's connection patterns (PDN-0231). Connected by hand, the macro's grid has no crossing, because its fifth-metal straps run parallel to the grid's fifth metal, and fourth and fifth metal are obstructed across the macro (PDN-0232, PDN-0233). A trial LEF with vertical fourth-metal supply straps marked POWER and GROUND and no powered fifth metal did connect. Global routing then failed with 11 overflows at zero capacity inside the macro, at the iref pin (a 17.4 um strip) and at the lp pin (50.3 um).
+     - the macro can't be placed and powered with the stock flow
+     - Vertical fourth-metal supply straps across the macro with no fifth metal inside it, supply names that the platform connects (or the connection lines in the datasheet), and signal pins as short stubs at the boundary.
+     - macro_flow, the stock flow on an integration top, with power-grid errors, unconnected supply pins, route violations and DRC count all 0
+     - open
+
 Recorded cases
 --------------
 
@@ -332,5 +408,7 @@ All times are user CPU of one ngspice run with one thread, on this machine.
      - 10 min
 
 The frame times are from ``signoff sim`` of one bench at one corner, with three or four benches running at once on this 8-core machine. The whole of ``.ci/run`` on a clean clone took 11 min 30 s of wall time and 55 min 33 s of CPU on 8 cores. It was not run on a 2-core machine, where the CPU time alone suggests about 28 min or more.
+
+The frames with the co-simulated logic keep the step control of the others, because XSPICE devices would lower trtol to 1 (DR31). At typical frame_fast_9 then took 1.61 million iterations and 328 s of analysis against 2.36 million and 440 s with trtol 1, and frame_lp_9 2.82 million and 574 s against 4.19 million and 848 s (scratch copies of the decks with ngspice's full counts, ``signoff sim`` at typical, all five blocks extracted, other simulations sharing the machine).
 
 A 100 ps step limit doubled the time and moved the envelope by about 30 uV against 200 ps, and a relative tolerance of 3e-3 moved it by 170 uV, so the benches keep 200 ps and the default tolerance.

@@ -1,12 +1,12 @@
 Co-simulated frames over the run-time limit
 ===========================================
 
-Once the clock recovery was co-simulated in frame_fast_9 and frame_lp_9, CI stopped frame_lp_9 at signoff's 30-minute limit for one run. Its rows got no figure and failed. In that run the frame's analysis alone took about 1,160 s, and the wall time went past 30 minutes because CI runs the configurations side by side on 8 cores. frame_fast_9 took about 740 s of analysis against 360 s for frame_fast_9_200mv, which has no logic.
+Once the clock recovery was co-simulated in frame_fast_9 and frame_lp_9, CI stopped frame_lp_9 at signoff's 30-minute limit for one run, and its rows got no figure and failed. CI runs the configurations side by side on 8 cores, so a run's wall time lies well above its analysis time. In the clean-clone CI run after the fix below, frame_lp_9 took about 1,160 s of analysis, and frame_fast_9 about 740 s against 360 s for frame_fast_9_200mv, which has no logic.
 
 Cause
 -----
 
-With any XSPICE device in the circuit (the adc and dac bridges and d_cosim), ngspice lowers the transient tolerance trtol from its default of 7 to 1 for the whole circuit and prints "Reducing trtol to 1 for xspice 'A' devices". The local truncation error of the analog circuit then governs the step wherever it is tighter than the 200 ps limit, so the frame takes shorter steps and rejects many more. The logic itself costs almost nothing. The counts below are from 20 us of frame_fast_9 at typical, each a scratch copy of the deck run by ``signoff sim`` with ``rusage all``, with all five blocks extracted.
+With any XSPICE device in the circuit (the adc and dac bridges and d_cosim), ngspice lowers the transient tolerance trtol from its default of 7 to 1 for the whole circuit and prints "Reducing trtol to 1 for xspice 'A' devices". The local truncation error of the analog circuit then governs the step wherever it is tighter than the 200 ps limit, so the frame takes shorter steps and rejects about one step in four. The logic itself costs almost nothing. The counts below are from 20 us of frame_fast_9 at typical, each a scratch copy of the deck run by ``signoff sim`` with ``rusage all``, with all five blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ A pulse clock with 2 ns edges adds about 1% to the points, and d_cosim, the brid
 Fix
 ---
 
-The two frames with the logic got an hour (``minutes = 60`` on frame_fast_9 and frame_lp_9), which CI then met. The frames with the logic now set the control variable ``xtrtol`` to 7 before their transient (``benches/frame_run_cdr.inc``), so that they keep the step control of every other frame, and ngspice prints "Override trtol to 7 for xspice 'A' devices" instead. The whole frames at typical, each as a scratch copy with ``rusage all``, all five blocks extracted:
+The two frames with the logic got an hour (``minutes = 60`` on frame_fast_9 and frame_lp_9), and frame_lp_9 then ran to its end in CI. The frames with the logic now set the control variable ``xtrtol`` to 7 before their transient (``benches/frame_run_cdr.inc``), so that they keep the step control of every other frame, and ngspice prints "Override trtol to 7 for xspice 'A' devices" instead. The whole frames at typical, each as a scratch copy with ``rusage all``, all five blocks extracted:
 
 .. list-table::
    :header-rows: 1
