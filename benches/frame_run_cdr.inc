@@ -10,8 +10,9 @@
 * the co-simulated logic runs only in the first analysis of an ngspice process, so the pin's
 * correction for the 50 ohm divider is the fixed one that the bench pin_correction checks
 alter vkcal dc = $&kcal_fixed
-* with xspice devices in the circuit ngspice lowers trtol from 7 to 1, which cost these frames a
-* third more iterations in shorter and rejected steps; they keep the step control of the others
+* with xspice devices in the circuit ngspice lowers trtol from 7 to 1, which cost these frames
+* half again as many iterations in shorter and rejected steps; they keep the step control of
+* the frames without the logic
 set xtrtol = 7
 .endc
 

@@ -21,6 +21,8 @@ proc cdr_timing::read {path} {
         error "cdr_timing: no last vote position in $path"
     }
     scan "$lp_tap $fast_tap $lp_last $fast_last" %d%d%d%d lp_tap fast_tap lp_last fast_last
+
+    # recent[k] lags the synchroniser's output by k + 1 samples
     return [dict create \
         fast [expr {$sync + $fast_tap + 1 + $fast_last}] \
         lp [expr {$sync + $lp_tap + 1 + $lp_last}]]
