@@ -155,7 +155,7 @@ The landed macro was reviewed again as netlists, extractions and the saved frame
      - Covered by
      - Status
    * - DR25
-     - At fast_hot the mean of env less thr in frame_fast_9 stays within about 4 mV of zero from 16.0 to 18.0 us, where the settling threshold first crosses the envelope's low level, and dout makes pulses of 157 ns and 101 ns there. Each decision kicks thr back through the gate-drain overlap of the thr-side pair units onto the first stage's output o1, which swings from rail to rail (about 4.3 fF, and 0.94 fF of wiring inside the slicer). In the assembled macro the thr wire also crosses the slicer over o1 (1.24 fF) and over the tail (1.88 fF), and the macro's frame has 11 pulses. A kick bound of a tenth of the least overdrive (about 1 mV) is too loose, because chatter sets in within about 20% of today's kick of 1 to 2 mV.
+     - At fast_hot the mean of env less thr in frame_fast_9 stays within about 4 mV of zero from 16.0 to 18.0 us, where the settling threshold first crosses the envelope's low level, and dout makes pulses of 157 ns and 101 ns there. Each decision kicks thr back through the gate-drain overlap of the thr-side pair units onto the first stage's output o1, which swings from rail to rail (about 4.3 fF, and 0.94 fF of wiring inside the slicer). In the assembled macro the thr wire also crosses the slicer over o1 (1.24 fF) and over the tail (1.88 fF), and the macro's frame has 11 pulses. A kick bound of a tenth of the least overdrive (about 1 mV) is too loose, because chatter sets in within about 20% of today's kick of 1 to 2 mV (design note "Short pulses at the first threshold crossing, fast_hot").
      - chatter into the clock recovery, two rows pending
      - A first stage whose pair drains barely move near balance (the folded cascode of the range plan), no env or thr wire over a node that swings, and a hysteresis of about 1 mV, half of which is counted against the least overdrive.
      - kick_step on the extraction of the assembled macro, at most 0.3 mV at every corner, listing each coupling into env and thr in fF with its aggressor's swing; the short-pulse rows of every frame
@@ -193,7 +193,7 @@ The landed macro was reviewed again as netlists, extractions and the saved frame
    * - DR31
      - CI's make check took 2,430 to 2,511 s on a clean clone on 8 cores. The spec phase of the macro's configuration took 1,940 s, and its faults phase 558 s after it, because the top-level fault reruns frame_fast_30 (554 s of analysis). The co-simulated logic about doubled the analysis time of its frames (frame_fast_9 about 740 s against 360 s for the 200 mV frame without it, frame_lp_9 about 1,160 s), some 3,800 of the roughly 15,700 CPU seconds of CI, so CI is bound by its total CPU and running configurations side by side cannot bring it to 30 minutes.
      - CI over its aim
-     - ngspice's own counts at typical show that the logic costs almost nothing by itself. Its XSPICE devices make ngspice lower trtol from 7 to 1 for the whole circuit, and the frames then took 15% more points and rejected about one step in four. The frames with the logic keep trtol at 7, which cuts their iterations by a third (design note "Co-simulated frames over the run-time limit"). The top-level fault is caught by model_delay_agreement, whose bench runs the whole macro's step in about 190 s a corner, in place of frame_fast_30.
+     - ngspice's own counts at typical show that the logic costs almost nothing by itself. Its XSPICE devices make ngspice lower trtol from 7 to 1 for the whole circuit, and the frames then took 16% more points and rejected about one step in four. The frames with the logic keep trtol at 7, which cuts their iterations by a third (design note "Co-simulated frames over the run-time limit"). The top-level fault is caught by model_delay_agreement, whose bench runs the whole macro's step in about 190 s a corner, in place of frame_fast_30.
      - each frame's counts and analysis time at typical, in that design note; CI's wall time and its faults phase, not yet timed after the change
      - open
    * - DR32

@@ -76,5 +76,10 @@ The two frames with the logic got an hour (``minutes = 60`` on frame_fast_9 and 
      - 30
      - 2,821,486
      - 574 s
+   * - frame_lp_9 without the logic
+     - 950,231
+     - 28
+     - 2,796,173
+     - 474 s
 
-The analysis times were taken while other simulations shared the machine, so they are less exact than the counts. With trtol 7 the frame with the logic gives the figures of the same frame without it. frame_fast_9 reads a least overdrive of 12.852 mV against 12.858 mV without the logic and 12.663 mV with trtol 1, and a pulse-width error of 2.437% against 2.425% and 2.400%. The recovered chips have no error.
+The analysis times were taken while other simulations shared the machine, so they are less exact than the counts. Run as pairs at the same time, frame_fast_9 took 434 s with trtol 1 against 302 s with trtol 7, and 324 s with trtol 7 against 284 s without the logic. The remaining 14% is the event-driven work at each step, which the counts don't show. With trtol 7 the frame with the logic gives the figures of the same frame without it. frame_fast_9 reads a least overdrive of 12.852 mV against 12.858 mV without the logic and 12.663 mV with trtol 1, and a pulse-width error of 2.437% against 2.425% and 2.400%. frame_lp_9 reads 13.773 mV against 13.766 mV without the logic and 13.686 mV with trtol 1. The recovered chips have no error. At fast_hot, frame_fast_9 itself (``signoff sim signoff/haste_slicer.toml frame_fast_9 --corner fast_hot``) reads a pulse-width error of 1.351%, a least overdrive of 12.438 mV, 2 short pulses (the pending row of the design note "Short pulses at the first threshold crossing, fast_hot") and no error in the recovered chips, where the last CI run read 1.35%, 12.22 mV and 2 with trtol 1.
