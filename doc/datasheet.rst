@@ -105,20 +105,23 @@ Temperature (C)                              -40       27        125
 Reference current (uA)                                 1.0
 Carrier frequency (MHz)                                433.92
 Modulation index, (Amax-Amin)/(Amax+Amin)    9%                  30%
-Carrier high level at the pin (mV)           100       300       500
+Carrier high level at the pin (mV)           100       300       1000
 Chip rate, fast range (kchip/s)                        500
 Chip rate, low-power range (kchip/s)                   200
 ===========================================  ========  ========  ========
 
-The least carrier, 100 mV, is the lowest amplitude at which frame_fast_9's frame had zero errors
-and all 32 chips in each of 10 fixed mismatch seeds at slow_cold, the corner of least overdrive at
-that amplitude, and at fast_hot (``make least-amplitude``, doc/least_amplitude.rst, slicer and
-threshold extracted, the other blocks from their schematics before they were drawn). At 100 mV the
-chips are right but their edges are not clean: the seeds' pulse-width error reached 33.7% and one
-frame had 9 pulses shorter than a quarter chip, so the pulse-width figures of this datasheet hold
-at 300 mV only. The amplitude sweep without mismatch (doc/amplitude_sweep.rst) met zero errors
-from 100 to 500 mV at every corner. Above 500 mV the macro fails at 1.62 V (design note "Large
-carriers at 1.62 V").
+The carrier range of 100 to 1000 mV is the range with zero chip errors without mismatch: the
+folded first stage keeps the pair 398 to 767 mV of Vds under a 1 V carrier at the four corners
+(rectifier_op, extracted), and frame_fast_9_1000mv had no error, at most 5.51% pulse-width error,
+at least 27.9 mV of least overdrive and no short pulse at every corner (``signoff sim
+signoff/haste_slicer.toml frame_fast_9_1000mv``, all blocks extracted). The usable range, where
+every one of 10 mismatch seeds also meets the 300 mV frame's rows and the co-simulated clock
+recovery loses no chip in both ranges, has not been recorded on this circuit: ``make
+least-amplitude`` and ``make greatest-amplitude`` take about 5 CPU-hours for each amplitude step.
+Their trials at typical in the fast range with two seeds found 100 mV and 1000 mV usable
+(least overdrive 3.86 mV and 48.2 mV, doc/least_amplitude.rst and doc/greatest_amplitude.rst).
+At 100 mV the least overdrive leaves little room beside the offset, so the pulse-width figures of
+this datasheet hold at 300 mV.
 
 Electrical characteristics
 --------------------------
@@ -129,11 +132,10 @@ Min and max are taken over the four locked corners: typical (tt, 1.8 V, 27 C), s
 simulated from their extracted layouts and the top-level wire loads of benches/macro_wires.inc,
 which come from the extraction of the assembled macro, unless a line names another view.
 
-The values in this table have not been refreshed since the rectifier, bias and shaper were drawn,
-the slicer got its own gate line and the hold capacitor was doubled. They come from the CI run on
-the circuit before that work, with the rectifier, bias and shaper from their schematics. The
-README's tables hold every row at every corner from the last CI run on today's circuit, with all
-five blocks extracted.
+The values in this table come from the CI run on the circuit before the folded first stage, with
+the rectifier, bias and shaper from their schematics. Today's figures of the folded stage, from
+``signoff sim signoff/haste_slicer.toml BENCH --corner X`` with all five blocks extracted unless a
+line says schematic, are in the table after this one.
 
 The runs that made them are: CI, ``signoff run signoff/haste_slicer.toml`` through ``.ci/run`` on a
 clean clone; model, ``signoff sim signoff/haste_slicer.toml model`` at the four corners; sweep,
@@ -267,6 +269,54 @@ signoff/haste_slicer.toml slicer_noise`` at each corner.
      -
      - 24,243
      -
+     - layout
+
+Figures of the folded first stage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - Figures
+     - Run and view
+   * - Chip errors, fast range, 9%, 300 mV
+     - 0 at the four corners
+     - frame_fast_9, extracted (typical on the schematic)
+   * - Chip errors, low-power range, 9%, 300 mV
+     - 0 at the four corners
+     - frame_lp_9, extracted (typical on the schematic)
+   * - Supply power at typical, fast and low-power (uW)
+     - 22.43 and 12.90
+     - frame_fast_9 and frame_lp_9 at typical, schematic
+   * - Assembled macro's power at fast_hot (uW)
+     - 26.62
+     - macro_frame_fast_9, layout
+   * - Least overdrive, fast range (mV)
+     - 12.10 (hot_rc_high) to 14.08 (typical, schematic)
+     - frame_fast_9
+   * - Least overdrive, low-power range (mV)
+     - 11.85 (hot_rc_high) to 14.33 (typical, schematic)
+     - frame_lp_9
+   * - Slicer offset sigma, 30 samples (mV)
+     - 1.17 at typical, 1.28 at slow_cold
+     - slicer_offset, extracted
+   * - Slicer delay at 10 mV, fast range, slower edge (ns)
+     - 56 to 59
+     - slicer_delay at the four corners, extracted
+   * - Hysteresis, fast and low-power range (mV, including about 0.2 and 0.3 mV of ramp lag)
+     - 1.34 to 1.61 and 1.63 to 2.01
+     - slicer_hysteresis at the four corners, extracted
+   * - Kick of a decision onto env less thr (mV)
+     - 0.045 to 0.088
+     - kick_step at the four corners, layout of the macro
+   * - Short pulses in a frame
+     - 0 in every frame run
+     - frame_fast_9, frame_lp_9, macro_frame_fast_9
+   * - Fast frame at 1 V: errors, pulse-width error, least overdrive
+     - 0, at most 5.51%, at least 27.9 mV
+     - frame_fast_9_1000mv at the four corners
+   * - Area of the drawn slicer and bias (um2)
+     - 1,610 and 1,047
      - layout
 
 The noise figure is an estimate from a .noise run at the rest operating point with the offset

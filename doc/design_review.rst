@@ -159,19 +159,19 @@ The landed macro was reviewed again as netlists, extractions and the saved frame
      - chatter into the clock recovery, two rows pending
      - A first stage whose pair drains barely move near balance (the folded cascode of the range plan), no env or thr wire over a node that swings, and a hysteresis of about 1 mV, half of which is counted against the least overdrive.
      - kick_step on the extraction of the assembled macro, at most 0.3 mV at every corner, listing each coupling into env and thr in fF with its aggressor's swing; the short-pulse rows of every frame
-     - open
+     - built: kick_step 0.045 to 0.088 mV at the four corners on the macro's extraction, no short pulse in frame_fast_9 at four corners or in the macro's frame
    * - DR26
      - At slow_cold env reaches 1.20, 1.38 and 1.59 V under carriers of 500, 700 and 1000 mV, and the pair keeps 43, 8 and 2 mV of Vds. From 700 mV at 1.62 V every chip is lost. The plain NMOS pair accepts a common-mode range of about 0.4 V there, while the envelope spans 0.84 V between 100 mV and 1 V.
      - the strongest signals are lost
      - A folded-cascode first stage, whose pair drains sit one saturation voltage below vdd.
      - frame_fast_9_1000mv at every corner, and the pair's Vds at 1 V in rectifier_op at every corner
-     - open
+     - built: pair Vds 398 to 767 mV at 1 V, frame_fast_9_1000mv without error at every corner
    * - DR27
      - With the fold current a quarter of a 5 uA tail and one more branch for the new PMOS line, the fast range takes (11.53 + 3.0) x 1.8 = 26.2 uW and the low-power range 14.0 uW against its 15 uW limit, and the assembled macro reaches 29.6 uW at fast_hot against its 30 uW row.
      - budgets and a row missed
      - The fold is sized inside today's current, for example a 4 uA tail with 1 uA of fold current in the fast range and 1 uA with 0.25 uA in the low-power range. The new line's reference is switched by lp, and the cascode gates are biased from a resistor in it. The power budget is written as a sum of branches.
      - fast_power and lp_power at typical against design targets of 24 uW and 13.5 uW, the assembled macro's power at fast_hot against 28 uW, and slicer_delay_10mv with the smaller tail
-     - open
+     - built: 22.4 uW fast and 12.9 uW low-power at typical, 26.6 uW for the macro at fast_hot, delay at 10 mV 56 to 59 ns
    * - DR28
      - The clock recovery's power by default activities (166 uW) says nothing about the block. From the bench's own activity on the routed block at gate level it is 31.7 uW in the fast range and 29.9 uW in the low-power range: 11.8 uW of clock tree (nine clkbuf_16 for 57 registers), 10.4 to 10.6 uW of registers and 7.6 to 9.2 uW of logic (102 half and 33 full adders). A register of the kit costs about 41 fJ a clock, or 0.16 uW at 4 MHz, so 5 uW feeds at most 13 to 20 free-running registers, and gating only the period, history and outputs leaves about 29. An activity file over the whole bench would be 71% low-power frames and would understate the fast range.
      - budget out of reach as planned
@@ -189,7 +189,7 @@ The landed macro was reviewed again as netlists, extractions and the saved frame
      - the datasheet overstates the usable range
      - The least and greatest usable amplitudes are those at which every seed meets the rows of the 300 mV frame (no error, a pulse-width error of at most 15%, at most one short pulse) and the co-simulated clock recovery loses no chip, in both ranges.
      - make least-amplitude and a run at the greatest amplitude, 10 seeds each in both ranges, with every failure recorded
-     - open
+     - open: the targets are built and tried with two seeds at typical in the fast range; the 10-seed runs in both ranges are not recorded
    * - DR31
      - CI's make check took 2,430 to 2,511 s on a clean clone on 8 cores. The spec phase of the macro's configuration took 1,940 s, and its faults phase 558 s after it, because the top-level fault reruns frame_fast_30 (554 s of analysis). The co-simulated logic about doubled the analysis time of its frames (frame_fast_9 about 740 s against 360 s for the 200 mV frame without it, frame_lp_9 about 1,160 s), some 3,800 of the roughly 15,700 CPU seconds of CI, so CI is bound by its total CPU and running configurations side by side cannot bring it to 30 minutes.
      - CI over its aim
@@ -201,7 +201,7 @@ The landed macro was reviewed again as netlists, extractions and the saved frame
      - the macro is harder to place
      - Port classes and uses on the pin labels, and each pin's whole strap as its port, so that the LEF carries them. The datasheet's pin table is checked against the LEF.
      - signoff's lef check, and a test of the project that compares the datasheet's pin table with build/layout/haste_slicer.lef
-     - open
+     - built: directions, uses and whole straps in the LEF, tests/lef_pins.test
    * - DR33
      - The spacing windows of the clock recovery (one or two chips, each within 30%) leave no room for edge jitter on top of the pulse-width error. A synthetic dout with seeded jitter in Icarus loses chips in the fast range at 15% pulse-width error with 8% of a chip of jitter on each edge, and at 10% with 12%. A short high chip of 15% pulse-width error with each edge 8% late spans 0.69 chip, under the 0.7 window. cdr_bench has no jitter.
      - a chip slip loses the packet

@@ -13,7 +13,7 @@ and vdd, and at slow_cold the pair already has only 183 mV of Vds at 300 mV (sli
 A higher envelope pushes the pair and then the tail out of saturation, so the slicer loses its gain.
 This reading of the waveforms has not been confirmed by an operating-point run at 700 mV.
 
-The input range in the datasheet is therefore 100 to 500 mV, the amplitudes of the sweep with zero
-errors at every corner. No circuit change was made. A chip that can meet larger carriers needs an
-attenuator or a gain step ahead of the rectifier, or a slicer whose input common mode is taken
-down from env (for example a level-shifting source follower on both inputs).
+The input range in the datasheet was therefore 100 to 500 mV. The fix is the folded-cascode first
+stage (design note "Folded first stage: sizing and layout failures"), whose pair drains sit a
+saturation voltage below vdd. Under a 1 V carrier the pair now keeps 398 to 767 mV of Vds at the
+four corners (rectifier_op, extracted), and frame_fast_9_1000mv has no error at any corner.

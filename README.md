@@ -137,7 +137,7 @@ Figures come from `make check` (the test command of CI, run through `.ci/run` on
 | macro_power | uW | layout | 20.76 | 18.19 | 23.69 | 18.91 |
 | macro_latency | ns | layout | 92.25 | 104.2 | 96.82 | 135 |
 
-The rows fast_9pct_short_pulses and macro_short_pulses miss at fast_hot and stand in `signoff/pending` (design note "Short pulses at the first threshold crossing, fast_hot"). The datasheet, `doc/datasheet.rst`, gathers the figures as min, typical and max with the input range and the curves.
+The tables above are from the CI run before the folded first stage; the datasheet names the runs of today's figures. The datasheet, `doc/datasheet.rst`, gathers the figures as min, typical and max with the input range and the curves.
 
 The runs that are too long for CI are recorded in `doc/`: the crossings of the specification's ranges (`make crossings`), the mismatch frames (`make mismatch-frames`), the least carrier amplitude under mismatch (`make least-amplitude`) and the range toggle before a frame (`make range-toggle`). `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it.
 
@@ -162,8 +162,8 @@ The longer runs are make targets outside CI, each writing its table into `doc/`.
 | `make crossings` | each block's shortest bench at four crossings of the specification's ranges | `doc/crossings.rst` |
 | `make mismatch-frames` | frame_fast_9 and frame_lp_9 at slow_cold, fast_hot and hot_rc_high, frame_fast_9_200mv at fast_hot, 10 mismatch seeds each, and the offset at those corners | `doc/mismatch_frames.rst` |
 | `make range-toggle` | frames with lp toggled 1 us before the carrier turns on, in both directions, at slow_cold and hot_rc_high | `doc/range_toggle.rst` |
-| `make amplitude-sweep` | frame_fast_9's frame from 100 to 1000 mV at the pin at every locked corner | `doc/amplitude_sweep.rst` |
-| `make least-amplitude` | frame_fast_9's frame from 100 mV up with 10 mismatch seeds, at the corner of least overdrive and at fast_hot, until every seed holds | `doc/least_amplitude.rst` |
+| `make amplitude-sweep` | the fast and low-power frames with the co-simulated clock recovery from 100 to 1000 mV at the pin at every locked corner | `doc/amplitude_sweep.rst` |
+| `make least-amplitude`, `make greatest-amplitude` | the same frames with 10 mismatch seeds in both ranges at the corner of least overdrive, from 100 mV up or from 1000 mV down, until every seed is usable | `doc/least_amplitude.rst`, `doc/greatest_amplitude.rst` |
 
 ## Tools
 
