@@ -78,13 +78,13 @@ Figures come from `make check` (the test command of CI, run through `.ci/run` on
 | fast_9pct_chips | chips | schematic | 32 | 32 | 32 | 32 |
 | lp_9pct_errors | chips | schematic | 0 | 0 | 0 | 0 |
 | lp_9pct_chips | chips | schematic | 16 | 16 | 16 | 16 |
-| fast_9pct_pulse_width_error | % | schematic | 2.4 | 3.654 | 1.35 | 3.75 |
-| slicer_offset_sigma | mV | schematic | 1.309 |  |  |  |
-| fast_power | uW | schematic | 20.75 |  |  |  |
-| lp_power | uW | schematic | 12.24 |  |  |  |
+| fast_9pct_pulse_width_error | % | schematic | 1.78 | 2.102 | 1.592 | 2.65 |
+| slicer_offset_sigma | mV | schematic | 1.365 |  |  |  |
+| fast_power | uW | schematic | 23.12 |  |  |  |
+| lp_power | uW | schematic | 13.11 |  |  |  |
 | fast_9pct_200mv_errors | chips | schematic | 0 | 0 | 0 | 0 |
 | fast_9pct_200mv_chips | chips | schematic | 32 | 32 | 32 | 32 |
-| model_delay_agreement | % | schematic | 8.28 | 0.74 | 8.8 | 10.3 |
+| model_delay_agreement | % | schematic | 4.99 | 3.19 | 4.86 | 8.26 |
 | model_prbs_errors | chips | schematic | 0 | 0 | 0 | 0 |
 | cdr_fast_errors | chips | schematic | 0 | 0 | 0 | 0 |
 | cdr_fast_chips | chips | schematic | 32 | 32 | 32 | 32 |
@@ -96,34 +96,46 @@ Figures come from `make check` (the test command of CI, run through `.ci/run` on
 | cdr_route_violations | violations | configured | 0 |  |  |  |
 | cdr_slack_slow | ns | configured | 0.3188 |  |  |  |
 | cdr_slack_fast | ns | configured | 0.1012 |  |  |  |
-| fast_9pct_least_overdrive | mV | schematic | 12.66 | 12.27 | 12.22 | 10.73 |
-| lp_9pct_least_overdrive | mV | schematic | 13.69 | 13.03 | 13.56 | 11.5 |
+| fast_9pct_least_overdrive | mV | schematic | 14.08 | 13.64 | 13.74 | 12.2 |
+| lp_9pct_least_overdrive | mV | schematic | 14.17 | 13.57 | 14 | 11.93 |
 | follower_gate_headroom | mV | configured | 553.8 | 208.4 | 937.5 | 536.7 |
-| slicer_tail_headroom | mV | configured | 137.4 | 146.4 | 126.2 | 147.1 |
-| slicer_pair_headroom | mV | configured | 487.5 | 183 | 839.4 | 461.5 |
-| envelope_step_300mv | mV | configured | 42.21 | 42.72 | 41.56 | 41.34 |
-| envelope_step_200mv | mV | configured | 26.46 / 26.81 | 27.19 / 27.5 | 25.48 / 25.87 | 25.91 / 26.34 |
-| hold_decay_slew | V/us | configured | 1.031 | 0.9415 | 1.123 | 0.911 |
-| threshold_tau_fast | us | configured | 8.42 | 10.05 | 7.022 |  |
-| threshold_tau_lp | us | configured | 21.02 | 25.1 | 17.48 |  |
-| threshold_tau_fast_hot_rc_high | us | configured |  |  |  | 11.56 |
-| threshold_tau_lp_hot_rc_high | us | configured |  |  |  | 29.02 |
+| slicer_tail_headroom | mV | configured | 149 | 157.7 | 138.8 | 159.7 |
+| slicer_pair_headroom | mV | configured | 1160 | 1028 | 1272 | 886 |
+| envelope_step_300mv | mV | configured | 42.28 | 42.75 | 41.65 | 41.41 |
+| envelope_step_200mv | mV | configured | 26.43 / 26.77 | 27.17 / 27.47 | 25.45 / 25.83 | 25.88 / 26.31 |
+| slicer_pair_headroom_1000mv | mV | configured | 647 | 548.4 | 767.1 | 398.1 |
+| envelope_step_1000mv | mV | configured | 131.2 / 143.6 | 98.75 / 146.3 | 131.6 / 140 | 131.3 / 141.8 |
+| hold_decay_slew | V/us | configured | 1.031 | 0.9425 | 1.124 | 0.9117 |
+| threshold_tau_fast | us | configured | 8.262 | 9.871 | 6.877 |  |
+| threshold_tau_lp | us | configured | 20.9 | 24.96 | 17.36 |  |
+| threshold_tau_fast_hot_rc_high | us | configured |  |  |  | 11.37 |
+| threshold_tau_lp_hot_rc_high | us | configured |  |  |  | 28.87 |
 | selector_on_resistance | kohm | configured | 2.875 | 23.71 | 0.7455 | 1.675 |
-| slicer_delay_10mv | ns | schematic | 87.04 | 88.14 | 91.07 | 89.03 |
-| shaper_mean_current_fast | uA | schematic | 0.02005 | 0.01634 | 0.2161 | 0.1136 |
-| shaper_mean_current_lp | uA | schematic | 0.009253 | 0.006581 | 0.09254 | 0.04824 |
+| slicer_delay_10mv | ns | schematic | 56.06 | 57.07 | 57.05 | 59.07 |
+| shaper_mean_current_fast | uA | schematic | 0.01944 | 0.01666 | 0.2222 | 0.1172 |
+| shaper_mean_current_lp | uA | schematic | 0.008754 | 0.006595 | 0.09332 | 0.04694 |
 | bias_unit_current_fast | uA | schematic | 0.4958 | 0.493 | 0.4984 | 0.4984 |
 | bias_unit_current_lp | uA | schematic | 0.4958 | 0.493 | 0.4984 | 0.4984 |
 | poly_resistor_noise |  | schematic | 0.9994 | 0.9993 | 0.9995 | 0.9991 |
-| slicer_input_noise | uV | schematic | 117.1 | 105.7 | 126.4 | 131.1 |
-| bias_slicer_unit_current | uA | schematic | 0.4963 | 0.4791 | 0.5101 | 0.4998 |
-| feedback_step | mV | schematic | 0.005475 | 0.00575 | 0.005725 | 0.0055 |
+| slicer_input_noise | uV | schematic | 124.3 | 129.5 | 125.8 | 133.6 |
+| bias_slicer_unit_current | uA | schematic | 0.4963 | 0.4791 | 0.5101 | 0.4999 |
+| feedback_step | mV | schematic | 0.0009 | 0.0005 | 0.001675 | 0.00205 |
 | fast_30pct_short_pulses |  | schematic | 0 |  |  |  |
-| fast_9pct_short_pulses |  | schematic | 0 | 0 | 2 | 0 |
+| fast_9pct_short_pulses |  | schematic | 0 | 0 | 0 | 0 |
 | lp_9pct_short_pulses |  | schematic | 0 | 0 | 0 | 0 |
 | fast_9pct_200mv_short_pulses |  | schematic | 0 | 0 | 0 | 0 |
 | model_cdr_prbs_errors | chips | schematic | 0 | 0 | 0 | 0 |
-| pin_correction_error | % | schematic | 0.003758 | 0.004999 | 0.002067 | 0.001728 |
+| pin_correction_error | % | schematic | 0.004269 | 0.005516 | 0.002573 | 0.002237 |
+| slicer_hysteresis_fast | mV | schematic | 1.392 | 1.345 | 1.614 | 1.528 |
+| slicer_hysteresis_lp | mV | schematic | 1.639 | 2.011 | 1.656 | 1.628 |
+| fast_power_budget | uW | schematic | 23.12 |  |  |  |
+| lp_power_budget | uW | schematic | 13.11 |  |  |  |
+| slicer_offset_budget | mV | schematic | 1.365 |  |  |  |
+| fast_9pct_1000mv_errors | chips | schematic | 0 | 0 | 0 | 0 |
+| fast_9pct_1000mv_chips | chips | schematic | 32 | 32 | 32 | 32 |
+| fast_9pct_1000mv_pulse_width_error | % | schematic | 4.147 | 4.701 | 3.601 | 5.478 |
+| fast_9pct_1000mv_least_overdrive | mV | schematic | 48.13 | 27.89 | 45.66 | 35.22 |
+| fast_9pct_1000mv_short_pulses |  | schematic | 0 | 0 | 0 | 0 |
 
 `signoff/haste_slicer_macro.toml`:
 
@@ -131,13 +143,15 @@ Figures come from `make check` (the test command of CI, run through `.ci/run` on
 |---|---|---|---|---|---|---|
 | macro_errors | chips | layout | 0 | 0 | 0 | 0 |
 | macro_chips | chips | layout | 16 | 16 | 16 | 16 |
-| macro_pulse_width_error | % | layout | 2.401 | 3.666 | 1.349 | 3.752 |
-| macro_least_overdrive | mV | layout | 12.67 | 12.2 | 12.34 | 10.71 |
-| macro_short_pulses |  | layout | 0 | 0 | 11 | 0 |
-| macro_power | uW | layout | 20.76 | 18.19 | 23.69 | 18.91 |
-| macro_latency | ns | layout | 92.25 | 104.2 | 96.82 | 135 |
+| macro_pulse_width_error | % | layout | 1.75 | 2.1 | 1.6 | 2.685 |
+| macro_least_overdrive | mV | layout | 13.96 | 13.5 | 13.67 | 12.04 |
+| macro_short_pulses |  | layout | 0 | 0 | 0 | 0 |
+| macro_power | uW | layout | 23.13 | 19.91 | 26.62 | 21.1 |
+| macro_latency | ns | layout | 78.14 | 84.73 | 77.53 | 115.1 |
+| macro_kick | mV | layout | 0.0881 | 0.0538 | 0.0744 | 0.0452 |
+| macro_power_fast_hot | uW | layout |  |  | 26.62 |  |
 
-The tables above are from the CI run before the folded first stage; the datasheet names the runs of today's figures. The datasheet, `doc/datasheet.rst`, gathers the figures as min, typical and max with the input range and the curves.
+The tables above are from the clean-clone CI run of the folded first stage (commit 83c1ac5, make check 2,782 s); every configuration ended SIGNOFF PASS. The datasheet, `doc/datasheet.rst`, gathers the figures as min, typical and max with the input range and the curves.
 
 The runs that are too long for CI are recorded in `doc/`: the crossings of the specification's ranges (`make crossings`), the mismatch frames (`make mismatch-frames`), the least carrier amplitude under mismatch (`make least-amplitude`) and the range toggle before a frame (`make range-toggle`). `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it.
 
