@@ -145,3 +145,39 @@ proc frame::cdr_errors {strobes chips start chip counted latency clock} {
     set compared [dict size $seen]
     return [list [expr {$errors + $counted - $compared}] $compared]
 }
+
+# columns named in wanted from an ngspice wrdata file with vector names, as one list a column;
+# the first wanted column is time, which must increase. raises an error on any fault of the file
+proc frame::read_wrdata {path wanted} {
+    if {![file readable $path]} { error "cannot read $path" }
+    set in [open $path r]
+    set line_number 1
+    while {[set count [gets $in header]] >= 0 && [string match "#*" $header]} { incr line_number }
+    if {$count < 0} { close $in; error "$path is empty" }
+    set names [regexp -all -inline {\S+} $header]
+    set at {}
+    foreach want $wanted {
+        set column [lsearch -exact $names $want]
+        if {$column < 0} { close $in; error "$path has no column $want" }
+        lappend at $column
+    }
+    set columns [lrepeat [llength $wanted] {}]
+    while {[gets $in line] >= 0} {
+        incr line_number
+        if {[string trim $line] eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} { close $in; error "$path:$line_number: [llength $fields] fields" }
+        foreach field $fields {
+            if {![string is double -strict $field]} { close $in; error "$path:$line_number: '$field' is no number" }
+        }
+        set t [lindex $fields [lindex $at 0]]
+        set times [lindex $columns 0]
+        if {[llength $times] && $t <= [lindex $times end]} { close $in; error "$path:$line_number: time does not increase" }
+        for {set i 0} {$i < [llength $at]} {incr i} {
+            lset columns $i [concat [lindex $columns $i] [list [lindex $fields [lindex $at $i]]]]
+        }
+    }
+    close $in
+    if {[llength [lindex $columns 0]] < 2} { error "$path holds fewer than two samples" }
+    return $columns
+}

@@ -32,43 +32,10 @@ proc options {arguments} {
 
 # columns time, v(dout), qvdd, env and thr from an ngspice wrdata file with vector names
 proc read_wave {path {extra {}}} {
-    if {![file readable $path]} { fail "cannot read $path" }
-    set in [open $path r]
-    set line_number 1
-    while {[set count [gets $in header]] >= 0 && [string match "#*" $header]} { incr line_number }
-    if {$count < 0} { close $in; fail "$path is empty" }
-    set names [regexp -all -inline {\S+} $header]
-    set wanted [concat {time v(dout) qvdd v(xdut.env) v(xdut.thr)} $extra]
-    set at {}
-    foreach want $wanted {
-        set column [lsearch -exact $names $want]
-        if {$column < 0} { close $in; fail "$path has no column $want" }
-        lappend at $column
+    if {[catch {frame::read_wrdata $path [concat {time v(dout) qvdd v(xdut.env) v(xdut.thr)} $extra]} columns]} {
+        fail $columns
     }
-    set times {}; set douts {}; set charges {}; set envs {}; set thrs {}
-    set extras [lrepeat [llength $extra] {}]
-    while {[gets $in line] >= 0} {
-        incr line_number
-        if {[string trim $line] eq ""} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} { close $in; fail "$path:$line_number: [llength $fields] fields" }
-        foreach field $fields {
-            if {![string is double -strict $field]} { close $in; fail "$path:$line_number: '$field' is no number" }
-        }
-        set t [lindex $fields [lindex $at 0]]
-        if {[llength $times] && $t <= [lindex $times end]} { close $in; fail "$path:$line_number: time does not increase" }
-        lappend times $t
-        lappend douts [lindex $fields [lindex $at 1]]
-        lappend charges [lindex $fields [lindex $at 2]]
-        lappend envs [lindex $fields [lindex $at 3]]
-        lappend thrs [lindex $fields [lindex $at 4]]
-        for {set i 0} {$i < [llength $extra]} {incr i} {
-            lset extras $i [concat [lindex $extras $i] [lindex $fields [lindex $at [expr {5 + $i}]]]]
-        }
-    }
-    close $in
-    if {[llength $times] < 2} { fail "$path holds fewer than two samples" }
-    return [list $times $douts $charges $envs $thrs {*}$extras]
+    return $columns
 }
 
 # value of a sampled waveform at time t, linear between samples

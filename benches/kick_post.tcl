@@ -2,6 +2,8 @@
 # kick_step's kick: the deciding run less the held run 0.2 us after each dout edge, less what a
 # quadratic fit of their difference over the stretch before the step carries on
 
+source [file join [file dirname [info script]] frame.tcl]
+
 proc fail {message} {
     puts stderr "kick_post: $message"
     exit 1
@@ -28,37 +30,12 @@ proc options {arguments} {
 
 # time in us, dout in V, env less thr in mV and o1 in V from an ngspice wrdata file with vector names
 proc read_wave {path} {
-    if {![file readable $path]} { fail "cannot read $path" }
-    set in [open $path r]
-    set line_number 1
-    while {[set count [gets $in header]] >= 0 && [string match "#*" $header]} { incr line_number }
-    if {$count < 0} { close $in; fail "$path is empty" }
-    set names [regexp -all -inline {\S+} $header]
-    set at {}
-    foreach want {time v(dout) v(xdut.env) v(xdut.thr) v(xdut.xslc_o1)} {
-        set column [lsearch -exact $names $want]
-        if {$column < 0} { close $in; fail "$path has no column $want" }
-        lappend at $column
+    if {[catch {frame::read_wrdata $path {time v(dout) v(xdut.env) v(xdut.thr) v(xdut.xslc_o1)}} columns]} {
+        fail $columns
     }
-    lassign $at time_at dout_at env_at thr_at o1_at
-    set times {}; set douts {}; set moves {}; set firsts {}
-    while {[gets $in line] >= 0} {
-        incr line_number
-        if {[string trim $line] eq ""} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} { close $in; fail "$path:$line_number: [llength $fields] fields" }
-        foreach field $fields {
-            if {![string is double -strict $field]} { close $in; fail "$path:$line_number: '$field' is no number" }
-        }
-        set t [expr {[lindex $fields $time_at] * 1e6}]
-        if {[llength $times] && $t <= [lindex $times end]} { close $in; fail "$path:$line_number: time does not increase" }
-        lappend times $t
-        lappend douts [lindex $fields $dout_at]
-        lappend moves [expr {([lindex $fields $env_at] - [lindex $fields $thr_at]) * 1e3}]
-        lappend firsts [lindex $fields $o1_at]
-    }
-    close $in
-    if {[llength $times] < 2} { fail "$path holds fewer than two samples" }
+    lassign $columns times douts envs thrs firsts
+    set times [lmap t $times {expr {$t * 1e6}}]
+    set moves [lmap env $envs thr $thrs {expr {($env - $thr) * 1e3}}]
     return [dict create path $path times $times douts $douts moves $moves firsts $firsts]
 }
 
