@@ -27,6 +27,33 @@ proc unit_row {type x0 y units} {
 }
 
 # drain strip joined to the gate head on one side, for a diode
+# a turned row of nx res_high_po segments of $segment um at (x, y), strips 0.83 um apart: the
+# inner ones in series, linked right, left, right and so on, and the two outer ones dummies
+# tied to the rings at bottom and top; returns the heads' edges and the strips' centres
+proc turned_row {name x y nx bottom top} {
+    global segment head_inner head_outer
+    place res_high_po_0p35 $name $x $y [list l $segment nx $nx guard 0] rotate
+    set left1 [expr {$x - $head_outer}]
+    set left2 [expr {$x - $head_inner}]
+    set right1 [expr {$x + $head_inner}]
+    set right2 [expr {$x + $head_outer}]
+    set strips {}
+    for {set k 0} {$k < $nx} {incr k} {
+        lappend strips [expr {$y + ($k - ($nx - 1) / 2.0) * 0.83}]
+    }
+    for {set a 1} {$a < $nx - 2} {incr a} {
+        lassign [expr {$a % 2 ? [list $right1 $right2] : [list $left1 $left2]}] x1 x2
+        area m1 $x1 [expr {[lindex $strips $a] - 0.125}] $x2 [expr {[lindex $strips [expr {$a + 1}]] + 0.125}]
+    }
+    foreach {k ring} [list 0 $bottom [expr {$nx - 1}] $top] {
+        set strip [lindex $strips $k]
+        foreach {x1 x2} [list $left1 $left2 $right1 $right2] {
+            area m1 $x1 [expr {min($strip, $ring) - 0.125}] $x2 [expr {max($strip, $ring) + 0.125}]
+        }
+    }
+    return [list $left1 $left2 $right1 $right2 $strips]
+}
+
 proc diode {x y head side strip} {
     area m1 [expr {$x + $side * 0.9}] [expr {$y + $strip * 1.95}] [expr {$x + $side * ($head + 0.115)}] [expr {$y + $strip * 2.26}]
 }
@@ -98,32 +125,11 @@ foreach x $nbias_heads {
 # filter: four 12.5 um segments in series and a dummy at each side, turned so that the
 # segments run along the row
 set segment 12.5
-set filter_x [expr {0.565 + ($segment + 4.16) / 2.0}]
-set filter_y [expr {($filter_bottom + $filter_top) / 2.0}]
-place res_high_po_0p35 xr_filt $filter_x $filter_y [list l $segment nx 6 guard 0] rotate
 set head_inner [expr {$segment / 2.0 - 0.055}]
 set head_outer [expr {$segment / 2.0 + 2.05}]
-set left1 [expr {$filter_x - $head_outer}]
-set left2 [expr {$filter_x - $head_inner}]
-set right1 [expr {$filter_x + $head_inner}]
-set right2 [expr {$filter_x + $head_outer}]
-set strips {}
-for {set k 0} {$k < 6} {incr k} {
-    lappend strips [expr {$filter_y + ($k - 2.5) * 0.83}]
-}
-
-# series links, right, left, right
-foreach {a b x1 x2} [list 1 2 $right1 $right2 2 3 $left1 $left2 3 4 $right1 $right2] {
-    area m1 $x1 [expr {[lindex $strips $a] - 0.125}] $x2 [expr {[lindex $strips $b] + 0.125}]
-}
-
-# dummy segments to the ring at both ends
-foreach {k ring} [list 0 $filter_bottom 5 $filter_top] {
-    set y [lindex $strips $k]
-    foreach {x1 x2} [list $left1 $left2 $right1 $right2] {
-        area m1 $x1 [expr {min($y, $ring) - 0.125}] $x2 [expr {max($y, $ring) + 0.125}]
-    }
-}
+set filter_x [expr {0.565 + ($segment + 4.16) / 2.0}]
+set filter_y [expr {($filter_bottom + $filter_top) / 2.0}]
+lassign [turned_row xr_filt $filter_x $filter_y 6 $filter_bottom $filter_top] left1 left2 right1 right2 strips
 
 # filter ends: nbias down to its track, iref across to the reference head
 set nbias_x 1.2
@@ -248,31 +254,7 @@ stack $psl_drain $pmos_y
 # so that the segments run along the row; both ends on the left
 set drop_x [expr {$full_width - 1.3 - ($segment + 4.16) / 2.0}]
 set drop_y [expr {($drop_bottom + $drop_top) / 2.0}]
-place res_high_po_0p35 xr_cas $drop_x $drop_y [list l $segment nx 10 guard 0] rotate
-set drop_left1 [expr {$drop_x - $head_outer}]
-set drop_left2 [expr {$drop_x - $head_inner}]
-set drop_right1 [expr {$drop_x + $head_inner}]
-set drop_right2 [expr {$drop_x + $head_outer}]
-set drop_strips {}
-for {set k 0} {$k < 10} {incr k} {
-    lappend drop_strips [expr {$drop_y + ($k - 4.5) * 0.83}]
-}
-foreach {a b side} {1 2 right 2 3 left 3 4 right 4 5 left 5 6 right 6 7 left 7 8 right} {
-    if {$side eq "right"} {
-        set x1 $drop_right1
-        set x2 $drop_right2
-    } else {
-        set x1 $drop_left1
-        set x2 $drop_left2
-    }
-    area m1 $x1 [expr {[lindex $drop_strips $a] - 0.125}] $x2 [expr {[lindex $drop_strips $b] + 0.125}]
-}
-foreach {k ring} [list 0 $drop_bottom 9 $drop_top] {
-    set y [lindex $drop_strips $k]
-    foreach {x1 x2} [list $drop_left1 $drop_left2 $drop_right1 $drop_right2] {
-        area m1 $x1 [expr {min($y, $ring) - 0.125}] $x2 [expr {max($y, $ring) + 0.125}]
-    }
-}
+lassign [turned_row xr_cas $drop_x $drop_y 10 $drop_bottom $drop_top] drop_left1 drop_left2 drop_right1 drop_right2 drop_strips
 set drop_end_x [expr {($drop_left1 + $drop_left2) / 2.0}]
 
 # pslc up third metal to the first segment, pcas from the top of xn_ps1 round the right
