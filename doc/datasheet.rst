@@ -132,15 +132,14 @@ Min and max are taken over the four locked corners: typical (tt, 1.8 V, 27 C), s
 simulated from their extracted layouts and the top-level wire loads of benches/macro_wires.inc,
 which come from the extraction of the assembled macro, unless a line names another view.
 
-The values in this table come from the CI run on the circuit before the folded first stage, with
-the rectifier, bias and shaper from their schematics. Today's figures of the folded stage, from
-``signoff sim signoff/haste_slicer.toml BENCH --corner X`` with all five blocks extracted unless a
-line says schematic, are in the table after this one.
-
-The runs that made them are: CI, ``signoff run signoff/haste_slicer.toml`` through ``.ci/run`` on a
-clean clone; model, ``signoff sim signoff/haste_slicer.toml model`` at the four corners; sweep,
-``make amplitude-sweep``; mismatch, ``make mismatch-frames``; noise, ``signoff sim
-signoff/haste_slicer.toml slicer_noise`` at each corner.
+The values in this table come from CI, ``signoff run`` on each configuration through
+``.ci/run`` on a clean clone of commit 83c1ac5, with every block simulated from its extracted
+layout (the whole-macro configuration) or the assembled macro extracted whole (the macro's
+configuration, where a line says so). Each line names its bench; the model lines come from the
+model bench in the same run, whose transistor half is the whole circuit with the blocks
+extracted. Since that run the circuit, the decks and the drawn blocks have not changed (the bias's
+layout script was restructured and its GDS is unchanged by XOR), and the frame measurement reads
+its waveform through one reader, which prints the same figures on that run's waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -149,179 +148,196 @@ signoff/haste_slicer.toml slicer_noise`` at each corner.
      - Min
      - Typical
      - Max
-     - Run and view
+     - Bench in CI
    * - Chip errors, fast range, 9% index, 300 mV, 32 chips
      -
      - 0
      - 0
-     - CI, extracted core
+     - frame_fast_9
    * - Chip errors, low-power range, 9% index, 300 mV, 16 chips
      -
      - 0
      - 0
-     - CI, extracted core
+     - frame_lp_9
+   * - Chip errors, fast range, 30% index, 300 mV, at typical
+     -
+     - 0
+     -
+     - frame_fast_30
+   * - Chip errors, fast range, 9%, 200 mV and 1 V
+     -
+     - 0
+     - 0
+     - frame_fast_9_200mv, frame_fast_9_1000mv
+   * - Chip errors of the assembled macro's frame, fast range, 9%, 300 mV, 16 chips
+     -
+     - 0
+     - 0
+     - macro_frame_fast_9, macro extracted whole
+   * - Recovered-chip errors of the co-simulated clock recovery, both ranges
+     -
+     - 0
+     - 0
+     - frame_fast_9, frame_lp_9
    * - Chip errors in 1000-chip PRBS frames, 9 to 30%, both ranges, offset at 0 and at plus and minus 3 sigma
      -
      - 0
      - 0
      - model
    * - Supply power, fast range (uW)
-     - 16.0
-     - 18.0
-     - 20.4
-     - CI, extracted core
+     - 19.89
+     - 23.12
+     - 26.60
+     - frame_fast_9
    * - Supply power, low-power range (uW)
-     - 8.4
-     - 9.5
-     - 10.9
-     - CI, extracted core
-   * - Slicer offset sigma (mV), 30 mismatch samples
+     - 11.58
+     - 13.11
+     - 15.05
+     - frame_lp_9
+   * - Supply power of the assembled macro, fast range (uW)
+     - 19.91
+     - 23.13
+     - 26.62
+     - macro_frame_fast_9, macro extracted whole
+   * - Idle supply current, fast and low-power range (uA)
+     - 13.14 and 7.22
+     - 13.74 and 7.48
+     - 14.19 and 7.61
+     - bias_currents
+   * - Slicer offset sigma, 30 fixed-seed mismatch samples (mV)
+     -
+     - 1.37
+     -
+     - slicer_offset at typical
+   * - Hysteresis, fast range (mV, with about 0.2 mV of ramp lag)
+     - 1.34
+     - 1.39
+     - 1.61
+     - slicer_hysteresis
+   * - Hysteresis, low-power range (mV, with about 0.3 mV of ramp lag)
      - 1.63
-     - 1.63
-     - 1.72
-     - CI at typical, mismatch at the other corners, extracted slicer
+     - 1.64
+     - 2.01
+     - slicer_hysteresis
    * - Least overdrive, fast range, 9%, 300 mV (mV)
-     - 9.99
-     - 12.33
-     - 12.33
-     - CI, extracted core
+     - 12.20
+     - 14.08
+     - 14.08
+     - frame_fast_9
    * - Least overdrive, low-power range, 9%, 300 mV (mV)
-     - 11.25
-     - 13.64
-     - 13.64
-     - CI, extracted core
-   * - Least overdrive over 10 mismatch seeds, fast range, 9%, 300 mV (mV)
-     - 9.91
+     - 11.93
+     - 14.17
+     - 14.17
+     - frame_lp_9
+   * - Least overdrive, fast range, 9%, 200 mV and 1 V (mV)
+     - 8.01 and 27.89
+     - 9.01 and 48.13
+     - 9.01 and 48.13
+     - frame_fast_9_200mv, frame_fast_9_1000mv
+   * - Pulse-width error, fast range, 9%, 300 mV (% of a chip)
+     - 1.59
+     - 1.78
+     - 2.65
+     - frame_fast_9
+   * - Pulse-width error, low-power range, 9%, 300 mV (% of a chip)
+     - 0.96
+     - 1.11
+     - 1.52
+     - frame_lp_9
+   * - Pulse-width error, fast range, 9%, 1 V (% of a chip)
+     - 3.60
+     - 4.15
+     - 5.48
+     - frame_fast_9_1000mv
+   * - Pulse-width error, fast range, 30%, 300 mV, at typical (% of a chip)
      -
+     - 3.47
      -
-     - mismatch, extracted core
-   * - Pulse-width error, fast range (% of a chip)
+     - frame_fast_30
+   * - Short pulses (under a quarter chip) in a frame
      -
-     - 2.40
-     - 3.86
-     - CI, extracted core
+     - 0
+     - 0
+     - every frame above
+   * - Kick of one decision onto env less thr (mV)
+     - 0.045
+     - 0.088
+     - 0.088
+     - kick_step, macro extracted whole
    * - Envelope step to dout, rising, 9% at 300 mV after the preamble (ns)
-     - 59.5
-     - 70.5
-     - 92.1
-     - model bench, whole circuit, extracted core
+     - 63.4
+     - 66.5
+     - 70.9
+     - model bench, transistors
    * - Envelope step to dout, falling (ns)
-     - 103.6
-     - 109.6
-     - 146.9
-     - model bench, whole circuit, extracted core
+     - 83.6
+     - 87.6
+     - 117.9
+     - model bench, transistors
    * - Slicer delay at 10 mV overdrive, fast range, slower edge (ns)
-     - 86
-     - 87
-     - 92
-     - CI, extracted slicer
+     - 56.1
+     - 56.1
+     - 59.1
+     - slicer_delay
+   * - Slicer delay at 10 mV overdrive, low-power range, slower edge (ns)
+     - 150.1
+     - 156.1
+     - 168.1
+     - slicer_delay
    * - Fast averager time constant (us)
-     - 7.02
-     - 8.42
-     - 11.56
-     - CI, extracted threshold
+     - 6.88
+     - 8.26
+     - 11.37
+     - threshold_tc
    * - Low-power averager time constant (us)
-     - 17.5
-     - 21.0
-     - 29.0
-     - CI, extracted threshold
+     - 17.37
+     - 20.90
+     - 28.87
+     - threshold_tc
    * - Envelope step at 9%, 300 mV (mV)
-     - 40.0
-     - 41.1
-     - 41.8
-     - CI, schematic rectifier
+     - 41.41
+     - 42.28
+     - 42.75
+     - rectifier_op
+   * - Envelope step at 9%, 200 mV, at 1.62 and 1.98 V (mV)
+     - 25.45
+     - 26.43 and 26.77
+     - 27.47
+     - rectifier_op
+   * - Envelope step at 9%, 1 V, at 1.62 and 1.98 V (mV)
+     - 98.75
+     - 131.24 and 143.56
+     - 146.27
+     - rectifier_op
+   * - Slicer pair Vds at the envelope's high level, 1 V carrier, at 1.62 to 1.98 V (mV)
+     - 398
+     - 494 to 810
+     - 832
+     - rectifier_op
    * - Slicer input-referred noise, 500 Hz to the slicer's bandwidth (uV rms), an estimate from .noise
-     - 50.2
-     - 50.2
-     - 59.3
-     - noise, extracted core
+     - 124.3
+     - 124.3
+     - 133.6
+     - slicer_noise
    * - Model against transistors, envelope-step-to-data delay, worse edge
-     - 3.0%
-     - 6.9%
-     - 11.6%
+     - 3.2%
+     - 5.0%
+     - 8.3%
      - model
-   * - Area of the drawn slicer (um2)
+   * - Area of the drawn slicer, bias, threshold, rectifier and shaper (um2)
      -
-     - 1,454
-     -
-     - layout
-   * - Area of the drawn threshold (um2)
-     -
-     - 12,670
-     -
-     - layout
-   * - Area of the drawn bias (um2)
-     -
-     - 385
-     -
-     - layout
-   * - Area of the drawn shaper (um2)
-     -
-     - 31.9
-     -
-     - layout
-   * - Area of the drawn rectifier (um2)
-     -
-     - 4,458
+     - 1,610; 1,047; 12,670; 4,458; 32.1
      -
      - layout
    * - Area of the assembled macro (um2)
      -
-     - 24,243
+     - 28,189
      -
-     - layout
-
-Figures of the folded first stage:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Characteristic
-     - Figures
-     - Run and view
-   * - Chip errors, fast range, 9%, 300 mV
-     - 0 at the four corners
-     - frame_fast_9, extracted (typical on the schematic)
-   * - Chip errors, low-power range, 9%, 300 mV
-     - 0 at the four corners
-     - frame_lp_9, extracted (typical on the schematic)
-   * - Supply power at typical, fast and low-power (uW)
-     - 22.43 and 12.90
-     - frame_fast_9 and frame_lp_9 at typical, schematic
-   * - Assembled macro's power at fast_hot (uW)
-     - 26.62
-     - macro_frame_fast_9, layout
-   * - Least overdrive, fast range (mV)
-     - 12.10 (hot_rc_high) to 14.08 (typical, schematic)
-     - frame_fast_9
-   * - Least overdrive, low-power range (mV)
-     - 11.85 (hot_rc_high) to 14.33 (typical, schematic)
-     - frame_lp_9
-   * - Slicer offset sigma, 30 samples (mV)
-     - 1.17 at typical, 1.28 at slow_cold
-     - slicer_offset, extracted
-   * - Slicer delay at 10 mV, fast range, slower edge (ns)
-     - 56 to 59
-     - slicer_delay at the four corners, extracted
-   * - Hysteresis, fast and low-power range (mV, including about 0.2 and 0.3 mV of ramp lag)
-     - 1.34 to 1.61 and 1.63 to 2.01
-     - slicer_hysteresis at the four corners, extracted
-   * - Kick of a decision onto env less thr (mV)
-     - 0.045 to 0.088
-     - kick_step at the four corners, layout of the macro
-   * - Short pulses in a frame
-     - 0 in every frame run
-     - frame_fast_9, frame_lp_9, macro_frame_fast_9
-   * - Fast frame at 1 V: errors, pulse-width error, least overdrive
-     - 0, at most 5.51%, at least 27.9 mV
-     - frame_fast_9_1000mv at the four corners
-   * - Area of the drawn slicer and bias (um2)
-     - 1,610 and 1,047
      - layout
 
 The noise figure is an estimate from a .noise run at the rest operating point with the offset
 nulled, since ngspice's devices are silent in transient and a carrier has no dc operating point.
-Six times the worst figure, 0.36 mV, is small beside the least overdrive.
+Six times the worst figure, 0.80 mV, is small beside the least overdrive.
 
 Curves
 ------
