@@ -161,22 +161,30 @@ proc frame::read_wrdata {path wanted} {
         if {$column < 0} { close $in; error "$path has no column $want" }
         lappend at $column
     }
-    set columns [lrepeat [llength $wanted] {}]
+    # one list a column, each appended in place, so that reading stays linear in the rows
+    set width [llength $names]
+    set time_at [lindex $at 0]
+    set last_time ""
+    for {set i 0} {$i < [llength $at]} {incr i} { set data($i) {} }
     while {[gets $in line] >= 0} {
         incr line_number
         if {[string trim $line] eq ""} continue
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} { close $in; error "$path:$line_number: [llength $fields] fields" }
+        if {[llength $fields] != $width} { close $in; error "$path:$line_number: [llength $fields] fields" }
         foreach field $fields {
             if {![string is double -strict $field]} { close $in; error "$path:$line_number: '$field' is no number" }
         }
-        set t [lindex $fields [lindex $at 0]]
-        set times [lindex $columns 0]
-        if {[llength $times] && $t <= [lindex $times end]} { close $in; error "$path:$line_number: time does not increase" }
-        for {set i 0} {$i < [llength $at]} {incr i} {
-            lset columns $i [concat [lindex $columns $i] [list [lindex $fields [lindex $at $i]]]]
+        set t [lindex $fields $time_at]
+        if {$last_time ne "" && $t <= $last_time} { close $in; error "$path:$line_number: time does not increase" }
+        set last_time $t
+        set i 0
+        foreach index $at {
+            lappend data($i) [lindex $fields $index]
+            incr i
         }
     }
+    set columns {}
+    for {set i 0} {$i < [llength $at]} {incr i} { lappend columns $data($i) }
     close $in
     if {[llength [lindex $columns 0]] < 2} { error "$path holds fewer than two samples" }
     return $columns
