@@ -345,7 +345,7 @@ Curves
 .. figure:: frame_slow_cold.png
 
    frame_fast_9 at slow_cold: the carrier's envelope at the pin, env, thr and dout over the last
-   preamble chips and the first counted chips (``make plots``, slicer and threshold extracted).
+   preamble chips and the first counted chips (``make plots``, all five blocks extracted).
 
 .. figure:: slicer_delay.png
 
@@ -357,11 +357,12 @@ Curves
 .. figure:: amplitude_sweep.png
 
    Chip errors and least overdrive of frame_fast_9's frame against the carrier's high level at the
-   pin, at each locked corner (``make amplitude-sweep``, extracted core).
+   pin, at each locked corner, recorded at 100 and 1000 mV only (``make amplitude-sweep
+   AMPLITUDES="100 1000"``, all five blocks extracted).
 
 .. figure:: slicer_layout.png
 
-   The drawn slicer, 1,454 um2.
+   The drawn slicer, 1,610 um2.
 
 .. figure:: threshold_layout.png
 
@@ -369,7 +370,7 @@ Curves
 
 .. figure:: bias_layout.png
 
-   The drawn bias, 385 um2.
+   The drawn bias, 1,047 um2.
 
 .. figure:: shaper_layout.png
 
