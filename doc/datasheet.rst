@@ -110,18 +110,34 @@ Chip rate, fast range (kchip/s)                        500
 Chip rate, low-power range (kchip/s)                   200
 ===========================================  ========  ========  ========
 
-The carrier range of 100 to 1000 mV is the range with zero chip errors without mismatch: the
-folded first stage keeps the pair 398 to 767 mV of Vds under a 1 V carrier at the four corners
-(rectifier_op, extracted), and frame_fast_9_1000mv had no error, at most 5.51% pulse-width error,
-at least 27.9 mV of least overdrive and no short pulse at every corner (``signoff sim
-signoff/haste_slicer.toml frame_fast_9_1000mv``, all blocks extracted). The usable range, where
-every one of 10 mismatch seeds also meets the 300 mV frame's rows and the co-simulated clock
-recovery loses no chip in both ranges, has not been recorded on this circuit: ``make
-least-amplitude`` and ``make greatest-amplitude`` take about 5 CPU-hours for each amplitude step.
-Their trials at typical in the fast range with two seeds found 100 mV and 1000 mV usable
-(least overdrive 3.86 mV and 48.2 mV, doc/least_amplitude.rst and doc/greatest_amplitude.rst).
-At 100 mV the least overdrive leaves little room beside the offset, so the pulse-width figures of
-this datasheet hold at 300 mV.
+The carrier range of 100 to 1000 mV at the pin is usable under mismatch in both ranges, all five
+blocks simulated from their extracted layouts:
+
+- Zero-error range without mismatch: 100 to 1000 mV. The amplitude sweep at 100 and 1000 mV at
+  the four corners in both ranges, with the clock recovery co-simulated, gave every frame with
+  no chip error, no recovered-chip error and no short pulse (``make amplitude-sweep
+  AMPLITUDES="100 1000"``, doc/amplitude_sweep.rst). The least overdrive was 3.40 mV (fast) and
+  3.49 mV (low-power) at 100 mV, both at fast_hot, and 27.9 and 26.5 mV at 1000 mV, both at
+  slow_cold. The sweep's amplitudes between them have not been run on the folded first stage;
+  CI runs 200 and 300 mV in the fast range and 300 mV in the low-power range at every corner.
+- Usable range under mismatch: 100 to 1000 mV. A carrier is usable when each of 10 fixed
+  mismatch seeds at the corner of least overdrive meets the 300 mV frame's own rows (no chip
+  error, the full count of chips, a pulse-width error of at most 15%, at most one short pulse)
+  and the co-simulated clock recovery loses no chip, in both ranges. ``make least-amplitude``
+  at fast_hot found 100 mV usable at every seed in both ranges: the seeds' worst pulse-width
+  error was 5.75% (fast) and 6.22% (low-power), their least overdrive 3.40 and 3.49 mV, with no
+  error, no short pulse and no lost recovered chip (doc/least_amplitude.rst). ``make
+  greatest-amplitude`` at slow_cold found 1000 mV usable at every seed in both ranges: worst
+  pulse-width error 4.98% and 4.04%, least overdrive 25.7 and 24.4 mV
+  (doc/greatest_amplitude.rst). Neither edge of the usable range was reached, so the range may
+  reach beyond 100 and 1000 mV; it is stated only as far as it was run.
+
+The least overdrive is env less thr, which the slicer's offset does not move. At 100 mV its
+3.4 mV is less than three offset sigmas (3 x 1.37 = 4.1 mV) plus half the hysteresis (about
+0.8 mV), so the usable range at 100 mV rests on the 10 seeds that were run, not on a 3-sigma
+margin. The 9 mV budget of the 300 mV rows for three offset sigmas held at every corner at
+300 mV (CI) and 1000 mV (the sweep), not at 200 mV (8.0 mV at hot_rc_high, CI) or 100 mV. The
+pulse-width figures of this datasheet hold at 300 mV.
 
 Electrical characteristics
 --------------------------

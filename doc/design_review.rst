@@ -189,7 +189,7 @@ The landed macro was reviewed again as netlists, extractions and the saved frame
      - the datasheet overstates the usable range
      - The least and greatest usable amplitudes are those at which every seed meets the rows of the 300 mV frame (no error, a pulse-width error of at most 15%, at most one short pulse) and the co-simulated clock recovery loses no chip, in both ranges.
      - make least-amplitude and a run at the greatest amplitude, 10 seeds each in both ranges, with every failure recorded
-     - open: the targets are built and tried with two seeds at typical in the fast range; the 10-seed runs in both ranges are not recorded
+     - covered: make least-amplitude at fast_hot and make greatest-amplitude at slow_cold, 10 seeds in both ranges with the clock recovery co-simulated, found every seed usable at 100 mV (worst pulse-width error 5.75% fast, 6.22% low-power) and at 1000 mV (4.98% and 4.04%), doc/least_amplitude.rst and doc/greatest_amplitude.rst
    * - DR31
      - CI's make check took 2,430 to 2,511 s on a clean clone on 8 cores. The spec phase of the macro's configuration took 1,940 s, and its faults phase 558 s after it, because the top-level fault reruns frame_fast_30 (554 s of analysis). The co-simulated logic about doubled the analysis time of its frames (frame_fast_9 about 740 s against 360 s for the 200 mV frame without it, frame_lp_9 about 1,160 s), some 3,800 of the roughly 15,700 CPU seconds of CI, so CI is bound by its total CPU and running configurations side by side cannot bring it to 30 minutes.
      - CI over its aim

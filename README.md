@@ -153,7 +153,7 @@ Figures come from `make check` (the test command of CI, run through `.ci/run` on
 
 The tables above are from the clean-clone CI run of the folded first stage (commit 83c1ac5, make check 2,782 s); every configuration ended SIGNOFF PASS. The datasheet, `doc/datasheet.rst`, gathers the figures as min, typical and max with the input range and the curves.
 
-The runs that are too long for CI are recorded in `doc/`: the crossings of the specification's ranges (`make crossings`), the mismatch frames (`make mismatch-frames`), the least carrier amplitude under mismatch (`make least-amplitude`) and the range toggle before a frame (`make range-toggle`). `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it.
+The runs that are too long for CI are recorded in `doc/`: the crossings of the specification's ranges (`make crossings`), the mismatch frames (`make mismatch-frames`), the amplitude sweep (`make amplitude-sweep`, recorded at 100 and 1000 mV), the least and greatest carrier amplitudes under mismatch (`make least-amplitude`, `make greatest-amplitude`: 100 and 1000 mV usable at every one of 10 seeds in both ranges) and the range toggle before a frame (`make range-toggle`). `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it.
 
 ## Use
 
