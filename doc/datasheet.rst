@@ -149,13 +149,12 @@ simulated from their extracted layouts and the top-level wire loads of benches/m
 which come from the extraction of the assembled macro, unless a line names another view.
 
 The values in this table come from CI, ``signoff run`` on each configuration through
-``.ci/run`` on a clean clone of commit 83c1ac5, with every block simulated from its extracted
+``.ci/run`` on a clean clone of commit 486a813, with every block simulated from its extracted
 layout (the whole-macro configuration) or the assembled macro extracted whole (the macro's
 configuration, where a line says so). Each line names its bench; the model lines come from the
 model bench in the same run, whose transistor half is the whole circuit with the blocks
-extracted. Since that run the circuit, the decks and the drawn blocks have not changed (the bias's
-layout script was restructured and its GDS is unchanged by XOR), and the frame measurement reads
-its waveform through one reader, which prints the same figures on that run's waveforms.
+extracted. The CI run on commit 83c1ac5, before the bias's layout script was restructured (its
+GDS unchanged by XOR) and the frame measurement's reader replaced, printed the same figures.
 
 .. list-table::
    :header-rows: 1

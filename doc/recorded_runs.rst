@@ -42,14 +42,14 @@ A target exits non-zero when a row is missed, a run crashes, a figure is missing
      - the same frames with seeds 1 to 10 at each range's corner of least overdrive, from 100 mV up through 150, 200 and 300 mV until both ranges are usable at every seed
      - ``runs/amplitude.toml``
      - ``doc/least_amplitude.rst``
-     - 4 h 50 min an amplitude (estimate)
-     - 2 h an amplitude (estimate)
+     - 3 h 4 min at 100 mV, the one amplitude run
+     - 57 min at five jobs
    * - ``make greatest-amplitude``
      - as least-amplitude, from 1000 mV down through 700, 500 and 300 mV
      - ``runs/amplitude.toml``
      - ``doc/greatest_amplitude.rst``
-     - 4 h 50 min an amplitude (estimate)
-     - 2 h an amplitude (estimate)
+     - 3 h 10 min at 1000 mV, the one amplitude run
+     - 57 min at five jobs
 
 The crossing times were measured on the full run (90 s of CPU a crossing, most of it in rectifier_op). The range-toggle time was scaled from its trial on this 8-core machine, shared with other work, where frame_toggle_to_fast at hot_rc_high took 194 s of CPU, and each range-toggle command is a single run. A mismatch command runs the nominal frame and ten seeds on three jobs, in four rounds, and a low-power frame takes about 1.7 times as long as a fast one. The amplitude estimates are scaled from trials on this 8-core machine, shared with other work. In ``make amplitude-sweep AMPLITUDES=1000 CORNERS=typical JOBS=1``, on the slicer with the mirror-loaded first stage, the 1 V frames took 619 s of ngspice analysis in the fast range and 1043 s in the low-power range, 30 min 28 s of CPU for both with the frame measurement. In the least-amplitude trial on the folded-cascode slicer, each fast seed took about 8 min of CPU at 100 mV (427 to 472 s of analysis) and in the greatest-amplitude trial about 12.5 min at 1 V. A fast frame with the clock recovery is therefore taken at about 10 min of CPU and a low-power one at about 19 min, and the sweep is 28 frames of each. Under mismatch signoff runs the nominal frame only for a bench with rows of its own, so a least- or greatest-amplitude step runs ten seeds of each range (and the nominal frames at 300 mV), on three jobs in four rounds, and the target runs one to four steps.
 
@@ -57,7 +57,7 @@ At 300 mV the sweep's frames are frame_fast_9 and frame_lp_9 themselves. At the 
 
 The least- and greatest-amplitude targets take each range's corner of least overdrive from the sweep's data files, at the first amplitude they try (100 mV for the least, 1000 mV for the greatest). A corner whose frame there was not usable ranks first. ``CORNER`` with ``REASON`` names the corner instead, and the page gives the reason. A step tries every range at its corner, and the search stops at the first amplitude that is usable at every seed in both ranges. ``signoff sim`` takes no single sample, so a trial needs at least two seeds.
 
-The amplitude pages in ``doc/`` are trials that prove the commands and the tables, not the input range. The sweep ran at 1 V and typical in both ranges on the slicer with the mirror-loaded first stage. The least- and greatest-amplitude trials ran seeds 1 and 2 in the fast range at typical, at 100 mV and at 1 V, on the folded-cascode slicer. They were started with the target's own command line (``tclsh runs/usable_amplitude.tcl`` with ``CORNER=typical`` and its reason), because ``make layout`` then stopped on the assembled macro, which the target builds first. The low-power range under mismatch has not been run on the folded slicer. The full sets must run on the final circuit. Both targets exit non-zero when no amplitude tried is usable, when a run fails, or when a row of the whole-macro configuration is missed on a nominal run.
+The amplitude pages in ``doc/`` are runs on the folded first stage, all five blocks extracted. The sweep ran at 100 and 1000 mV only (``make amplitude-sweep AMPLITUDES="100 1000" JOBS=8``), 16 frames, from 14:14 to 15:36 on this 8-core machine; its page counts it as a trial, and the other five amplitudes have not been run. Its 552 min of CPU are mostly the frame measurement of that commit, which read the waveform in quadratic time (about 700 s a fast frame and over half an hour a low-power one, design note "Frame measurement slower than the frame it measures"); the frames' own analysis was about 8 to 15 minutes each. The least- and greatest-amplitude runs each took one amplitude, 10 seeds in both ranges, on five jobs side by side, beside the sweep's last measurements for their first 20 minutes: least-amplitude at 100 mV, 184 min 26 s of CPU in 57 min, and greatest-amplitude at 1000 mV, 190 min 07 s in 57 min. Both named their corner with ``CORNER`` and ``REASON``, fast_hot and slow_cold, the corners of least overdrive at 100 and 1000 mV in the sweep's run, read from its waveforms with the fixed measurement while the sweep's own measurement was still running; the sweep's page, written later, gives the same figures. Both targets exit non-zero when no amplitude tried is usable, when a run fails, or when a row of the whole-macro configuration is missed on a nominal run.
 
 Release run
 -----------

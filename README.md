@@ -151,7 +151,7 @@ Figures come from `make check` (the test command of CI, run through `.ci/run` on
 | macro_kick | mV | layout | 0.0881 | 0.0538 | 0.0744 | 0.0452 |
 | macro_power_fast_hot | uW | layout |  |  | 26.62 |  |
 
-The tables above are from the clean-clone CI run of the folded first stage (commit 83c1ac5, make check 2,782 s); every configuration ended SIGNOFF PASS. The datasheet, `doc/datasheet.rst`, gathers the figures as min, typical and max with the input range and the curves.
+The tables above are from the clean-clone CI run of the folded first stage (commit 486a813, make check 2,513 s), which printed every figure of the run on commit 83c1ac5 unchanged; every configuration ended SIGNOFF PASS. The datasheet, `doc/datasheet.rst`, gathers the figures as min, typical and max with the input range and the curves.
 
 The runs that are too long for CI are recorded in `doc/`: the crossings of the specification's ranges (`make crossings`), the mismatch frames (`make mismatch-frames`), the amplitude sweep (`make amplitude-sweep`, recorded at 100 and 1000 mV), the least and greatest carrier amplitudes under mismatch (`make least-amplitude`, `make greatest-amplitude`: 100 and 1000 mV usable at every one of 10 seeds in both ranges) and the range toggle before a frame (`make range-toggle`). `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it.
 
