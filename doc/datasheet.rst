@@ -451,10 +451,15 @@ state. Both figures come from the RTL around the model, not from transistors.
 In the whole circuit, frame_fast_9 and frame_lp_9 run the RTL through ngspice's d_cosim with
 Icarus on the transistor dout, on a clock 0.3% off 4 MHz. The recovered chips matched the 32 and
 16 sent counted chips with no error at every corner (CI, five blocks extracted, RTL co-simulated).
-The stock OpenROAD flow (``flow/``) routed the block with no violation. Its worst slack was 0.32 ns
-at the slow corner (reset removal) and 0.10 ns at the fast corner (hold), with a 5% derate. The
-cells took 6,585 um2 on a 91.7 by 91.7 um die, and OpenSTA estimated 166 uW at typical with its
-default activities (design note "Clock recovery through the stock flow", run on an earlier RTL
-of the same structure). Both area and power are far over the plan's 3,000 um2 and 5 uW. The clock
-tree and the registers' clock pins alone take 21.4 uW at 4 MHz.
+The stock OpenROAD flow (``flow/``) routed the block with no violation, with the clock tree's
+buffers limited to clkbuf_1 and clkbuf_2. Its worst slack was 0.61 ns at the slow corner and
+0.11 ns at the fast corner, with a 5% derate, and the cells took 6,415 um2. The routed netlist,
+run in Icarus on the kit's cell models inside the same bench on one 1000-chip frame of each
+range, lost no chip, and OpenSTA read from each frame's own activity 25.62 uW in the fast range
+and 23.85 uW in the low-power range at typical (tree 5.90 uW, registers 10.6 and 10.4 uW, logic
+9.1 and 7.5 uW), with every pin annotated (``signoff sim signoff/haste_slicer.toml cdr_flow
+--corner typical``, design note "Clock recovery through the stock flow"). OpenSTA's default
+activities give 158.9 uW. Both area and power are far over the plan's 3,000 um2 and 5 uW, and
+over the 10 uW (fast) and 6 uW (low-power) budgets of the redesign that follows, which have no
+row yet; the clock recovery's 59 registers all run on the free-running clock.
 

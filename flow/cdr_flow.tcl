@@ -78,6 +78,32 @@ proc total_power {report} {
     return [number [lindex $row 4] $report]
 }
 
+# recovered chips of one gate-level frame: the bench's one case line and its failures
+proc gate_failures {log} {
+    set found [matches $log {^(case \S+ .*)$}]
+    if {[llength $found] != 1} { error "[file tail $log] has [llength $found] case lines, not one" }
+    if {![regexp {\sfailures (\S+)$} [lindex $found 0] -> failures]} { error "[file tail $log] gives no failures" }
+    return [count $failures $log]
+}
+
+# share of the pins whose activity came from the frame's VCD, in percent, from the lines of
+# report_activity_annotation under the power script's heading
+proc annotated_pct {report} {
+    set lines [split [read_text $report] \n]
+    set at [lsearch -exact $lines "activity annotation"]
+    if {$at < 0} { error "[file tail $report] has no activity annotation" }
+    set sources [dict create]
+    foreach line [lrange $lines $at+1 end] {
+        if {[regexp {^Group\s} $line]} break
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\S+)\s+(\S+)\s*$} $line -> source pins]} { error "[file tail $report] gives '$line' in its annotation" }
+        dict set sources $source [count $pins $report]
+    }
+    set total [tcl::mathop::+ 0 {*}[dict values $sources]]
+    if {![dict exists $sources vcd] || $total == 0} { error "[file tail $report] annotates no pin from the VCD" }
+    return [expr {100.0 * [dict get $sources vcd] / $total}]
+}
+
 # all are read before any is printed
 proc figures {logs reports sta} {
     set violations [expr {[route_violations [file join $logs 5_2_route.log]]
@@ -87,6 +113,19 @@ proc figures {logs reports sta} {
     lappend lines [format "slack_fast_ns = %.4f" [worst_slack [file join $sta timing_fast.rpt]]]
     lappend lines [format "area_um2 = %.1f" [design_area [file join $logs 6_report.log]]]
     lappend lines [format "power_uw = %.3f" [expr {[total_power [file join $sta timing_typical.rpt]] * 1e6}]]
+    # the routed netlist at gate level, and each range's power from its own frame's activity
+    set failures 0
+    set least 100.0
+    foreach range {fast lp} {
+        incr failures [gate_failures [file join $sta gate_$range.log]]
+        set report [file join $sta power_$range.rpt]
+        set share [annotated_pct $report]
+        if {$share < 100.0} { error [format "%s annotates %.1f%% of the pins from the VCD, not all" [file tail $report] $share] }
+        set least [expr {min($least, $share)}]
+        lappend lines [format "power_%s_uw = %.3f" $range [expr {[total_power $report] * 1e6}]]
+    }
+    lappend lines "gate_failures = $failures"
+    lappend lines [format "annotated_pct = %.1f" $least]
     puts [join $lines \n]
 }
 
@@ -145,6 +184,39 @@ foreach {corner liberty extraction} $corners {
     set log [file join $sta $corner.log]
     if {[catch {exec $openroad -no_init -exit -threads [dict get $options -cores] [file join $flow cdr_sta.tcl] > $log 2>@1}]} {
         fail "timing at $corner failed, see $log"
+    }
+}
+
+# the routed netlist in icarus on the kit's cell models, one 1000-chip frame of each range with
+# the bench of cdr_bench, each writing its activity; flops get the kit's unit delay on Q
+source [file join $root rtl cdr_timing.tcl]
+set gate [file join $work gate]
+file mkdir $gate
+if {[catch {cdr_timing::write_include [file join $root rtl haste_cdr.sv] [file join $gate haste_cdr_timing.svh]} message]} {
+    fail $message
+}
+set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+set image [file join $gate haste_cdr_gate.vvp]
+set sources [list [file join $root model haste_slicer.sv] [file join $results 6_final.v] [file join $root rtl haste_cdr_tb.sv] \
+    [file join $cells primitives.v] [file join $cells sky130_fd_sc_hd.v]]
+if {[catch {exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -I $gate -I [file join $root model] -o $image {*}$sources \
+        > [file join $gate iverilog.log] 2>@1}]} {
+    fail "iverilog on the routed netlist failed, see [file join $gate iverilog.log]"
+}
+foreach {range lp} {fast 0 lp 1} {
+    set vcd [file join $gate $range.vcd]
+    if {[catch {exec vvp -n $image +name=gate_${range}_9 +counted=1000 +lp=$lp +index=0.09 +vcd=$vcd \
+            > [file join $sta gate_$range.log] 2>@1}]} {
+        fail "the gate-level frame of the $range range failed, see [file join $sta gate_$range.log]"
+    }
+    set ::env(CDR_LIBERTY) [variable LIB_FILES]
+    set ::env(CDR_SPEF) [file join $sta timing_typical.spef]
+    set ::env(CDR_VCD) $vcd
+    set ::env(CDR_SCOPE) haste_cdr_tb/dut
+    set ::env(CDR_REPORT) [file join $sta power_$range.rpt]
+    set log [file join $sta power_$range.log]
+    if {[catch {exec $openroad -no_init -exit -threads [dict get $options -cores] [file join $flow cdr_power.tcl] > $log 2>@1}]} {
+        fail "power of the $range range failed, see $log"
     }
 }
 

@@ -23,6 +23,13 @@ export ABC_AREA = 1
 export CORE_UTILIZATION = 75
 export PLACE_DENSITY = 0.82
 
+# the clock tree sized for its load: some 60 registers at 4 MHz need no strong buffer. The
+# platform's default list gave nine clkbuf_16, 11.83 uW of the block's 31.64 uW in the fast range
+# (cdr_flow's power from the gate-level frame's activity, typical); clkbuf_2 and clkbuf_4 gave
+# ten clkbuf_4 and 6.67 uW; clkbuf_1 and clkbuf_2 give nine clkbuf_2 and one clkbuf_1, 5.90 uW,
+# with both slacks above 0 under the 5% derate
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2
+
 # timing repair after the tree, once the output budgets know its latency
 export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -2,7 +2,8 @@
 //
 // plusargs: +name, +lp, +index, +rate (chip rate over nominal), +pwe (share of a chip by
 // which dout's rising edges are delayed), +glitch (1 puts a glitch of an eighth of a chip
-// into every seventh counted chip), +counted
+// into every seventh counted chip), +counted, +vcd (a file for the clock recovery's activity,
+// which the flow's gate-level run writes for the power of each range)
 
 `timescale 1ns/1ps
 `include "haste_cdr_timing.svh"
@@ -45,6 +46,12 @@ module haste_cdr_tb;
         .chip(chip), .chip_valid(chip_valid), .data(data), .data_valid(data_valid),
         .locked(locked), .code_error(code_error)
     );
+
+    string vcd;
+    initial if ($value$plusargs("vcd=%s", vcd)) begin
+        $dumpfile(vcd);
+        $dumpvars(0, dut);
+    end
 
     always #(CLOCK_NS / 2.0) clk = !clk;
 

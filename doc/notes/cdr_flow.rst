@@ -108,7 +108,50 @@ At a core utilisation of 82% and a placement density of 0.90, the detailed route
 
 Two guards are kept although their faults were not seen in these runs. A conb_1 tie cell beside some cells breaks npc.2 (``signoff help closing``, section sky130hd), so ``flow/tie_padding.tcl`` gives it one site of padding on each side before each legalisation. The flow's KLayout deck runs back-end and off-grid rules only, so this front-end rule is not checked by the bench. Yosys's abc can hang where TMPDIR is long, so the script sets TMPDIR to ``/tmp``.
 
+Power from the block's own activity
+-----------------------------------
+
+After the timing the script runs the routed netlist (``6_final.v``) in Icarus on the kit's cell models (``sky130_fd_sc_hd.v`` and ``primitives.v`` under PDK_ROOT, with FUNCTIONAL and the kit's unit delay on the registers' outputs), inside the same bench as cdr_bench (``rtl/haste_cdr_tb.sv`` around ``model/haste_slicer.sv``), on one 1000-chip PRBS frame at 9% in each range. Each frame writes its own VCD of the block (``+vcd``), and ``flow/cdr_power.tcl`` reads it in openroad at typical (tt_025C_1v80) with the typical parasitics, the SDC and the propagated tree, then prints report_activity_annotation and report_power. The bench prints ``gate_failures`` (the bench's failures over both frames), ``power_fast_uw``, ``power_lp_uw`` and ``annotated_pct``, the least share of pins annotated from a VCD; under 100% the bench fails. One VCD over the whole bench would be mostly low-power frames by time and understate the fast range, so each range has its own. The default-activity figure stays printed as ``power_uw``.
+
+The figures below come from ``signoff sim signoff/haste_slicer.toml cdr_flow --corner typical --out build/dev_cdrflow`` (before) and ``--out build/dev_cdrflow3`` (after the tree's buffer list), on this machine; the gate-level frames had no failure and annotated 100% of the pins in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Build
+     - Range
+     - Tree (uW)
+     - Registers (uW)
+     - Logic (uW)
+     - Total (uW)
+   * - platform's buffer list, nine clkbuf_16
+     - fast
+     - 11.83
+     - 10.63
+     - 9.17
+     - 31.64
+   * - platform's buffer list, nine clkbuf_16
+     - low-power
+     - 11.83
+     - 10.42
+     - 7.60
+     - 29.85
+   * - CTS_BUF_LIST clkbuf_1 and clkbuf_2, nine clkbuf_2 and one clkbuf_1
+     - fast
+     - 5.90
+     - 10.61
+     - 9.11
+     - 25.62
+   * - CTS_BUF_LIST clkbuf_1 and clkbuf_2
+     - low-power
+     - 5.90
+     - 10.40
+     - 7.54
+     - 23.85
+
+A trial list of clkbuf_2 and clkbuf_4 gave ten clkbuf_4, 6.67 uW in the tree and 26.37 uW in all in the fast range. With clkbuf_1 and clkbuf_2 the slacks are 0.606 ns at slow and 0.113 ns at fast, and the area 6,415 um2. The registers and the logic are the RTL's: 59 registers on the free-running clock, and the phase and period arithmetic toggling at every clock, which the budgets of 10 uW fast and 6 uW low-power still need to lose.
+
 Not run
 -------
 
-LVS, a full-rule DRC of the GDS and power from simulated activity were not run. The flow's ``make lvs`` fails as installed.
+LVS and a full-rule DRC of the GDS were not run. The flow's ``make lvs`` fails as installed.
