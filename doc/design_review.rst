@@ -177,7 +177,7 @@ The landed macro was reviewed again as netlists, extractions and the saved frame
      - budget out of reach as planned
      - A clock tree sized for its load, the edge spacing counted by the phase counter's wrap, constant windows, and registers gated through one clock-gate wrapper. Each range's power is taken from the activity of that range's own frame, and OpenSTA's annotated share is printed, with less than 100% failing.
      - cdr_gate (the routed netlist in Icarus with no failure, writing the activity), and cdr_flow's power rows, at most 10 uW fast and 6 uW low-power from each range's own activity; the 5 uW budget stays pending
-     - open
+     - open: cdr_flow runs the routed netlist at gate level on one frame of each range and reads each frame's activity (gate_failures 0, every pin annotated, row cdr_gate_failures); with the tree's buffers sized, 25.62 uW fast and 23.85 uW low-power at typical, from 31.64 and 29.85 uW; the gating, the windows and the power rows are not yet built
    * - DR29
      - A divided clock in the low-power range breaks the windows. At 10 samples a chip a spacing of one chip counts 8 to 13 samples and two chips 17 to 23, so windows written for 20 samples raise code errors everywhere. Registers on a clock taken from a register's output are not timed by the one-clock SDC, and switching clocks on lp makes a runt pulse that Icarus at zero delay cannot show.
      - cdr_lp_errors would fail, and logic goes untimed
