@@ -196,6 +196,7 @@ if {[catch {cdr_timing::write_include [file join $root rtl haste_cdr.sv] [file j
     fail $message
 }
 set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+set typical_liberty [lindex $corners [expr {[lsearch -exact $corners typical] + 1}]]
 set image [file join $gate haste_cdr_gate.vvp]
 set sources [list [file join $root model haste_slicer.sv] [file join $results 6_final.v] [file join $root rtl haste_cdr_tb.sv] \
     [file join $cells primitives.v] [file join $cells sky130_fd_sc_hd.v]]
@@ -209,7 +210,7 @@ foreach {range lp} {fast 0 lp 1} {
             > [file join $sta gate_$range.log] 2>@1}]} {
         fail "the gate-level frame of the $range range failed, see [file join $sta gate_$range.log]"
     }
-    set ::env(CDR_LIBERTY) [variable LIB_FILES]
+    set ::env(CDR_LIBERTY) $typical_liberty
     set ::env(CDR_SPEF) [file join $sta timing_typical.spef]
     set ::env(CDR_VCD) $vcd
     set ::env(CDR_SCOPE) haste_cdr_tb/dut

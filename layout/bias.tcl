@@ -26,7 +26,6 @@ proc unit_row {type x0 y units} {
     return $centres
 }
 
-# drain strip joined to the gate head on one side, for a diode
 # a turned row of nx res_high_po segments of $segment um at (x, y), strips 0.83 um apart: the
 # inner ones in series, linked right, left, right and so on, and the two outer ones dummies
 # tied to the rings at bottom and top; returns the heads' edges and the strips' centres
@@ -54,6 +53,7 @@ proc turned_row {name x y nx bottom top} {
     return [list $left1 $left2 $right1 $right2 $strips]
 }
 
+# drain strip joined to the gate head on one side, for a diode
 proc diode {x y head side strip} {
     area m1 [expr {$x + $side * 0.9}] [expr {$y + $strip * 1.95}] [expr {$x + $side * ($head + 0.115)}] [expr {$y + $strip * 2.26}]
 }
