@@ -105,13 +105,13 @@ Temperature (C)                              -40       27        125
 Reference current (uA)                                 1.0
 Carrier frequency (MHz)                                433.92
 Modulation index, (Amax-Amin)/(Amax+Amin)    9%                  30%
-Carrier high level at the pin (mV)           100       300       1000
+Carrier high level at the pin, peak (mV)     100       300       1000
 Chip rate, fast range (kchip/s)                        500
 Chip rate, low-power range (kchip/s)                   200
 ===========================================  ========  ========  ========
 
-The carrier range of 100 to 1000 mV at the pin is usable under mismatch in both ranges, all five
-blocks simulated from their extracted layouts:
+The carrier range of 100 to 1000 mV peak at the pin is usable under mismatch in both ranges, all
+five blocks simulated from their extracted layouts:
 
 - Zero-error range without mismatch: 100 to 1000 mV. The amplitude sweep at 100 and 1000 mV at
   the four corners in both ranges, with the clock recovery co-simulated, gave every frame with
@@ -446,9 +446,9 @@ registers), and the event clock, at accepted edges, decisions, lost edges and th
 strobe (19 registers). There is one clock tree and no divided clock (design note "Clock recovery
 at its budget").
 
-======================================  ==================  ==================  ===============================
+======================================  ==================  ==================  =======================================================================
 Figure                                  Fast                Low-power           Run, view
-======================================  ==================  ==================  ===============================
+======================================  ==================  ==================  =======================================================================
 power at typical, own frame's activity  9.52 uW             5.59 uW             cdr_flow, routed netlist
   clock tree, gates and clock nets      1.90 uW             1.39 uW             cdr_flow, routed netlist
   registers                             5.10 uW             2.78 uW             cdr_flow, routed netlist
@@ -458,9 +458,13 @@ registers clocked at every clock        21                  3                   
 area of cells                           2,816 um2                               cdr_flow, routed layout
 worst slack at slow, 5% derate          0.688 ns                                cdr_flow, routed layout
 worst slack at fast, 5% derate          0.132 ns                                cdr_flow, routed layout
-lock after the carrier turns on, 9%     12.5 to 13.0 chips  12.5 to 12.9 chips  cdr_bench, RTL around the model
-lock after the carrier turns on, 30%    6.6 to 9.0 chips    6.5 to 8.8 chips    cdr_bench, RTL around the model
-======================================  ==================  ==================  ===============================
+lock after the carrier turns on, 9%     12.5 to 13.0 chips  12.5 to 12.9 chips  cdr_bench, RTL around the model at its default parameters, near typical
+lock after the carrier turns on, 30%    6.6 to 9.0 chips    6.5 to 8.8 chips    cdr_bench, RTL around the model at its default parameters, near typical
+======================================  ==================  ==================  =======================================================================
+
+Lock waits for dout's first edges, which come once the averager has charged after the carrier
+turns on, so lock comes later at the corners with a slower averager, hot_rc_high the latest
+(the averager time constants under Electrical characteristics).
 
 The power comes from ``signoff sim signoff/haste_slicer.toml cdr_flow --corner typical``: the
 routed netlist (the flow's ``6_final.v`` on the kit's cell models) runs in Icarus inside the bench

@@ -26,7 +26,7 @@ The analog macro ends at dout. The clock recovery, `rtl/haste_cdr.sv` with its c
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | substrate and ground |
-| rfin | input | carrier from a 50 ohm source, AC-coupled inside the macro by a 3.3 pF MIM capacitor |
+| rfin | input | carrier from a 50 ohm source, its level given as the peak at the pin, AC-coupled inside the macro by a 3.3 pF MIM capacitor |
 | iref | input | reference current, 1.0 uA sunk by the macro |
 | lp | input | range select: 0 selects 500 kchip/s, 1 selects 200 kchip/s |
 | dout | output | recovered chips, high while the carrier is at its high level |
