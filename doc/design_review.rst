@@ -213,7 +213,7 @@ The landed macro was reviewed again as netlists, extractions and the saved frame
      - the macro can't be placed and powered with the stock flow
      - Vertical fourth-metal supply straps across the macro with no fifth metal inside it, supply names that the platform connects (or the connection lines in the datasheet), and signal pins as short stubs at the boundary.
      - macro_flow, the stock flow on an integration top, with power-grid errors, unconnected supply pins, route violations and DRC count all 0
-     - open
+     - open: not built, on the pending list as macro_flow
    * - DR35
      - The datasheet gave the carrier level without saying peak, and the lock rows without their conditions. Read as rms, 1000 mV is 1414 mV peak.
      - misleads an integrator
